@@ -1,0 +1,54 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Plan review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=====================
+easmix design review
+=====================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by reading and hand calculation,
+without simulation. Eight faults were shown. Each was fixed in the plan, and no
+limit was eased. The table below gives each finding with the test or run that
+now covers it, or the reason it is still open.
+
+======  ========================================  ========  ==================================================  ==========================================================
+Number  Failing case                              Severity  Fix                                                 Test or run
+======  ========================================  ========  ==================================================  ==========================================================
+1       Trim span above code 8 falls short of     serious   Tapered string: seven upper steps of 0.293 dB,      Rows trim_span_up and trim_span_down on the trim bench at
+        2 dB with equal steps                               eight lower steps of about 0.27 dB                  every corner. Row trim_step waits for the model (pending).
+2       Wake-up set by TG slewing from its clamp  serious   WAKE pulse presets TG from the tail replica TGP;    Row wake at codes 0 and 15 at every corner.
+                                                            NBIAS fed at four times IREF
+3       Wake bench with the LO running is too     serious   Wake bench holds the LO at balance, 2.5 us, 1 ns    CI wall time in the README. The wake run with the LO
+        slow for CI                                         step                                                running is pending.
+4       Thermal noise of the loop fills its       serious   String at about 0.3 mA, followers at about          Row cm_noise at codes 0 and 15. The per-path noise print
+        noise share                                         0.1 mA, RS/2 near 2 kohm                            is pending.
+5       Phase margin blind to the loop sign       minor     Loop bench prints a margin of 0 unless the loop     tests/test_tian_ngspice.py (a swapped loop reads 0). The
+                                                            gain at 100 Hz is that of negative feedback         planted fault is pending.
+6       Error amplifier input range at low        serious   Input pair flavour chosen by a dc sweep at both     Row loop_pm at codes 0 and 15 on ss_cold, and the
+        supply and cold                                     extreme corners; loop bench prints the tail Vds     loop bench's tail_vds figure.
+7       DAC tap switches below threshold at       serious   Low-threshold transmission gates with one device    Rows cm_noise and wake at codes 0 and 15 on ss_cold.
+        ss, 1.62 V, -40 C                                   above threshold by 100 mV
+8       Reference current flows in power-down     serious   IREF opened by a series switch, bench IREF from a   Row pdown_current at every corner.
+                                                            PMOS mirror on VDD, current into IREF counted
+======  ========================================  ========  ==================================================  ==========================================================
+
+2. Second review of the plan
+============================
+
+A second reading of the plan gave three more cases. Each was checked against
+the first circuit as noted.
+
+======  ========================================  ========  ==================================================  ==========================================================
+Number  Failing case                              Severity  Fix                                                 Test or run
+======  ========================================  ========  ==================================================  ==========================================================
+1       The WAKE preset cannot charge TG, because serious   TGP is driven by a source-follower copy of the      Row wake at codes 0 and 15 at every corner.
+        a replica diode sources only its feed               replica that runs only while WAKE is high
+2       The wake row passes with a mixer that     serious   Final value from an operating point with EN high    Wake bench and tests/test_post.py (outputs that never
+        never woke                                          at the same code and corner; the run fails unless   move fail).
+                                                            the common mode stays in the band to the end
+3       Transistor trim steps above 0.3 dB pass   serious   Trim command fails when span up reaches 2.1 dB or   tests/test_trim.py and the trim bench. The 16-code
+        every row                                           span down 2.4 dB                                    transistor sweep is pending.
+======  ========================================  ========  ==================================================  ==========================================================

@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# measure.py  Tone amplitude, loop margin and settling measurements
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A measurement that cannot be made from the data given."""
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file holding `columns` numeric columns."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    return data
+
+
+def read_real(path, signals):
+    """Read wrdata output (wr_singlescale) of `signals` real vectors."""
+    data = read_columns(path, 1 + signals)
+    return data[:, 0], [data[:, 1 + index] for index in range(signals)]
+
+
+def read_complex(path, signals):
+    """Read wrdata output (wr_singlescale) of `signals` complex vectors."""
+    data = read_columns(path, 1 + 2 * signals)
+    scale = data[:, 0]
+    return scale, [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(signals)]
+
+
+# ----------------------------------------------------------------------------
+# Tone amplitude
+# ----------------------------------------------------------------------------
+
+def tone_amplitude(time, signal, frequency, start, stop, points=20000):
+    """Peak amplitude of one tone over [start, stop], a whole number of its cycles.
+
+    The transient's uneven time points are interpolated on a uniform grid
+    before a single-bin DFT.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise MeasureError("time and signal differ in length or are empty")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles) or round(cycles) < 1:
+        raise MeasureError(f"window holds {cycles:.6f} cycles of {frequency:g} Hz, not a whole number")
+
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, signal)
+    phasor = np.exp(-2j * math.pi * frequency * (grid - start))
+    return 2.0 * abs(np.dot(samples, phasor)) / points
+
+
+def conversion_gain_db(time, output, source, f_if, f_rf, start, stop):
+    """Gain from the RF amplitude of `source` to the IF amplitude of `output`."""
+    a_if = tone_amplitude(time, output, f_if, start, stop)
+    a_rf = tone_amplitude(time, source, f_rf, start, stop)
+    if a_rf <= 0 or a_if <= 0:
+        raise MeasureError("a tone amplitude is zero")
+    return 20.0 * math.log10(a_if / a_rf)
+
+
+def average(time, signal, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.interp(t, time, signal)
+    return float(np.trapezoid(y, t) / (stop - start))
+
+
+# ----------------------------------------------------------------------------
+# Loop gain from Tian's probe
+# ----------------------------------------------------------------------------
+
+def tian_loop_gain(v_return, v_forward, i_probe):
+    """Loop gain T from the two runs of Tian's probe.
+
+    Run 1 injects 1 V between the driver side x and the load side y:
+    `v_return` is v(x) and `v_forward` is v(y). Run 2 injects 1 A into y:
+    `i_probe` is the current into the probe source's positive terminal (y).
+    """
+    v_return = np.asarray(v_return, dtype=complex)
+    v_forward = np.asarray(v_forward, dtype=complex)
+    i_probe = np.asarray(i_probe, dtype=complex)
+    if np.any(v_forward == 0) or np.any(i_probe == 1):
+        raise MeasureError("probe data has a zero denominator")
+    t_voltage = -v_return / v_forward
+    t_current = i_probe / (1.0 - i_probe)
+    return (t_voltage * t_current - 1.0) / (t_voltage + t_current + 2.0)
+
+
+def phase_margin(frequency, loop_gain, sign_frequency=100.0):
+    """Phase margin in degrees, and the dc gain and unity-gain frequency.
+
+    The margin is 0 unless the loop gain at `sign_frequency` is that of
+    negative feedback (real part positive), because a swapped loop shows the
+    same magnitude with a margin 180 degrees off.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 3 or frequency.size != loop_gain.size:
+        raise MeasureError("loop gain needs matching frequency points")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency does not increase")
+    if not frequency[0] <= sign_frequency <= frequency[-1]:
+        raise MeasureError(f"sweep does not hold {sign_frequency:g} Hz")
+
+    at_sign = np.interp(np.log(sign_frequency), np.log(frequency), loop_gain.real)
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+
+    below = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if magnitude[0] < 1.0 or below.size == 0:
+        raise MeasureError("loop gain never crosses unity inside the sweep")
+    k = below[0]
+    weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    log_f = math.log(frequency[k]) + weight * (math.log(frequency[k + 1]) - math.log(frequency[k]))
+    crossing_phase = phase[k] + weight * (phase[k + 1] - phase[k])
+
+    margin = 180.0 + crossing_phase if at_sign > 0 else 0.0
+    return {
+        "pm_deg": max(margin, 0.0),
+        "dc_gain_db": 20.0 * math.log10(magnitude[0]),
+        "ugf_hz": math.exp(log_f),
+        "negative_feedback": bool(at_sign > 0),
+    }
+
+
+def gain_at(frequency, loop_gain, at):
+    """Loop gain magnitude in dB at one frequency inside the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"sweep does not hold {at:g} Hz")
+    magnitude = np.interp(np.log(at), np.log(frequency), np.log(np.abs(loop_gain)))
+    return 20.0 * magnitude / math.log(10.0)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settling_time(time, signal, final, band, start, hold=0.0):
+    """Time from `start` until `signal` enters final +- band and stays there.
+
+    Fails when the signal is not inside the band for at least `hold` at the
+    end of the run, because then the run shows no settling at all.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise MeasureError("time and signal differ in length or are empty")
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start is outside the run")
+
+    after = time >= start
+    t = time[after]
+    outside = np.abs(signal[after] - final) > band
+    if outside[-1]:
+        raise MeasureError(f"signal ends {signal[-1] - final:+.4g} from final, outside the band")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if t[-1] - t[last + 1] < hold:
+        raise MeasureError(f"signal is inside the band for only {t[-1] - t[last + 1]:.3g} s at the end")
+    return float(t[last + 1] - start)
+
+
+def first_crossing(time, signal, level, rising=True):
+    """Time of the first crossing of `level` in the given direction."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if rising:
+        hits = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    if hits.size == 0:
+        raise MeasureError(f"signal never crosses {level:g}")
+    k = hits[0]
+    return float(time[k] + (time[k + 1] - time[k]) * (-signal[k]) / (signal[k + 1] - signal[k]))

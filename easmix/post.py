@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# post.py  Figures from the bench waveforms in SIGNOFF_DIR
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+from easmix import measure
+
+# ----------------------------------------------------------------------------
+# Bench constants
+# ----------------------------------------------------------------------------
+
+F_IF = 30e6
+F_RF = 2.43e9
+GAIN_WINDOW = (60e-9, 160e-9)       # three IF cycles once the common mode holds
+WAKE_BAND = 10e-3                   # common mode within 10 mV of final
+WAKE_HOLD = 0.1e-6                  # and held there to the end of the run
+LOOP_GAIN_AT = 10e3
+
+
+def gain_figures(folder):
+    time, (if_diff, rf_diff) = measure.read_real(os.path.join(folder, "gain.dat"), 2)
+    gain = measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *GAIN_WINDOW)
+    return {"gain_db": gain}
+
+
+def loop_figures(folder):
+    frequency, (v_return, v_forward, i_probe) = measure.read_complex(
+        os.path.join(folder, "loop.dat"), 3)
+    loop_gain = measure.tian_loop_gain(v_return, v_forward, i_probe)
+    margin = measure.phase_margin(frequency, loop_gain)
+    return {
+        "pm_deg": margin["pm_deg"],
+        "dc_gain_db": margin["dc_gain_db"],
+        "gain_10k_db": measure.gain_at(frequency, loop_gain, LOOP_GAIN_AT),
+        "ugf_mhz": margin["ugf_hz"] / 1e6,
+        "negative_feedback": 1.0 if margin["negative_feedback"] else 0.0,
+    }
+
+
+def wake_figures(folder):
+    final = read_scalar(os.path.join(folder, "final.dat"))
+    time, (enable, common_mode) = measure.read_real(os.path.join(folder, "wake.dat"), 2)
+    supply = read_scalar(os.path.join(folder, "vdd.dat"))
+    start = measure.first_crossing(time, enable, supply / 2, rising=True)
+    settle = measure.settling_time(time, common_mode, final, WAKE_BAND, start, WAKE_HOLD)
+    return {"wake_us": settle * 1e6, "final_cm_v": final}
+
+
+def read_scalar(path):
+    _, (values,) = measure.read_real(path, 1)
+    if values.size != 1:
+        raise measure.MeasureError(f"{path}: expected one value, found {values.size}")
+    return float(values[0])
+
+
+FIGURES = {"gain": gain_figures, "loop": loop_figures, "wake": wake_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m easmix.post")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+
+    try:
+        figures = FIGURES[args.bench](args.dir)
+    except measure.MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* easmix_core.spice  Gilbert cell core with common-mode sense
+* ----------------------------------------------------------------------------
+
+.subckt easmix_core VDD VSS RFGP RFGN LOGP LOGN IFP IFN CMS TG
+
+* ----------------------------------------------------------------------------
+* Tail
+* ----------------------------------------------------------------------------
+* L 0.5 for ro and leakage, 32 fingers of 5 um for the amplifier's range
+* at code 15, one finger's share matched by the TGP replica
+XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=160 l=0.5   nf=32
++      ad=23.2 as=24.65 pd=169.3 ps=179.9
+
+* ----------------------------------------------------------------------------
+* RF transconductance pair
+* ----------------------------------------------------------------------------
+* gm/Id 16 at 0.8 mA so gm keeps rising toward code 15, L 0.3 for ro
+* against the switch source impedance
+XRFP   XP   RFGP  S    VSS  sky130_fd_pr__nfet_01v8      w=200 l=0.3   nf=40
++      ad=29     as=30.45  pd=211.6   ps=222.18
+XRFN   XN   RFGN  S    VSS  sky130_fd_pr__nfet_01v8      w=200 l=0.3   nf=40
++      ad=29     as=30.45  pd=211.6   ps=222.18
+
+* ----------------------------------------------------------------------------
+* LO switching quad
+* ----------------------------------------------------------------------------
+* Low threshold keeps VB_LO clear of a 1.62 V supply. Width 80 (5 uA/um at
+* balance) commutates with the 0.3 V peak per side left by easmix_input.
+XSWA   IFP  LOGP  XP   VSS  sky130_fd_pr__nfet_01v8_lvt  w=80  l=0.15  nf=16
++      ad=11.6   as=13.05  pd=84.64   ps=95.22
+XSWB   IFN  LOGN  XP   VSS  sky130_fd_pr__nfet_01v8_lvt  w=80  l=0.15  nf=16
++      ad=11.6   as=13.05  pd=84.64   ps=95.22
+XSWC   IFN  LOGP  XN   VSS  sky130_fd_pr__nfet_01v8_lvt  w=80  l=0.15  nf=16
++      ad=11.6   as=13.05  pd=84.64   ps=95.22
+XSWD   IFP  LOGN  XN   VSS  sky130_fd_pr__nfet_01v8_lvt  w=80  l=0.15  nf=16
++      ad=11.6   as=13.05  pd=84.64   ps=95.22
+
+* ----------------------------------------------------------------------------
+* Loads and common-mode sense
+* ----------------------------------------------------------------------------
+* 690 ohm, 0.55 V drop at 0.8 mA
+XRLP   VDD  IFP   VSS  sky130_fd_pr__res_high_po_2p85  l=4.8
+XRLN   VDD  IFN   VSS  sky130_fd_pr__res_high_po_2p85  l=4.8
+* 4 kohm each, 2 kohm seen from CMS
+XRSP   IFP  CMS   VSS  sky130_fd_pr__res_high_po_1p41  l=16.2
+XRSN   IFN  CMS   VSS  sky130_fd_pr__res_high_po_1p41  l=16.2
+
+.ends easmix_core

@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Known answers for the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from easmix import measure
+
+
+def uneven_time(stop, points, seed=5):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    time = np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+    time[-1] = stop
+    return time
+
+
+# ----------------------------------------------------------------------------
+# Tone amplitude and gain
+# ----------------------------------------------------------------------------
+
+def test_tone_amplitude_picks_one_tone_out_of_three():
+    time = uneven_time(250e-9, 40000)
+    signal = (0.37 * np.sin(2 * math.pi * 30e6 * time + 0.4)
+              + 0.2 * np.sin(2 * math.pi * 2.4e9 * time)
+              + 0.05 + 0.1 * np.sin(2 * math.pi * 2.43e9 * time))
+    amplitude = measure.tone_amplitude(time, signal, 30e6, 150e-9, 250e-9)
+    assert amplitude == pytest.approx(0.37, rel=2e-3)
+
+
+def test_gain_has_the_sign_of_output_over_source():
+    time = uneven_time(250e-9, 60000)
+    output = 0.05 * np.sin(2 * math.pi * 30e6 * time)
+    source = 0.01 * np.sin(2 * math.pi * 2.43e9 * time)
+    gain = measure.conversion_gain_db(time, output, source, 30e6, 2.43e9, 150e-9, 250e-9)
+    assert gain == pytest.approx(20 * math.log10(5), abs=0.02)
+
+    swapped = 0.01 * np.sin(2 * math.pi * 30e6 * time)
+    larger = 0.05 * np.sin(2 * math.pi * 2.43e9 * time)
+    assert measure.conversion_gain_db(time, swapped, larger, 30e6, 2.43e9, 150e-9, 250e-9) \
+        == pytest.approx(-20 * math.log10(5), abs=0.02)
+
+
+def test_tone_amplitude_refuses_part_cycles_and_outside_windows():
+    time = np.linspace(0, 250e-9, 5001)
+    signal = np.sin(2 * math.pi * 30e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, signal, 30e6, 150e-9, 240e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(time, signal, 30e6, 200e-9, 300e-9)
+
+
+def test_average_of_a_ramp():
+    time = uneven_time(1.0, 1000)
+    assert measure.average(time, 3 * time, 0.2, 0.6) == pytest.approx(1.2, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Loop margin
+# ----------------------------------------------------------------------------
+
+def single_pole(frequency, dc_gain, pole):
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+def test_phase_margin_of_one_pole_and_two_poles():
+    frequency = np.logspace(1, 9, 321)
+    margin = measure.phase_margin(frequency, single_pole(frequency, 100.0, 1e3))
+    assert margin["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(99.995)), abs=0.2)
+    assert margin["ugf_hz"] == pytest.approx(99.995e3, rel=0.01)
+    assert margin["dc_gain_db"] == pytest.approx(40.0, abs=0.01)
+
+    two = single_pole(frequency, 1000.0, 1e3) / (1 + 1j * frequency / 1e6)
+    # unity near 786 kHz, where the second pole takes 38.2 degrees
+    assert measure.phase_margin(frequency, two)["pm_deg"] == pytest.approx(51.8, abs=0.5)
+
+
+def test_phase_margin_is_zero_for_positive_feedback():
+    frequency = np.logspace(1, 9, 321)
+    loop = single_pole(frequency, 100.0, 1e3)
+    assert measure.phase_margin(frequency, -loop)["pm_deg"] == 0.0
+    assert measure.phase_margin(frequency, -loop)["negative_feedback"] is False
+
+
+def test_phase_margin_needs_a_unity_crossing():
+    frequency = np.logspace(1, 4, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, single_pole(frequency, 100.0, 1e3))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, single_pole(frequency, 0.5, 1e3))
+
+
+def test_tian_combination_of_an_ideal_voltage_loop():
+    # Driver of gain -A and output resistance ro into a load rin: T = A rin/(rin+ro)
+    gain, ro, rin = 1000.0, 100.0, 1000.0
+    # voltage run: v(y) - v(x) = 1 and v(x) = -A v(y) - ro v(y)/rin
+    v_forward = np.array([1 / (1 + gain + ro / rin)])
+    v_return = v_forward - 1.0
+    # current run: node voltage v, driver current (-A v - v)/ro, load v/rin
+    v = 1 / (1 / rin + (1 + gain) / ro)
+    i_probe = np.array([1 - v / rin])
+    loop = measure.tian_loop_gain(v_return, v_forward, i_probe)
+    assert loop[0].real == pytest.approx(gain * rin / (rin + ro), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 2e-6, 20001)
+    start = 0.2e-6
+    signal = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / 100e-9))
+    settle = measure.settling_time(time, signal, 1.0, 0.01, start)
+    assert settle == pytest.approx(100e-9 * math.log(100), rel=0.01)
+
+
+def test_settling_time_fails_when_the_band_is_never_held():
+    time = np.linspace(0, 2e-6, 2001)
+    stuck = np.full_like(time, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, stuck, 1.25, 0.01, 0.2e-6)
+    ringing = 1.25 + 0.05 * np.sin(2 * math.pi * 5e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, ringing, 1.25, 0.01, 0.2e-6, hold=0.1e-6)
+
+
+def test_first_crossing_in_both_directions():
+    time = np.linspace(0, 1, 101)
+    ramp = time * 2
+    assert measure.first_crossing(time, ramp, 0.9) == pytest.approx(0.45)
+    assert measure.first_crossing(time, 2 - ramp, 0.9, rising=False) == pytest.approx(0.55)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, ramp, 3.0)
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def test_reading_missing_garbled_and_short_files(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" 0.0 1.0 2.0\n 1.0 3.0 4.0\n")
+    time, (first, second) = measure.read_real(str(good), 2)
+    assert list(second) == [2.0, 4.0]
+
+    with pytest.raises(measure.MeasureError):
+        measure.read_real(str(tmp_path / "missing.dat"), 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" 0.0 1.0 2.0\n 1.0 nan? 4.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_real(str(garbled), 2)
+    short = tmp_path / "short.dat"
+    short.write_text(" 0.0 1.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_real(str(short), 2)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_real(str(empty), 2)

@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# test_open_loop.py  The opened top level keeps every block and load
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import open_loop  # noqa: E402
+
+TOP = os.path.join(os.path.dirname(__file__), "..", "spice", "easmix.spice")
+
+
+def test_only_the_amplifier_output_moves():
+    text = open(TOP).read()
+    opened = open_loop.open_loop(text)
+    assert ".subckt easmix_open" in opened and opened.rstrip().endswith(".ends easmix_open")
+    assert "TGP TGA easmix_erramp" in opened
+    assert "TGA TG\n" in opened
+    assert len(opened.splitlines()) == len(text.splitlines())
+    assert opened.count("\ncw_") == text.count("\ncw_")
+
+
+def test_a_top_level_without_the_amplifier_fails():
+    with pytest.raises(ValueError):
+        open_loop.open_loop(".subckt easmix VDD VSS\n.ends easmix\n")
