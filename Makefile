@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff clean
+.PHONY: all build test gain signoff trim-sweep clean
 
 all: build
 
@@ -54,6 +54,20 @@ gain: $(VENV)/stamp build
 
 signoff: $(VENV)/stamp build
 	signoff run $(CONFIG)
+
+# All 16 codes on transistors at 1.8 V and 27 C in each process corner, recorded
+# in runs/. Fails when a step is not between 0 and 0.3 dB.
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+trim-sweep: $(VENV)/stamp build
+	mkdir -p runs
+	status=0; for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) gain --corner $$corner --at code=$(CODES) --at vdd=1.8 --at temp=27 \
+	        --samples 0 > build/trim_sweep_$$corner.log; \
+	    $(PYTHON) -m easmix.sweep build/trim_sweep_$$corner.log > runs/trim_sweep_$$corner.txt \
+	        || status=1; \
+	    cat runs/trim_sweep_$$corner.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref en trim0 trim1 trim2 trim3 easmix
 .control
 set num_threads=1
 set wr_singlescale
-save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd) i(viref)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd) i(viref) v(xdut.vref)
 tran 10p 160n 0 10p
 
 let if_diff = v(ifp) - v(ifn)
@@ -19,10 +19,16 @@ wrdata gain.dat if_diff rf_diff
 * power over the gain window, the IREF pin counted at VDD
 let supply_power = -i(vdd)*v(vdd) + i(viref)*v(vdd)
 meas tran power_w avg supply_power from=60n to=160n
-meas tran cm_v avg v(ifp) from=60n to=160n
 let power_mw = power_w*1000
 echo "power_mw = $&power_mw"
-echo "ifp_dc_v = $&cm_v"
+
+* common mode held with the LO running: IF common mode less its target
+let common_mode = (v(ifp)+v(ifn))/2
+meas tran cm_avg avg common_mode from=60n to=160n
+meas tran vref_avg avg v(xdut.vref) from=60n to=160n
+let cm_error_mv = (cm_avg - vref_avg)*1000
+echo "cm_v = $&cm_avg"
+echo "cm_error_mv = $&cm_error_mv"
 quit
 .endc
 .end

@@ -15,8 +15,10 @@ iprobe  0    tg   dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 op
-let tail_vds = v(xdut.xerramp.tail) - v(vdd)
+* the amplifier tail's source-drain voltage, printed as a magnitude
+let tail_vsd = v(vdd) - v(xdut.xerramp.tail)
 let tg_v = v(tg)
+echo "tail_vsd_v = $&tail_vsd"
 echo "tg_v = $&tg_v"
 
 ac dec 20 10 1g

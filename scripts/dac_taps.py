@@ -2,19 +2,39 @@
 # ----------------------------------------------------------------------------
 # dac_taps.py  Segment values of the tapered trim string
 # ----------------------------------------------------------------------------
-"""Print the easmix_dac string segments as res_high_po_2p85 pieces.
+"""Type out the easmix_dac string segments as res_high_po_2p85 pieces.
 
 Every segment is made of pieces of one width and of lengths close to
 PIECE_LENGTH, in series or in parallel, so that the share of head resistance
 is nearly the same in every segment and the tap ratios track across corners.
+
+The taps follow the gain curve of the whole mixer on transistors. GAIN_CURVE
+holds (Vd/VDD, gain) from gain bench runs at tt, 1.8 V, 27 C at all codes of
+the previous string. It is interpolated in log(Vd) and inverted for the wanted
+gain at each code, so a new sweep refines it.
+
+With --write FILE the lines between the string markers of FILE are replaced.
 """
 
 import math
+import sys
+
+import numpy as np
 
 BETA_MID = 0.3056          # Vd / VDD at code 8
-EXPONENT = 0.63            # gain exponent in Vd
-STEP_UP_DB = 0.293         # codes 9 to 15
-STEP_DOWN_DB = 0.27        # codes 0 to 7
+STEP_UP_DB = 0.289         # codes 9 to 15
+STEP_DOWN_DB = 0.269       # codes 0 to 7
+
+# gain bench, tt, 1.8 V, 27 C, schematic, all codes of the fifth string
+GAIN_CURVE = [
+    (0.2144, 8.765), (0.2238, 9.035), (0.2337, 9.303), (0.2442, 9.574),
+    (0.2552, 9.842), (0.2668, 10.112), (0.2789, 10.380), (0.2920, 10.651),
+    (0.3056, 10.919), (0.3214, 11.209), (0.3383, 11.497), (0.3568, 11.787),
+    (0.3772, 12.076), (0.4002, 12.366), (0.4292, 12.668), (0.4780, 12.943),
+]
+
+BEGIN = "* begin string, typed out by scripts/dac_taps.py"
+END = "* end string"
 
 STRING_OHMS = 5000.0       # VDD to VSS at tt, 27 C, foot switch included
 FOOT_SWITCH_OHMS = 19.0    # nfet_01v8 w=40 l=0.15, Vgs 1.8 V, tt
@@ -36,11 +56,19 @@ def piece_length(ohms):
 
 
 def beta(code):
+    """Vd/VDD that gives the wanted gain step from code 8 on the measured curve."""
+    logs = np.log([point[0] for point in GAIN_CURVE])
+    gains = np.array([point[1] for point in GAIN_CURVE])
+    if np.any(np.diff(gains) <= 0):
+        raise ValueError("GAIN_CURVE must rise with Vd")
     if code >= 8:
-        gain_db = STEP_UP_DB * (code - 8)
+        wanted = STEP_UP_DB * (code - 8)
     else:
-        gain_db = -STEP_DOWN_DB * (8 - code)
-    return BETA_MID * 10 ** (gain_db / (20 * EXPONENT))
+        wanted = -STEP_DOWN_DB * (8 - code)
+    wanted += np.interp(math.log(BETA_MID), logs, gains)
+    if not gains[0] <= wanted <= gains[-1]:
+        raise ValueError(f"code {code}: {wanted:.3f} dB is outside the measured curve")
+    return math.exp(np.interp(wanted, gains, logs))
 
 
 def segments():
@@ -66,26 +94,43 @@ def realise(ohms):
     return series, parallel, length
 
 
-def main():
+def string_lines():
     betas, values = segments()
-    print("* code  beta     VREF/VDD")
-    for code, value in enumerate(betas):
-        print(f"*  {code:2d}   {value:.4f}   {1 - value:.4f}")
-    print()
+    lines = [BEGIN]
+    labels = {"top": "VDD to tap 0", "bottom": "tap 15 to foot"}
     for name, upper, lower, ohms in values:
         series, parallel, length = realise(ohms)
-        actual = piece_ohms(length) * series / parallel
-        print(f"* {name:7s} {ohms:8.1f} ohm  {series} series x {parallel} parallel,"
-              f" l={length:.2f}  ({actual:.1f} ohm, head share"
-              f" {HEAD_OHMS / piece_ohms(length):.2f})")
+        label = labels.get(name) or f"tap {name[4:]} to {int(name[4:]) + 1}"
+        lines.append(f"* {label}, {ohms:.1f} ohm")
         for index in range(series):
             top = upper if index == 0 else f"{name}_{index}"
             bottom = lower if index == series - 1 else f"{name}_{index + 1}"
             for branch in range(parallel):
                 suffix = f"{index}" if parallel == 1 else f"{branch}"
-                print(f"xr{name}_{suffix} {top} {bottom} VSS"
-                      f" sky130_fd_pr__res_high_po_2p85 l={length:.2f}")
+                lines.append(f"{'xr' + name + '_' + suffix:<11} {top:<9} {bottom:<9} VSS"
+                             f"  sky130_fd_pr__res_high_po_2p85 l={length:.2f}")
+    lines.append(END)
+    return betas, lines
+
+
+def main(argv):
+    betas, lines = string_lines()
+    for code, value in enumerate(betas):
+        print(f"code {code:2d}  beta {value:.4f}  VREF/VDD {1 - value:.4f}")
+    if len(argv) == 3 and argv[1] == "--write":
+        with open(argv[2]) as handle:
+            text = handle.read().split("\n")
+        if text.count(BEGIN) != 1 or text.count(END) != 1:
+            print(f"dac_taps.py: {argv[2]} needs one pair of string markers", file=sys.stderr)
+            return 1
+        first, last = text.index(BEGIN), text.index(END)
+        with open(argv[2], "w") as handle:
+            handle.write("\n".join(text[:first] + lines + text[last + 1:]))
+    elif len(argv) != 1:
+        print("usage: dac_taps.py [--write easmix_dac.spice]", file=sys.stderr)
+        return 2
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))

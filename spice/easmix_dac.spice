@@ -12,107 +12,111 @@
 * from scripts/dac_taps.py. The bottom segment is short by the foot switch's
 * 19 ohm.
 
-* VDD to tap 0, 1029.7 ohm
-xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_2p85 l=1.76
-xrtop_1     top_1     top_2     VSS  sky130_fd_pr__res_high_po_2p85 l=1.76
-xrtop_2     top_2     tap0      VSS  sky130_fd_pr__res_high_po_2p85 l=1.76
-* tap 0 to 1, 52.1 ohm
-xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-xrstep0_3   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
-* tap 1 to 2, 54.7 ohm
-xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-* tap 2 to 3, 57.5 ohm
-xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-* tap 3 to 4, 60.4 ohm
-xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-* tap 4 to 5, 63.4 ohm
-xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=2.08
-xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=2.08
-xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=2.08
-xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=2.08
-xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=2.08
-xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=2.08
-* tap 5 to 6, 66.7 ohm
-xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.25
-xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.25
-xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.25
-xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.25
-xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.25
-xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.25
-* tap 6 to 7, 70.0 ohm
-xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
-xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
-xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
-xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
-xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
-* tap 7 to 8, 73.6 ohm
-xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
-xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
-xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
-xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
-xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
-* tap 8 to 9, 84.0 ohm
-xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=1.69
-xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=1.69
-xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=1.69
-xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=1.69
-* tap 9 to 10, 88.7 ohm
-xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.86
-xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.86
-xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.86
-xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.86
-* tap 10 to 11, 93.5 ohm
-xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
-xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
-xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
-xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
-* tap 11 to 12, 98.7 ohm
-xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.21
-xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.21
-xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.21
-xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.21
-* tap 12 to 13, 104.1 ohm
-xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=2.40
-xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=2.40
-xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=2.40
-xrstep12_3  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=2.40
-* tap 13 to 14, 109.8 ohm
-xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=1.64
-xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=1.64
-xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=1.64
-* tap 14 to 15, 115.9 ohm
-xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
-xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
-xrstep14_2  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
-* tap 15 to foot, 2758.2 ohm
-xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
-xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
-xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
-xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
-xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
-xrbottom_5  bottom_5  bottom_6  VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
-xrbottom_6  bottom_6  foot      VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
+* begin string, typed out by scripts/dac_taps.py
+* VDD to tap 0, 1072.3 ohm
+xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_2p85 l=1.88
+xrtop_1     top_1     top_2     VSS  sky130_fd_pr__res_high_po_2p85 l=1.88
+xrtop_2     top_2     tap0      VSS  sky130_fd_pr__res_high_po_2p85 l=1.88
+* tap 0 to 1, 46.8 ohm
+xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_3   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+xrstep0_7   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.03
+* tap 1 to 2, 49.7 ohm
+xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.80
+* tap 2 to 3, 52.1 ohm
+xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+* tap 3 to 4, 55.2 ohm
+xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
+* tap 4 to 5, 57.8 ohm
+xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
+xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
+xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
+xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
+xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
+xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.79
+* tap 5 to 6, 60.7 ohm
+xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+* tap 6 to 7, 65.0 ohm
+xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
+xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
+xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
+xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
+xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
+xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
+* tap 7 to 8, 68.2 ohm
+xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
+xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
+xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
+xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
+xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
+* tap 8 to 9, 78.7 ohm
+xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
+xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
+xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
+xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
+xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.20
+* tap 9 to 10, 84.8 ohm
+xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.72
+xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.72
+xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.72
+xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.72
+* tap 10 to 11, 92.2 ohm
+xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.98
+xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.98
+xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.98
+xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.98
+* tap 11 to 12, 102.0 ohm
+xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+* tap 12 to 13, 114.5 ohm
+xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.76
+xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.76
+xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.76
+* tap 13 to 14, 138.4 ohm
+xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.39
+xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.39
+xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.39
+* tap 14 to 15, 250.5 ohm
+xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=0.94
+* tap 15 to foot, 2591.9 ohm
+xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+xrbottom_5  bottom_5  bottom_6  VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+xrbottom_6  bottom_6  foot      VSS  sky130_fd_pr__res_high_po_2p85 l=1.99
+* end string
 
 * ----------------------------------------------------------------------------
 * Foot switch
