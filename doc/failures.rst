@@ -21,3 +21,60 @@ a tail Vsd of 0.20 V against a vdsat of 0.26 V. The tail was doubled to
 w=160 um (32 fingers), which lowers TG at code 15 by about 0.1 V, and the PBIAS
 diode and the amplifier tail were made four times wider at the same current,
 which lowers the tail's vdsat.
+
+2. Trim span above code 8 short of 2 dB
+=======================================
+
+The first core held the upper span to +1.84 dB at tt (block runs with an ideal
+common-mode loop), against +2.05 dB in the plan, because the RF pair's gm
+grows more slowly with current than the plan's exponent assumed. The first
+string, built from that exponent, gave +1.87 dB on the whole mixer (gain
+bench at codes 0, 8 and 15, tt, 1.8 V, 27 C). The string is now typed out by
+scripts/dac_taps.py from the gain measured at every code, and the code-15 tap
+was moved up to Vd = 0.478 VDD. The upper span is +2.02 dB at tt. Beyond that
+tap the gain flattens, because the switches and the tail run out of headroom.
+
+3. Trim steps above 0.3 dB near the top code
+============================================
+
+The first string refitted to three measured codes gave steps of 0.32 dB
+between codes 8 and 12 and 0.16 dB between codes 14 and 15 (16-code sweep at
+tt, 1.8 V, 27 C), because the gain curve bends near code 15 and a quadratic
+through three points misses the bend. The taps are now placed by
+interpolating the gain measured at all 16 codes of the previous string. After
+three such sweeps every step lies between 0.268 and 0.291 dB at tt.
+
+4. Bias reference noise at TG through an unbalanced amplifier
+=============================================================
+
+The first noise runs (noise bench, tt, code 15, 85 C) gave a closed-loop
+common-mode noise of 48 nV/rtHz against 257 nV/rtHz held, 14.5 dB, and
+-8.1 dB at ss, 1.62 V, 85 C, where the loop lost regulation. A per-device
+breakdown showed the flicker noise of the IREF diode and the PBIAS sink on
+top. It reached TG through the amplifier tail, because the mirror diode's
+15 kohm source resistor lifted the diode side above TG at code 15, which left
+the sense-side input device with under 0.2 V of Vsd (in triode at ss, hot).
+The pair then split tail current unevenly. The source resistors were cut to
+5 kohm, the reference chain and the shift sinks were given four times the
+gate area at the same ratios, the input pair was widened to 450 um and the
+compensation grew to 14 plates. Code 15 now passes at every corner.
+
+5. Common-mode noise ratio short at code 0
+==========================================
+
+At code 0 the ratio stays near 18 dB at 27 C and 16 dB at 85 C at every
+corner (noise bench). The held noise is low there, because the tail carries
+only about 1.1 mA, while the loop's own noise is set by the amplifier's
+channel thermal noise at 20 uA a side. Doubling the amplifier current, which
+the current budget does not allow, gained about 0.5 dB. The row is pending.
+
+6. Upper trim span short at the slow corner
+===========================================
+
+At ss, 1.8 V, 27 C the gain rises only 1.63 dB from code 8 to code 15 (gain
+bench at codes 8 and 15), against 2.02 dB at tt and 2.02 dB at ff. At code 15
+the RF pair is left with 0.185 V of Vds against a vdsat of 0.114 V at balance,
+and the LO swing lifts the quad sources further. Raising VB_LO by 60 mV to give
+the pair more room lowered the code-15 gain by 0.27 dB at tt and 0.6 dB at ss,
+because the switches then lose headroom with the LO running, so it was undone.
+The row is pending.

@@ -10,14 +10,15 @@
 * lvt so that the switch stays on with the diode at 0.8 V and VDD at 1.62 V,
 * l 0.5 to keep its off leakage near 0.2 nA at ff, 85 C
 xsw      IREF   ENA    nref   VSS  sky130_fd_pr__nfet_01v8_lvt  w=5     l=0.5         ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 10 uA diode, 5 um fingers and l 2 like NBIAS
-xref     nref   nref   VSS    VSS  sky130_fd_pr__nfet_01v8      w=5     l=2           ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 uA diode, l 4 and 40 um2 because its flicker reaches the amplifier
+* tail through PBIAS
+xref     nref   nref   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=4     nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * ----------------------------------------------------------------------------
 * PBIAS and NBIAS
 * ----------------------------------------------------------------------------
-* 20 uA from the reference, twice its width
-xpsink   PBIAS  nref   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=2     nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 20 uA from the reference, twice its width at the same l
+xpsink   PBIAS  nref   VSS    VSS  sky130_fd_pr__nfet_01v8      w=20    l=4     nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 * PBIAS diode, 20 uA in 40 um so the amplifier tail needs little Vsd
 xpdio    PBIAS  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=40    l=2     nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 40 uA into NBIAS, twice the PBIAS diode
@@ -50,7 +51,7 @@ xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=49.9
 * The switch sits on the drain side, since at the source it would
 * degenerate the mirror.
 xwsw     pwk    WAKE   wsink  VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwsink   wsink  nref   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=2     nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
+xwsink   wsink  nref   VSS    VSS  sky130_fd_pr__nfet_01v8      w=20    l=4     nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 xwdio    pwk    pwk    VDD    VDD  sky130_fd_pr__pfet_01v8      w=5     l=0.5         ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwoff    pwk    WAKE   VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15        ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 180 uA feeds, nine fingers of the wake reference

@@ -14,31 +14,33 @@ XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8      w=80  l=2    nf=16
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* W/L 100 lifts the tail node above TG at code 15, L 3 for flicker and ro.
+* W/L 150 for gm, because the pair's channel noise sets the loop's floor
+* at code 0. L 3 for flicker and ro.
 * The wells go to VDD, not to TAIL, because the body effect then shrinks
 * the tail node's travel over the codes by a fifth, which the tail's
 * headroom at code 0 needs.
-XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=300 l=3    nf=60
-+      ad=43.5   as=44.95  pd=317.4   ps=327.98
-XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=300 l=3    nf=60
-+      ad=43.5   as=44.95  pd=317.4   ps=327.98
+XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=450 l=3    nf=90
++      ad=65.25  as=66.7   pd=476.1   ps=486.68
+XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=450 l=3    nf=90
++      ad=65.25  as=66.7   pd=476.1   ps=486.68
 
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* 15 kohm degeneration (0.3 V) lets the resistors, not the gates, set the
-* mirror's current noise, so the gates stay small and the pole near 28 MHz
+* 5 kohm degeneration (0.1 V) keeps MD low. With 0.3 V the diode side put
+* XPS in triode at code 15 (ss, 1.62 V, 85 C), and the unbalanced pair then
+* passed its tail current noise, and with it the PBIAS noise, to TG.
 XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2    nf=4
 +      ad=2.9    as=4.35   pd=21.16   ps=31.74
 XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2    nf=4
 +      ad=2.9    as=4.35   pd=21.16   ps=31.74
-XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=30
-XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=30
+XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=10
+XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=10
 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 21.8 pF for the dominant pole, twelve 30 x 30 um units
+* 25.4 pF for the dominant pole, fourteen 30 x 30 um units
 XC0    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC1    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC2    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
@@ -51,6 +53,8 @@ XC8    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC9    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC10   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC11   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC12   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC13   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
