@@ -41,8 +41,10 @@ The first string refitted to three measured codes gave steps of 0.32 dB
 between codes 8 and 12 and 0.16 dB between codes 14 and 15 (16-code sweep at
 tt, 1.8 V, 27 C), because the gain curve bends near code 15 and a quadratic
 through three points misses the bend. The taps are now placed by
-interpolating the gain measured at all 16 codes of the previous string. After
-three such sweeps every step lies between 0.268 and 0.291 dB at tt.
+interpolating the gain measured at all 16 codes of earlier strings. After
+three such sweeps every step lay between 0.268 and 0.291 dB at tt, but the
+sweeps at the other corners showed 0.36 dB at ff_hot and a falling step at
+ss_cold between codes 14 and 15 (see the next entry).
 
 4. Bias reference noise at TG through an unbalanced amplifier
 =============================================================
@@ -71,10 +73,30 @@ the current budget does not allow, gained about 0.5 dB. The row is pending.
 6. Upper trim span short at the slow corner
 ===========================================
 
-At ss, 1.8 V, 27 C the gain rises only 1.63 dB from code 8 to code 15 (gain
-bench at codes 8 and 15), against 2.02 dB at tt and 2.02 dB at ff. At code 15
-the RF pair is left with 0.185 V of Vds against a vdsat of 0.114 V at balance,
-and the LO swing lifts the quad sources further. Raising VB_LO by 60 mV to give
-the pair more room lowered the code-15 gain by 0.27 dB at tt and 0.6 dB at ss,
-because the switches then lose headroom with the LO running, so it was undone.
-The row is pending.
+At ss, 1.8 V, 27 C the gain first rose only 1.66 dB from code 8 to code 15
+(CI sign-off run), and fell by 0.004 dB from code 14 to code 15 (make
+trim-sweep), against 2.03 dB at tt. At code 15 the output common mode is
+0.94 V. When the LO drives one switch of a pair fully on, the quad source
+follows its gate up, and the switches run out of Vds. Two attempts were made.
+
+* VB_LO 60 mV higher, for more RF-pair Vds: the code-15 gain fell by 0.27 dB
+  at tt and 0.6 dB at ss, because the switches lost more room. Undone.
+* VB_RF and VB_LO both 50 mV lower, which leaves the RF-pair Vds alone and
+  gives the switches the room: with the same string the ss span rose to
+  2.08 dB, and the step from code 14 to 15 grew to 0.41 dB at tt, so the
+  string was retapered from two more 16-code sweeps.
+
+The gain's slope against Vd differs between the corners, so one string
+cannot give every corner both steps under 0.3 dB and 2 dB of upper span. The
+string now aims at 0.292 dB steps at tt. The results of the last sweep are in
+runs/, and the rows that still miss are pending.
+
+7. Common-mode dip during wake-up
+=================================
+
+The wake runs of the CI sign-off run settle within 0.58 to 0.64 us, but the
+waveforms show the outputs held at the preset level until about 0.7 us and,
+at ss_cold, code 0, a dip to 0.81 V against a final 1.27 V before settling.
+NBIAS, which now carries about 32 pF of shift-sink gate, is still rising when
+WAKE ends, so the amplifier first acts on followers that are not yet biased.
+The row is met. A wake-time boost of NBIAS is pending.

@@ -10,7 +10,7 @@ is nearly the same in every segment and the tap ratios track across corners.
 
 The taps follow the gain curve of the whole mixer on transistors. GAIN_CURVE
 holds (Vd/VDD, gain) from gain bench runs at tt, 1.8 V, 27 C at all codes of
-the previous string. It is interpolated in log(Vd) and inverted for the wanted
+earlier strings. It is interpolated in log(Vd) and inverted for the wanted
 gain at each code, so a new sweep refines it.
 
 With --write FILE the lines between the string markers of FILE are replaced.
@@ -22,15 +22,19 @@ import sys
 import numpy as np
 
 BETA_MID = 0.3056          # Vd / VDD at code 8
-STEP_UP_DB = 0.289         # codes 9 to 15
+STEP_UP_DB = 0.292         # codes 9 to 15
 STEP_DOWN_DB = 0.269       # codes 0 to 7
 
-# gain bench, tt, 1.8 V, 27 C, schematic, all codes of the fifth string
+# gain bench, tt, 1.8 V, 27 C, schematic, all codes of the fifth and the
+# sixth string, both with VB_RF and VB_LO 50 mV lower, merged
 GAIN_CURVE = [
-    (0.2144, 8.765), (0.2238, 9.035), (0.2337, 9.303), (0.2442, 9.574),
-    (0.2552, 9.842), (0.2668, 10.112), (0.2789, 10.380), (0.2920, 10.651),
-    (0.3056, 10.919), (0.3214, 11.209), (0.3383, 11.497), (0.3568, 11.787),
-    (0.3772, 12.076), (0.4002, 12.366), (0.4292, 12.668), (0.4780, 12.943),
+    (0.2145, 8.728), (0.2150, 8.741), (0.2238, 8.996), (0.2243, 9.009),
+    (0.2338, 9.268), (0.2343, 9.278), (0.2442, 9.539), (0.2446, 9.546),
+    (0.2552, 9.811), (0.2555, 9.814), (0.2668, 10.082), (0.2670, 10.083),
+    (0.2789, 10.351), (0.2920, 10.622), (0.3056, 10.890), (0.3213, 11.186),
+    (0.3383, 11.479), (0.3386, 11.480), (0.3567, 11.773), (0.3571, 11.775),
+    (0.3771, 12.070), (0.3774, 12.071), (0.3999, 12.365), (0.4000, 12.370),
+    (0.4259, 12.661), (0.4277, 12.684), (0.4611, 12.980), (0.4778, 13.089),
 ]
 
 BEGIN = "* begin string, typed out by scripts/dac_taps.py"

@@ -38,8 +38,8 @@ xlofeed  VB_LO  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=40    l=2     
 xrfrep   VB_RF  VB_RF  srf    VSS  sky130_fd_pr__nfet_01v8      w=2.5   l=0.15        ad=0.725 as=0.725 pd=5.58 ps=5.58
 xlorep   VB_LO  VB_LO  slo    VSS  sky130_fd_pr__nfet_01v8      w=2.5   l=0.15        ad=0.725 as=0.725 pd=5.58 ps=5.58
 * IR drops, 20 kohm for VB_RF and 24 kohm for VB_LO
-xrrf     srf    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=41
-xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=49.9
+xrrf     srf    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=35.7
+xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=44.6
 
 * ----------------------------------------------------------------------------
 * Gate bias boost during wake
@@ -62,8 +62,8 @@ xrfrep9  VB_RF  VB_RF  srfw   VSS  sky130_fd_pr__nfet_01v8      w=22.5  l=0.15  
 xlorep9  VB_LO  VB_LO  slow   VSS  sky130_fd_pr__nfet_01v8      w=22.5  l=0.15  nf=9  ad=3.625 as=3.625 pd=27.9 ps=27.9
 * about one ninth of the IR resistors, set so that each line moves by
 * less than 20 mV when WAKE falls
-xrrfw    srfw   drfw   VSS  sky130_fd_pr__res_high_po_0p69 l=3.5
-xrlow    slow   dlow   VSS  sky130_fd_pr__res_high_po_0p69 l=5.2
+xrrfw    srfw   drfw   VSS  sky130_fd_pr__res_high_po_0p69 l=3.05
+xrlow    slow   dlow   VSS  sky130_fd_pr__res_high_po_0p69 l=4.65
 * switches, about 80 ohm
 xrfwsw   drfw   WAKE   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
 xlowsw   dlow   WAKE   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -24,14 +24,20 @@ def test_gain_from_a_written_run(tmp_path, capsys):
     assert abs(value - 20 * math.log10(3.55)) < 0.02
 
 
+WAKE_TIME = np.linspace(0, 2.5e-6, 2501)
+EDGE = 0.2e-6
+
+
+def write_wake(folder, common_mode, final=1.25):
+    enable = np.where(WAKE_TIME < EDGE, 0.0, 1.8)
+    write(folder / "wake.dat", [WAKE_TIME, enable, common_mode])
+    write(folder / "final.dat", [[0.0], [final]])
+    write(folder / "vdd.dat", [[0.0], [1.8]])
+
+
 def test_wake_from_a_written_run(tmp_path, capsys):
-    time = np.linspace(0, 2.5e-6, 2501)
-    edge = 0.2e-6
-    enable = np.where(time < edge, 0.0, 1.8)
-    common_mode = np.where(time < edge, 1.8, 1.25 + 0.55 * np.exp(-(time - edge) / 0.1e-6))
-    write(tmp_path / "wake.dat", [time, enable, common_mode])
-    write(tmp_path / "final.dat", [[0.0], [1.25]])
-    write(tmp_path / "vdd.dat", [[0.0], [1.8]])
+    decay = 1.25 + 0.55 * np.exp(-(WAKE_TIME - EDGE) / 0.1e-6)
+    write_wake(tmp_path, np.where(WAKE_TIME < EDGE, 1.8, decay))
     assert post.main(["wake", "--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     value = float(printed.split("wake_us =")[1].split()[0])
@@ -39,11 +45,7 @@ def test_wake_from_a_written_run(tmp_path, capsys):
 
 
 def test_wake_fails_when_the_outputs_never_move(tmp_path, capsys):
-    time = np.linspace(0, 2.5e-6, 2501)
-    enable = np.where(time < 0.2e-6, 0.0, 1.8)
-    write(tmp_path / "wake.dat", [time, enable, np.full_like(time, 1.8)])
-    write(tmp_path / "final.dat", [[0.0], [1.25]])
-    write(tmp_path / "vdd.dat", [[0.0], [1.8]])
+    write_wake(tmp_path, np.full_like(WAKE_TIME, 1.8))
     assert post.main(["wake", "--dir", str(tmp_path)]) == 1
     assert "outside the band" in capsys.readouterr().err
 

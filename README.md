@@ -58,7 +58,42 @@ The macro has these pins. Digital pins are 1.8 V CMOS from the same supply.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of CI (`signoff run
+signoff/easmix.toml` on a clean clone), on the schematic with estimated wire
+loads, since no block is drawn yet. The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+85 C, low). Rows marked at 1.8 V and 27 C run each process corner there. The
+table gives the worst value over every corner and temperature that a row
+names.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain at code 8, tt | 10 to 12 dB | 10.90 dB | tt | met |
+| Gain at code 8, every corner, -40 to 85 C | >= 8 dB | 9.32 dB (9.32 to 12.33) | ss_cold, 85 C | met |
+| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.86 dB | tt | met |
+| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.90 dB (codes 8, 7, 10) | ss_cold | met |
+| Span from code 8 down to code 0 | >= 2 dB | 2.13 dB | ff_hot | met |
+| Span from code 8 up to code 15 | >= 2 dB | 1.66 dB (2.03 at tt, 2.02 at ff_hot) | ss_cold | missed, pending |
+| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 16.4 dB (16.4 to 26.9) | ss_cold, code 0, 85 C | missed, pending |
+| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 20.26 dB | tt | met |
+| Loop phase margin, codes 0 and 15 | >= 50 deg | 60.7 deg | ss_cold, code 15, -40 C | met |
+| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.64 us | ss_cold, code 0 | met |
+| Supply power at code 8, LO running | <= 8 mW | 4.15 mW | tt | met |
+| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0063 uA | ff_hot | met |
+| Model rows, largest trim step, IIP3 | | not built | | pending |
+| Logic testbench, reset test, flow | | not built | | pending |
+
+The noise figures are estimates from .noise with the LO held at balance,
+because ngspice has no periodic noise analysis. The trim search landed code 8
+at tt, code 7 at ss_cold and code 10 at ff_hot. The whole CI run, tests and
+sign-off, took 706 s of wall time on 8 cores.
+
+The recorded sweep of all 16 codes (`make trim-sweep`, schematic, 1.8 V and
+27 C) is in `runs/`. At tt every step lies between 0.268 and 0.291 dB.
+
+Every open item is listed in `signoff/pending`, which CI prints. The design
+review and its coverage are in `doc/design_review.rst`, and the failures met
+on the way in `doc/failures.rst`.
 
 ## 4. Set-up and use
 
