@@ -21,7 +21,7 @@ Number  Failing case                              Severity  Fix                 
         2 dB with equal steps                               eight lower steps of about 0.27 dB                  every corner. Row trim_step waits for the model (pending).
 2       Wake-up set by TG slewing from its clamp  serious   WAKE pulse presets TG from the tail replica TGP;    Row wake at codes 0 and 15 at every corner.
                                                             NBIAS fed at four times IREF
-3       Wake bench with the LO running is too     serious   Wake bench holds the LO at balance, 2.5 us, 1 ns    CI wall time in the README (706 s). The wake run with
+3       Wake bench with the LO running is too     serious   Wake bench holds the LO at balance, 2.5 us, 1 ns    CI wall time in the README (1147 s). The wake run with
         slow for CI                                         step                                                the LO running is pending.
 4       Thermal noise of the loop fills its       serious   String at about 0.3 mA, followers at about          Row cm_noise at codes 0 and 15. The per-path noise print
         noise share                                         0.1 mA, RS/2 near 2 kohm                            is pending.
@@ -44,8 +44,9 @@ the first whole circuit as noted.
 ======  ========================================  ========  ==================================================  ==========================================================
 Number  Failing case                              Severity  Fix                                                 Test or run
 ======  ========================================  ========  ==================================================  ==========================================================
-1       The WAKE preset cannot charge TG, because serious   TGP is driven by a source-follower copy of the      Row wake at codes 0 and 15 at every corner.
-        a replica diode sources only its feed               replica that runs only while WAKE is high
+1       The WAKE preset cannot charge TG, since   serious   TGP is driven by an amplifier copy of the replica   Row wake at codes 0 and 15 at every corner.
+        a replica diode sources only its feed               that sources about 1 mA and runs only while WAKE
+                                                            is high
 2       The wake row passes with a mixer that     serious   Final value from an operating point with EN high    Wake bench and tests/test_post.py (outputs that never
         never woke                                          at the same code and corner; the run fails unless   move fail).
                                                             the common mode stays in the band to the end
@@ -61,19 +62,22 @@ The first whole circuit was run through every bench at the three corners
 (CI sign-off run, schematic with estimated wire loads). The findings stand as
 follows.
 
-* Finding 1. The string was tapered from the gain measured at every code. The
-  spans are 2.16 dB down and 2.03 dB up at tt, but only 1.66 dB up at ss,
-  1.8 V, 27 C, where the gain flattens above code 11 (pending).
+* Finding 1. The string was tapered from the gain measured at every code on
+  transistors. The 16-code sweeps give steps of at most 0.295, 0.298 and
+  0.280 dB at tt, ss and ff (1.8 V, 27 C) and upper spans of 2.05, 2.01 and
+  1.93 dB. The ff span is pending, because the gain's slope against Vd is
+  lower there and one string cannot suit every corner.
 * Finding 2 and second-review case 1. TGP is driven by a feedback copy of a
   two-finger tail replica that sources about 1 mA while WAKE is high. A source
   follower as proposed does not fit under 1.62 V, because the replica gate sits
   near 0.92 V at ss and the follower's gate would need about 0.8 V more. Wake
   takes 0.58 to 0.64 us at every corner and code.
 * Finding 4. The closed-loop common-mode noise is 15 to 21 nV/rtHz. The ratio
-  holds at code 15 (20.4 dB or more) and misses at code 0 (16.4 to 18.5 dB at
-  27 and 85 C, pending), where the held noise is lowest.
-* Finding 6. pfet_01v8_lvt was chosen for the pair. The amplifier tail keeps
-  at least 0.22 V of Vsd (loop bench at ss_cold, code 0, -40 C).
+  holds at code 15 and misses at code 0 (16.4 to 18.5 dB at 27 and 85 C,
+  pending), where the held noise is lowest.
+* Finding 6. pfet_01v8_lvt was chosen for the pair. The loop bench prints the
+  amplifier tail's Vsd, and the loop stays negative at every corner, code and
+  temperature with at least 62.5 degrees of margin.
 * Finding 7. At code 15, where VREF is lowest, the selected PMOS tap device
   is 0.11 V above threshold at ss, 1.62 V, -40 C (DAC block operating point).
   The other codes were checked in the first-cut DAC block runs, before the

@@ -69,14 +69,14 @@ names.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Gain at code 8, tt | 10 to 12 dB | 10.90 dB | tt | met |
-| Gain at code 8, every corner, -40 to 85 C | >= 8 dB | 9.32 dB (9.32 to 12.33) | ss_cold, 85 C | met |
-| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.86 dB | tt | met |
-| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.90 dB (codes 8, 7, 10) | ss_cold | met |
+| Gain at code 8, every corner, -40 to 85 C | >= 8 dB | 9.39 dB (9.39 to 12.32) | ss_cold, 85 C | met |
+| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.84 dB | tt | met |
+| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.90 dB (10.90 to 11.08) | tt | met |
 | Span from code 8 down to code 0 | >= 2 dB | 2.13 dB | ff_hot | met |
-| Span from code 8 up to code 15 | >= 2 dB | 1.66 dB (2.03 at tt, 2.02 at ff_hot) | ss_cold | missed, pending |
-| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 16.4 dB (16.4 to 26.9) | ss_cold, code 0, 85 C | missed, pending |
-| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 20.26 dB | tt | met |
-| Loop phase margin, codes 0 and 15 | >= 50 deg | 60.7 deg | ss_cold, code 15, -40 C | met |
+| Span from code 8 up to code 15 | >= 2 dB | 1.93 dB (2.05 at tt, 2.01 at ss_cold) | ff_hot | missed, pending |
+| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 16.4 dB (16.4 to 28.2) | ss_cold, code 0, 85 C | missed, pending |
+| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 20.24 dB | tt | met |
+| Loop phase margin, codes 0 and 15 | >= 50 deg | 62.5 deg | ss_cold, code 15, -40 C | met |
 | Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.64 us | ss_cold, code 0 | met |
 | Supply power at code 8, LO running | <= 8 mW | 4.15 mW | tt | met |
 | Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0063 uA | ff_hot | met |
@@ -86,10 +86,14 @@ names.
 The noise figures are estimates from .noise with the LO held at balance,
 because ngspice has no periodic noise analysis. The trim search landed code 8
 at tt, code 7 at ss_cold and code 10 at ff_hot. The whole CI run, tests and
-sign-off, took 706 s of wall time on 8 cores.
+sign-off, took 1147 s of wall time on 8 cores, most of it in the three trim
+searches, which run in parallel.
 
 The recorded sweep of all 16 codes (`make trim-sweep`, schematic, 1.8 V and
-27 C) is in `runs/`. At tt every step lies between 0.268 and 0.291 dB.
+27 C) is in `runs/` and drawn below. The largest step is 0.295 dB at tt,
+0.298 dB at ss_cold and 0.280 dB at ff_hot.
+
+![Gain against code](doc/gain_vs_code.png)
 
 Every open item is listed in `signoff/pending`, which CI prints. The design
 review and its coverage are in `doc/design_review.rst`, and the failures met
