@@ -72,22 +72,38 @@ def check_spans(span_down, span_up):
 # Transistor runs, one ngspice session
 # ----------------------------------------------------------------------------
 
-DECK = """\
-* easmix trim search on transistors
-.include {header}
-.include {netlist}
-.param code={mid} lo_amp=0.5 rf_emf=5.4m en_initial=1 en_final=1 en_edge=1u
-.include {root}/spice/easmix.spice
-.include {root}/benches/drive.spice
-xdut vdd 0 rfp rfn lop lon ifp ifn iref en trim0 trim1 trim2 trim3 easmix
-.end
-"""
+GAIN_DECK = "benches/gain.sp"
+
+
+def gain_bench_parts(root):
+    """Circuit lines and tran command of the gain bench, so both share one stimulus."""
+    path = os.path.join(root, GAIN_DECK)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TrimError(f"cannot read {path}: {error}") from error
+    if ".control" not in lines:
+        raise TrimError(f"{path} has no .control section")
+    circuit = lines[1:lines.index(".control")]
+    tran = [line for line in lines if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise TrimError(f"{path} holds {len(tran)} tran lines, expected one")
+    circuit = [line.replace("$ROOT", root) for line in circuit]
+    return circuit, tran[0]
+
+
+def trim_deck(root, header, netlist):
+    circuit, tran = gain_bench_parts(root)
+    deck = ["* easmix trim search on transistors", f".include {header}", f".include {netlist}"]
+    return "\n".join(deck + circuit + [".end", ""]), tran
+
 
 RUN = """\
 alterparam code={code}
 reset
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 10p 160n 0 10p
+{tran}
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 wrdata {data} if_diff rf_diff
@@ -98,8 +114,9 @@ destroy all
 class Session:
     """One interactive ngspice process; each run keeps the sample's mismatch."""
 
-    def __init__(self, deck, folder, log):
+    def __init__(self, deck, tran, folder, log):
         self.folder = folder
+        self.tran = tran
         self.log = log
         self.count = 0
         self.process = subprocess.Popen(
@@ -131,7 +148,7 @@ class Session:
         path = os.path.join(self.folder, data)
         if os.path.exists(path):
             os.remove(path)
-        self.command(RUN.format(code=code, data=data))
+        self.command(RUN.format(code=code, data=data, tran=self.tran))
         time, (if_diff, rf_diff) = measure.read_real(path, 2)
         return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *GAIN_WINDOW)
 
@@ -144,11 +161,12 @@ class Session:
 
 def transistor_trim(root, folder, header, netlist):
     deck = os.path.join(folder, "trim.sp")
+    text, tran = trim_deck(root, header, netlist)
     with open(deck, "w") as handle:
-        handle.write(DECK.format(header=header, netlist=netlist, root=root, mid=MID_CODE))
+        handle.write(text)
 
     with open(os.path.join(folder, "trim_ngspice.log"), "w") as log:
-        session = Session(deck, folder, log)
+        session = Session(deck, tran, folder, log)
         try:
             cache = {}
 

@@ -2,6 +2,8 @@
 # test_trim.py  Trim search and span rule on known gain laws
 # ----------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from easmix import trim
@@ -60,3 +62,19 @@ def test_main_needs_the_signoff_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert trim.main([]) == 2
     assert "is not set" in capsys.readouterr().err
+
+
+def test_the_trim_deck_is_the_gain_bench(tmp_path):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    text, tran = trim.trim_deck(root, "HEADER", "NETLIST")
+    gain = open(os.path.join(root, "benches", "gain.sp")).read()
+    assert tran in gain and tran.startswith("tran ")
+    assert ".include HEADER" in text and ".include NETLIST" in text
+    assert "$ROOT" not in text and f"{root}/spice/easmix.spice" in text
+    assert next(line for line in gain.splitlines() if line.startswith(".param")) in text
+    assert ".control" not in text and text.rstrip().endswith(".end")
+
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "gain.sp").write_text("* no control section\n.end\n")
+    with pytest.raises(trim.TrimError):
+        trim.trim_deck(str(tmp_path), "HEADER", "NETLIST")
