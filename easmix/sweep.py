@@ -6,7 +6,7 @@ import argparse
 import re
 import sys
 
-from easmix.trim import CODES, MID_CODE
+from easmix.trim import CODES, spans
 
 STEP_LIMIT_DB = 0.3
 
@@ -40,12 +40,12 @@ def read_sweep(lines):
 def steps(gains):
     """Steps between adjacent codes, the largest, and the spans about code 8."""
     differences = [gains[code + 1] - gains[code] for code in range(CODES - 1)]
-    largest = max(differences, key=abs)
+    span_down, span_up = spans(lambda code: gains[code])
     return {
         "steps": differences,
-        "largest_step_db": largest,
-        "span_down_db": gains[MID_CODE] - gains[0],
-        "span_up_db": gains[-1] - gains[MID_CODE],
+        "largest_step_db": max(differences, key=abs),
+        "span_down_db": span_down,
+        "span_up_db": span_up,
     }
 
 

@@ -2,8 +2,6 @@
 # test_sweep.py  Trim sweep steps from gain bench output
 # ----------------------------------------------------------------------------
 
-import io
-
 import pytest
 
 from easmix import sweep
