@@ -21,7 +21,11 @@ echo "cm_v = $&cm_v"
 echo "tg_v = $&tg_v"
 
 * one point each, so each run leaves one spectrum plot: noise1, then noise2
-noise v(cm) vrfp lin 1 10k 10k
+* closed: every device's share kept and written for the path figures
+noise v(cm) vrfp lin 1 10k 10k 1
+set filetype=ascii
+write noise_closed.raw
+
 alter lbreak = 1e9
 alter chold = 1e3
 noise v(cm) vrfp lin 1 10k 10k

@@ -204,6 +204,17 @@ def settling_time(time, signal, final, band, start, hold=0.0):
     return float(t[last + 1] - start)
 
 
+def largest_dip(time, signal, final, start):
+    """Largest excursion of `signal` below `final` from `start` on, 0 if none."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise MeasureError("time and signal differ in length or are empty")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start is outside the run")
+    return float(max(0.0, np.max(final - signal[time >= start])))
+
+
 def first_crossing(time, signal, level, rising=True):
     """Time of the first crossing of `level` in the given direction."""
     time = np.asarray(time, dtype=float)

@@ -7,7 +7,7 @@ import math
 import os
 import sys
 
-from easmix import measure
+from easmix import measure, noise
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -47,7 +47,15 @@ def wake_figures(folder):
     supply = read_scalar(os.path.join(folder, "vdd.dat"))
     start = measure.first_crossing(time, enable, supply / 2, rising=True)
     settle = measure.settling_time(time, common_mode, final, WAKE_BAND, start, WAKE_HOLD)
-    return {"wake_us": settle * 1e6, "final_cm_v": final}
+    dip = measure.largest_dip(time, common_mode, final, start)
+    return {"wake_us": settle * 1e6, "final_cm_v": final, "dip_mv": dip * 1e3}
+
+
+def noise_figures(folder):
+    paths = noise.path_noise(noise.read_raw_point(os.path.join(folder, "noise_closed.raw")))
+    top = max(paths, key=paths.get)
+    print(f"top path: {top}, {paths[top] * 1e9:.2f} nV/rtHz")
+    return {f"{path}_nv": value * 1e9 for path, value in paths.items()}
 
 
 def read_scalar(path):
@@ -57,7 +65,8 @@ def read_scalar(path):
     return float(values[0])
 
 
-FIGURES = {"gain": gain_figures, "loop": loop_figures, "wake": wake_figures}
+FIGURES = {"gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
+           "wake": wake_figures}
 
 
 def main(argv=None):

@@ -160,3 +160,24 @@ def test_reading_missing_garbled_and_short_files(tmp_path):
     empty.write_text("")
     with pytest.raises(measure.MeasureError):
         measure.read_real(str(empty), 2)
+
+
+def test_largest_dip_picks_the_deeper_in_both_orders():
+    time = np.linspace(0, 1, 1001)
+    shallow = 0.02 * np.exp(-((time - 0.3) / 0.02) ** 2)
+    deep = 0.05 * np.exp(-((time - 0.7) / 0.02) ** 2)
+    assert measure.largest_dip(time, 1.0 - shallow - deep, 1.0, 0.1) == pytest.approx(0.05, rel=1e-3)
+    swapped = 0.05 * np.exp(-((time - 0.3) / 0.02) ** 2) + 0.02 * np.exp(-((time - 0.7) / 0.02) ** 2)
+    assert measure.largest_dip(time, 1.0 - swapped, 1.0, 0.1) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_largest_dip_ignores_overshoot_and_time_before_start():
+    time = np.linspace(0, 1, 1001)
+    signal = np.where(time < 0.2, 0.5, 1.0 + 0.3 * np.exp(-time))
+    assert measure.largest_dip(time, signal, 1.0, 0.2) == 0.0
+
+
+def test_largest_dip_start_outside_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_dip(time, np.ones(11), 1.0, 2.0)

@@ -44,6 +44,15 @@ def test_wake_from_a_written_run(tmp_path, capsys):
     assert abs(value - 0.1 * math.log(55)) < 0.005
 
 
+def test_wake_dip_below_final(tmp_path, capsys):
+    decay = 1.25 + 0.55 * np.exp(-(WAKE_TIME - EDGE) / 0.1e-6)
+    dip = 0.08 * np.exp(-((WAKE_TIME - 0.9e-6) / 0.05e-6) ** 2)
+    write_wake(tmp_path, np.where(WAKE_TIME < EDGE, 1.8, decay) - dip)
+    assert post.main(["wake", "--dir", str(tmp_path)]) == 0
+    value = float(capsys.readouterr().out.split("dip_mv =")[1].split()[0])
+    assert abs(value - (80.0 - 550.0 * math.exp(-7.0))) < 0.1
+
+
 def test_wake_fails_when_the_outputs_never_move(tmp_path, capsys):
     write_wake(tmp_path, np.full_like(WAKE_TIME, 1.8))
     assert post.main(["wake", "--dir", str(tmp_path)]) == 1
