@@ -40,7 +40,11 @@ build/spice/easmix_open.spice: spice/easmix.spice scripts/open_loop.py $(VENV)/s
 	mkdir -p build/spice
 	$(PYTHON) scripts/open_loop.py spice/easmix.spice $@
 
-build: build/spice/easmix_trim.spice build/spice/easmix_open.spice
+build/spice/easmix_buffer.spice: spice/easmix.spice spice/easmix_bias.spice scripts/open_loop.py $(VENV)/stamp
+	mkdir -p build/spice
+	$(PYTHON) scripts/open_loop.py --buffer spice/easmix.spice spice/easmix_bias.spice $@
+
+build: build/spice/easmix_trim.spice build/spice/easmix_open.spice build/spice/easmix_buffer.spice
 
 # ----------------------------------------------------------------------------
 # Tests and runs

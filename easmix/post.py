@@ -27,9 +27,9 @@ def gain_figures(folder):
     return {"gain_db": gain}
 
 
-def loop_figures(folder):
+def loop_figures(folder, name="loop.dat"):
     frequency, (v_return, v_forward, i_probe) = measure.read_complex(
-        os.path.join(folder, "loop.dat"), 3)
+        os.path.join(folder, name), 3)
     loop_gain = measure.tian_loop_gain(v_return, v_forward, i_probe)
     margin = measure.phase_margin(frequency, loop_gain)
     return {
@@ -38,6 +38,19 @@ def loop_figures(folder):
         "gain_10k_db": measure.gain_at(frequency, loop_gain, LOOP_GAIN_AT),
         "ugf_mhz": margin["ugf_hz"] / 1e6,
         "negative_feedback": 1.0 if margin["negative_feedback"] else 0.0,
+    }
+
+
+def buffer_figures(folder):
+    beside = loop_figures(folder)
+    alone = loop_figures(folder, "loop_alone.dat")
+    return {
+        "pm_deg": min(beside["pm_deg"], alone["pm_deg"]),
+        "pm_with_loop_deg": beside["pm_deg"],
+        "pm_alone_deg": alone["pm_deg"],
+        "dc_gain_alone_db": alone["dc_gain_db"],
+        "ugf_alone_mhz": alone["ugf_mhz"],
+        "ugf_with_loop_mhz": beside["ugf_mhz"],
     }
 
 
@@ -65,7 +78,7 @@ def read_scalar(path):
     return float(values[0])
 
 
-FIGURES = {"gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
+FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
            "wake": wake_figures}
 
 

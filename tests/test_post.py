@@ -5,6 +5,7 @@
 import math
 
 import numpy as np
+import pytest
 
 from easmix import post
 
@@ -63,3 +64,46 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     assert post.main(["gain", "--dir", str(tmp_path)]) == 1
     (tmp_path / "loop.dat").write_text("1 2 3\n4 five 6\n")
     assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def write_probe(path, frequency, gain, ro=100.0, rin=1e6):
+    """Tian's probe data of a driver of gain -A(f) and output resistance ro."""
+    v_forward = 1 / (1 + gain + ro / rin)
+    v_return = v_forward - 1.0
+    node = 1 / (1 / rin + (1 + gain) / ro)
+    i_probe = 1 - node / rin
+    columns = [frequency]
+    for signal in (v_return, v_forward, i_probe):
+        columns += [signal.real, signal.imag]
+    write(path, columns)
+
+
+def two_pole_gain(frequency, second):
+    return 1000.0 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / second)
+
+
+def buffer_margins(folder, capsys, beside, alone):
+    frequency = np.logspace(1, 9, 321)
+    write_probe(folder / "loop.dat", frequency, two_pole_gain(frequency, beside))
+    write_probe(folder / "loop_alone.dat", frequency, two_pole_gain(frequency, alone))
+    assert post.main(["buffer", "--dir", str(folder)]) == 0
+    printed = capsys.readouterr().out
+    return {name: float(printed.split(f"{name} =")[1].split()[0])
+            for name in ("pm_deg", "pm_with_loop_deg", "pm_alone_deg")}
+
+
+def test_buffer_margin_is_the_worse_of_both_runs_in_either_order(tmp_path, capsys):
+    # unity near 786 kHz with the second pole at 1 MHz: 51.8 degrees;
+    # at 10 MHz: about 85 degrees
+    first = buffer_margins(tmp_path, capsys, 1e7, 1e6)
+    assert first["pm_deg"] == pytest.approx(51.8, abs=0.6)
+    assert first["pm_with_loop_deg"] > 80
+    second = buffer_margins(tmp_path, capsys, 1e6, 1e7)
+    assert second["pm_deg"] == pytest.approx(51.8, abs=0.6)
+    assert second["pm_alone_deg"] > 80
+
+
+def test_buffer_without_its_second_run_fails(tmp_path):
+    frequency = np.logspace(1, 9, 321)
+    write_probe(tmp_path / "loop.dat", frequency, two_pole_gain(frequency, 1e7))
+    assert post.main(["buffer", "--dir", str(tmp_path)]) == 1
