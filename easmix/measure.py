@@ -130,7 +130,8 @@ def phase_margin(frequency, loop_gain, sign_frequency=100.0):
 
     The margin is 0 unless the loop gain at `sign_frequency` is that of
     negative feedback (real part positive), because a swapped loop shows the
-    same magnitude with a margin 180 degrees off.
+    same magnitude with a margin 180 degrees off. A negative loop that never
+    crosses unity fails, since it holds nothing.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -147,6 +148,15 @@ def phase_margin(frequency, loop_gain, sign_frequency=100.0):
     phase -= 360.0 * round(phase[0] / 360.0)
 
     below = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if at_sign <= 0 and (magnitude[0] < 1.0 or below.size == 0):
+        # A latched loop sits at a rail with almost no gain: its sign still
+        # decides, and it has no crossing to report.
+        return {
+            "pm_deg": 0.0,
+            "dc_gain_db": 20.0 * math.log10(magnitude[0]),
+            "ugf_hz": 0.0,
+            "negative_feedback": False,
+        }
     if magnitude[0] < 1.0 or below.size == 0:
         raise MeasureError("loop gain never crosses unity inside the sweep")
     k = below[0]

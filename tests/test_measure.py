@@ -84,6 +84,13 @@ def test_phase_margin_is_zero_for_positive_feedback():
     assert measure.phase_margin(frequency, -loop)["negative_feedback"] is False
 
 
+def test_latched_positive_loop_without_crossing_has_zero_margin():
+    frequency = np.logspace(1, 9, 321)
+    margin = measure.phase_margin(frequency, -single_pole(frequency, 1e-8, 1e3))
+    assert margin["pm_deg"] == 0.0 and margin["ugf_hz"] == 0.0
+    assert margin["dc_gain_db"] == pytest.approx(-160.0, abs=0.01)
+
+
 def test_phase_margin_needs_a_unity_crossing():
     frequency = np.logspace(1, 4, 50)
     with pytest.raises(measure.MeasureError):
