@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep clean
+.PHONY: all build test gain signoff trim-sweep crossings clean
 
 all: build
 
@@ -72,6 +72,21 @@ trim-sweep: $(VENV)/stamp build
 	        || status=1; \
 	    cat runs/trim_sweep_$$corner.txt; \
 	done; exit $$status
+
+# The crossings of the ranges, each with its temperature: the short benches
+# at codes 0 and 15 and the gain bench at code 8, recorded in runs/ with
+# every miss. Fails when any run misses a row or gives no value.
+CROSSINGS := ss_low_cold:-40 ff_low_hot:85 ss_rc_low:-40 ff_rc_high:85
+
+crossings: $(VENV)/stamp build
+	mkdir -p runs
+	{ status=0; for case in $(CROSSINGS); do \
+	    corner=$${case%%:*}; temp=$${case##*:}; \
+	    signoff sim crossings/easmix_crossings.toml loop noise buffer wake pdown --corner $$corner \
+	        --at temp=$$temp --at code=0,15 --samples 0 -j 4 --out build/crossings/$$corner || status=1; \
+	    signoff sim crossings/easmix_crossings.toml gain --corner $$corner \
+	        --at temp=$$temp --samples 0 -j 4 --out build/crossings/$${corner}_gain || status=1; \
+	done; exit $$status; } 2>&1 | tee runs/crossings.txt; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf build
