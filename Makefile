@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep crossings clean
+.PHONY: all build test gain signoff trim-sweep crossings wake-lo clean
 
 all: build
 
@@ -82,11 +82,19 @@ crossings: $(VENV)/stamp build
 	mkdir -p runs
 	{ status=0; for case in $(CROSSINGS); do \
 	    corner=$${case%%:*}; temp=$${case##*:}; \
-	    signoff sim crossings/easmix_crossings.toml loop noise buffer wake pdown --corner $$corner \
+	    signoff sim extra/easmix_extra.toml loop noise buffer wake pdown --corner $$corner \
 	        --at temp=$$temp --at code=0,15 --samples 0 -j 4 --out build/crossings/$$corner || status=1; \
-	    signoff sim crossings/easmix_crossings.toml gain --corner $$corner \
+	    signoff sim extra/easmix_extra.toml gain --corner $$corner \
 	        --at temp=$$temp --samples 0 -j 4 --out build/crossings/$${corner}_gain || status=1; \
 	done; exit $$status; } 2>&1 | tee runs/crossings.txt; exit $${PIPESTATUS[0]}
+
+# The wake bench with the LO running at tt, codes 0 and 15, recorded in
+# runs/. A run takes about 20 minutes, since the LO sets the time step.
+wake-lo: $(VENV)/stamp build
+	mkdir -p runs
+	signoff sim extra/easmix_extra.toml wake_lo --corner tt --at code=0,15 --at lo_amp=0.5 \
+	    --at wake_step=10p -j 2 --out build/wake_lo 2>&1 | tee runs/wake_lo_running.txt; \
+	exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf build
