@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep clean
+.PHONY: all build test gain signoff trim-sweep layout clean
 
 all: build
 
@@ -68,6 +68,17 @@ trim-sweep: $(VENV)/stamp build
 	        || status=1; \
 	    cat runs/trim_sweep_$$corner.txt; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/easmix_core.tcl < /dev/null > build/gds/easmix_core.log 2>&1
+	grep "^easmix_core:" build/gds/easmix_core.log
 
 clean:
 	rm -rf build

@@ -1,0 +1,503 @@
+# ----------------------------------------------------------------------------
+# easmix_core.tcl  Gilbert core layout from the kit generators
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+
+# Total width, length and fingers as in spice/easmix_core.spice. The unit
+# sizes set how the pair and the quad are split for matching.
+set tail_w      160
+set tail_l      0.5
+set tail_nf     32
+
+set rf_w        200
+set rf_l        0.3
+set rf_nf       40
+set rf_unit_nf  4
+
+set sw_w        80
+set sw_l        0.15
+set sw_nf       16
+set sw_unit_nf  4
+
+set rl_w        2.85
+set rl_l        4.8
+set rs_w        1.41
+set rs_l        16.2
+
+set dummy_nf    2
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+set unit_gap    1.0
+set row_pitch   8.0
+set block_gap   10.0
+
+# Channel x of each left-side vertical on metal 3, mirrored for the N side
+set x_s         24.5
+set x_x         27.3
+set x_if        30.3
+set x_lo        33.0
+set x_rfg       35.0
+set w_s         2.0
+set w_x         1.6
+set w_if        2.4
+set w_lo        1.0
+set w_rfg       1.0
+set w_tg        1.0
+
+set x_ring      37.5
+set x_edge      39.0
+set y_ring_bot  2.0
+set y_tail      10.0
+
+set output      build/gds/easmix_core.gds
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set left   [grid [expr {min($x0, $x1)}]]
+    set right  [grid [expr {max($x0, $x1)}]]
+    set bottom [grid [expr {min($y0, $y1)}]]
+    set top    [grid [expr {max($y0, $y1)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc via1 {x0 y0 x1 y1} {
+    rect via1 $x0 $y0 $x1 $y1
+    rect metal1 [expr {min($x0, $x1) - 0.05}] $y0 [expr {max($x0, $x1) + 0.05}] $y1
+    rect metal2 $x0 [expr {min($y0, $y1) - 0.05}] $x1 [expr {max($y0, $y1) + 0.05}]
+}
+
+# Via from a horizontal metal 2 strap to a vertical metal 3 line, both
+# given by their edges
+proc via2 {x0 x1 y0 y1} {
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+proc place_label {name layer x0 y0 x1 y1 index} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# The generators draw about the origin of the edit cell, so each device is
+# drawn once in a cell of its own and placed by its centre
+set device_cells [dict create]
+
+proc place {kind parameters x y} {
+    global device_cells
+    set key [list $kind $parameters]
+    if {![dict exists $device_cells $key]} {
+        set name "easmix_core_[llength [dict keys $device_cells]]"
+        dict set device_cells $key $name
+        load $name -silent
+        box values 0 0 0 0
+        sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
+        load easmix_core -silent
+    }
+    box values 0 0 0 0
+    getcell [dict get $device_cells $key] child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# Finger pitch and column x of the kit generator, for fingers drawn
+# vertically about the unit centre
+proc finger_pitch {length} {
+    return [expr {max($length + 0.29, 0.48)}]
+}
+
+proc column_x {x nf length k} {
+    return [expr {$x + ($k - $nf / 2.0) * [finger_pitch $length]}]
+}
+
+proc unit_width {nf length} {
+    return [expr {$nf * [finger_pitch $length] + 0.29}]
+}
+
+# One multi-finger transistor with its gates joined by poly and metal 1
+# bars above and below the fingers
+proc fet {kind x y finger_w length nf} {
+    place $kind [dict create w $finger_w l $length nf $nf guard 0 topc 1 botc 1] $x $y
+
+    set half [expr {$finger_w / 2.0}]
+    set pitch [finger_pitch $length]
+    set first [column_x $x $nf $length 0]
+    set last [column_x $x $nf $length $nf]
+    foreach side {1 -1} {
+        rect poly [expr {$first + $pitch / 2 - 0.25}] [expr {$y + $side * ($half + 0.09)}] \
+                  [expr {$last - $pitch / 2 + 0.25}] [expr {$y + $side * ($half + 0.44)}]
+        rect metal1 $first [expr {$y + $side * ($half + 0.16)}] \
+                    $last  [expr {$y + $side * ($half + 0.39)}]
+    }
+}
+
+# Vias from the chosen source or drain columns up to a metal 2 strap
+proc strap_columns {x nf length columns y0 y1} {
+    foreach k $columns {
+        set xk [column_x $x $nf $length $k]
+        via1 [expr {$xk - 0.13}] [expr {$y0 + 0.07}] [expr {$xk + 0.13}] [expr {$y1 - 0.07}]
+    }
+}
+
+proc even_columns {nf} {
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k 2} {lappend columns $k}
+    return $columns
+}
+
+proc odd_columns {nf} {
+    set columns {}
+    for {set k 1} {$k <= $nf} {incr k 2} {lappend columns $k}
+    return $columns
+}
+
+# Gate stub from the top (side 1) or bottom (side -1) gate bar to a
+# metal 2 line 0.6 to 1.1 um beyond the fingers
+proc gate_stub {x y finger_w side} {
+    set half [expr {$finger_w / 2.0}]
+    rect metal1 [expr {$x - 0.18}] [expr {$y + $side * ($half + 0.16)}] \
+                [expr {$x + 0.18}] [expr {$y + $side * ($half + 1.1)}]
+    via1 [expr {$x - 0.13}] [expr {$y + $side * ($half + 0.66)}] \
+         [expr {$x + 0.13}] [expr {$y + $side * ($half + 1.04)}]
+}
+
+proc gate_line {x0 x1 y finger_w side} {
+    set half [expr {$finger_w / 2.0}]
+    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
+    return [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]
+}
+
+# Dummy with gate, source and drain under one metal 1 plate, tied to the
+# guard ring on the given side
+proc dummy {kind x y finger_w length nf ring_x} {
+    fet $kind $x $y $finger_w $length $nf
+    set half [expr {$finger_w / 2.0}]
+    set first [column_x $x $nf $length 0]
+    set last [column_x $x $nf $length $nf]
+    rect metal1 [expr {$first - 0.115}] [expr {$y - $half - 0.39}] \
+                [expr {$last + 0.115}]  [expr {$y + $half + 0.39}]
+    rect metal1 $x [expr {$y - 0.5}] $ring_x [expr {$y + 0.5}]
+}
+
+# Strap of a row from its span out to a channel line, with the via
+proc strap_to {x_from x_line line_w y0 y1} {
+    set x0 [expr {$x_line - $line_w / 2.0}]
+    set x1 [expr {$x_line + $line_w / 2.0}]
+    rect metal2 $x_from $y0 [expr {$x_line < 0 ? $x0 : $x1}] $y1
+    via2 $x0 $x1 $y0 $y1
+}
+
+proc vline {x_line line_w y0 y1} {
+    rect metal3 [expr {$x_line - $line_w / 2.0}] $y0 [expr {$x_line + $line_w / 2.0}] $y1
+}
+
+# ----------------------------------------------------------------------------
+# Derived sizes
+# ----------------------------------------------------------------------------
+
+set tail_fw [expr {double($tail_w) / $tail_nf}]
+set rf_fw   [expr {double($rf_w) / $rf_nf}]
+set sw_fw   [expr {double($sw_w) / $sw_nf}]
+
+set rf_units  [expr {$rf_nf / $rf_unit_nf}]
+set sw_units  [expr {$sw_nf / $sw_unit_nf}]
+
+set rf_pitch  [expr {[unit_width $rf_unit_nf $rf_l] + $unit_gap}]
+set sw_pitch  [expr {[unit_width $sw_unit_nf $sw_l] + $unit_gap}]
+
+# Strap rows inside a 5 um finger: top, middle and bottom
+proc straps {y finger_w} {
+    set half [expr {$finger_w / 2.0}]
+    set width [expr {($finger_w - 2 * 0.2 - 2 * 0.5) / 3.0}]
+    set top1 [expr {$y + $half - 0.2}]
+    set top0 [expr {$top1 - $width}]
+    set mid0 [expr {$y - $width / 2.0}]
+    set mid1 [expr {$y + $width / 2.0}]
+    set bot0 [expr {$y - $half + 0.2}]
+    set bot1 [expr {$bot0 + $width}]
+    return [list $top0 $top1 $mid0 $mid1 $bot0 $bot1]
+}
+
+load easmix_core -silent
+snap internal
+
+# ----------------------------------------------------------------------------
+# Tail
+# ----------------------------------------------------------------------------
+
+set tail_left  [column_x 0 $tail_nf $tail_l 0]
+set tail_right [column_x 0 $tail_nf $tail_l $tail_nf]
+set tail_half  [expr {$tail_fw / 2.0}]
+fet sky130_fd_pr__nfet_01v8 0 $y_tail $tail_fw $tail_l $tail_nf
+
+# Drain strap to S, sources down to the VSS rail
+set s0 [expr {$y_tail + 0.3}]
+set s1 [expr {$y_tail + $tail_half - 0.2}]
+set v0 [expr {$y_tail - $tail_half + 0.2}]
+set v1 [expr {$y_tail - 0.3}]
+rect metal2 $tail_left $s0 $tail_right $s1
+strap_columns 0 $tail_nf $tail_l [odd_columns $tail_nf] $s0 $s1
+strap_columns 0 $tail_nf $tail_l [even_columns $tail_nf] $v0 $v1
+rect metal2 $tail_left $v0 $tail_right $v1
+rect metal2 [expr {$tail_left + 0.5}] [expr {$y_ring_bot}] [expr {$tail_right - 0.5}] $v1
+foreach side {-1 1} {
+    strap_to [expr {$side * $tail_right}] [expr {$side * $x_s}] $w_s $s0 $s1
+}
+
+# Gate line above the fingers, TG leaves through the bottom edge
+set tg [gate_line $tail_left $tail_right $y_tail $tail_fw 1]
+for {set k 1} {$k < $tail_nf} {incr k 4} {
+    gate_stub [expr {[column_x 0 $tail_nf $tail_l $k] + [finger_pitch $tail_l] / 2.0}] $y_tail $tail_fw 1
+}
+vline 0 $w_tg 0 [lindex $tg 1]
+via2 [expr {-$w_tg / 2.0}] [expr {$w_tg / 2.0}] [lindex $tg 0] [lindex $tg 1]
+
+# ----------------------------------------------------------------------------
+# RF pair, interdigitated in two rows
+# ----------------------------------------------------------------------------
+
+set y_rf1 [expr {$y_tail + $block_gap}]
+set y_rf2 [expr {$y_rf1 + $row_pitch}]
+set rf_row_units $rf_units
+set rf_span [expr {$rf_row_units * $rf_pitch / 2.0}]
+set rf_dummy_x [expr {$rf_span + ([unit_width $dummy_nf $rf_l] + $unit_gap) / 2.0}]
+
+foreach y [list $y_rf1 $y_rf2] row {0 1} {
+    lassign [straps $y $rf_fw] xp0 xp1 xn0 xn1 sr0 sr1
+    for {set u 0} {$u < $rf_row_units} {incr u} {
+        set x [expr {-$rf_span + ($u + 0.5) * $rf_pitch}]
+        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf
+        strap_columns $x $rf_unit_nf $rf_l [even_columns $rf_unit_nf] $sr0 $sr1
+        if {($u + $row) % 2 == 0} {
+            strap_columns $x $rf_unit_nf $rf_l [odd_columns $rf_unit_nf] $xp0 $xp1
+            gate_stub $x $y $rf_fw 1
+        } else {
+            strap_columns $x $rf_unit_nf $rf_l [odd_columns $rf_unit_nf] $xn0 $xn1
+            gate_stub $x $y $rf_fw -1
+        }
+    }
+    foreach side {-1 1} {
+        dummy sky130_fd_pr__nfet_01v8 [expr {$side * $rf_dummy_x}] $y $rf_fw $rf_l $dummy_nf \
+            [expr {$side * $x_ring}]
+    }
+
+    strap_to [expr {$rf_span}] [expr {-$x_x}] $w_x $xp0 $xp1
+    strap_to [expr {-$rf_span}] $x_x $w_x $xn0 $xn1
+    strap_to [expr {$rf_span}] [expr {-$x_s}] $w_s $sr0 $sr1
+    strap_to [expr {-$rf_span}] $x_s $w_s $sr0 $sr1
+
+    set line [gate_line [expr {$rf_span}] [expr {-$rf_span}] $y $rf_fw 1]
+    strap_to [expr {-$rf_span}] [expr {-$x_rfg}] $w_rfg {*}$line
+    set line [gate_line [expr {-$rf_span}] [expr {$rf_span}] $y $rf_fw -1]
+    strap_to [expr {$rf_span}] $x_rfg $w_rfg {*}[lsort -real $line]
+}
+
+# ----------------------------------------------------------------------------
+# LO quad, common centroid in two rows
+# ----------------------------------------------------------------------------
+
+# Row patterns ABBA CDDC over BAAB DCCD. XSWA and XSWD drain to IFP, XSWB
+# and XSWC to IFN, XSWA and XSWC take LOGP.
+proc quad_pattern {units row} {
+    set half {}
+    for {set i 0} {$i < $units / 2} {incr i} {
+        set first [expr {($i % 4 == 0 || $i % 4 == 3) ? 0 : 1}]
+        lappend half [expr {($first + $row) % 2}]
+    }
+    set pattern {}
+    foreach k $half {lappend pattern [lindex {A B} $k]}
+    foreach k $half {lappend pattern [lindex {C D} $k]}
+    return $pattern
+}
+
+set y_q1 [expr {$y_rf2 + $block_gap}]
+set y_q2 [expr {$y_q1 + $row_pitch}]
+set sw_row_units [expr {2 * $sw_units}]
+set sw_span [expr {$sw_row_units * $sw_pitch / 2.0}]
+set sw_dummy_x [expr {$sw_span + ([unit_width $dummy_nf $sw_l] + $unit_gap) / 2.0}]
+
+foreach y [list $y_q1 $y_q2] row {0 1} {
+    lassign [straps $y $sw_fw] ifp0 ifp1 ifn0 ifn1 src0 src1
+    set u 0
+    foreach device [quad_pattern $sw_row_units $row] {
+        set x [expr {-$sw_span + ($u + 0.5) * $sw_pitch}]
+        fet sky130_fd_pr__nfet_01v8_lvt $x $y $sw_fw $sw_l $sw_unit_nf
+        strap_columns $x $sw_unit_nf $sw_l [even_columns $sw_unit_nf] $src0 $src1
+        if {$device eq "A" || $device eq "D"} {
+            strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $ifp0 $ifp1
+        } else {
+            strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $ifn0 $ifn1
+        }
+        if {$device eq "A" || $device eq "C"} {
+            gate_stub $x $y $sw_fw 1
+        } else {
+            gate_stub $x $y $sw_fw -1
+        }
+        incr u
+    }
+    foreach side {-1 1} {
+        dummy sky130_fd_pr__nfet_01v8_lvt [expr {$side * $sw_dummy_x}] $y $sw_fw $sw_l $dummy_nf \
+            [expr {$side * $x_ring}]
+    }
+
+    strap_to [expr {$sw_span}] [expr {-$x_if}] $w_if $ifp0 $ifp1
+    strap_to [expr {-$sw_span}] $x_if $w_if $ifn0 $ifn1
+    strap_to -0.5 [expr {-$x_x}] $w_x $src0 $src1
+    strap_to 0.5 $x_x $w_x $src0 $src1
+
+    set line [gate_line [expr {$sw_span}] [expr {-$sw_span}] $y $sw_fw 1]
+    strap_to [expr {-$sw_span}] [expr {-$x_lo}] $w_lo {*}$line
+    set line [gate_line [expr {-$sw_span}] [expr {$sw_span}] $y $sw_fw -1]
+    strap_to [expr {$sw_span}] $x_lo $w_lo {*}[lsort -real $line]
+}
+
+# ----------------------------------------------------------------------------
+# Loads and sense resistors
+# ----------------------------------------------------------------------------
+
+# Four strips each, dummies outside. Strip pitch and contact heads are the
+# generator's: 3.33 um and 2.08 um for the 2.85 um strips, 1.89 um and
+# 2.08 um for the 1.41 um strips.
+set rs_pitch    1.89
+set rl_pitch    3.33
+set head        2.08
+
+set y_cms  [expr {$y_q2 + $row_pitch / 2.0 + 2.0}]
+set y_rs   [expr {$y_cms + 1.4 + $rs_l / 2.0 + $head}]
+set y_rl   [expr {$y_rs + $rs_l / 2.0 + $head + 2.0 + $rl_l / 2.0 + $head}]
+set y_ring_top [expr {$y_rl + $rl_l / 2.0 + $head + 1.2}]
+set y_top  [expr {$y_ring_top + 4.0}]
+
+foreach {kind w l y pitch} [list sky130_fd_pr__res_high_po_1p41 $rs_w $rs_l $y_rs $rs_pitch \
+                                 sky130_fd_pr__res_high_po_2p85 $rl_w $rl_l $y_rl $rl_pitch] {
+    place $kind [dict create w $w l $l nx 4 guard 0] 0 $y
+
+    # Dummy ends shorted and tied to the ring
+    set inner [expr {$l / 2.0 - 0.055}]
+    set outer [expr {$l / 2.0 + $head - 0.03}]
+    foreach side {-1 1} {
+        set x_strip [expr {$side * 1.5 * $pitch}]
+        set x_bar0 [expr {$x_strip + $side * ($w / 2.0 - 0.3)}]
+        set x_bar1 [expr {$x_strip + $side * ($w / 2.0 + 0.5)}]
+        rect metal1 $x_bar0 [expr {$y - $outer}] $x_bar1 [expr {$y + $outer}]
+        rect metal1 $x_bar1 [expr {$y - 0.5}] [expr {$side * $x_ring}] [expr {$y + 0.5}]
+    }
+}
+
+# IF nodes: RL bottom and RS top joined in metal 1, out on a metal 2 strap
+set if0 [expr {$y_rs + $rs_l / 2.0}]
+set if1 [expr {$y_rl - $rl_l / 2.0}]
+foreach side {-1 1} {
+    set x_rs [expr {$side * 0.5 * $rs_pitch}]
+    set x_rl [expr {$side * 0.5 * $rl_pitch}]
+    rect metal1 [expr {$x_rs - $rs_w / 2.0 + 0.05}] $if0 [expr {$x_rs + $rs_w / 2.0 - 0.05}] $if1
+    set strap0 [expr {($if0 + $if1) / 2.0 - 0.6}]
+    set strap1 [expr {($if0 + $if1) / 2.0 + 0.6}]
+    via1 [expr {$x_rs - 0.4}] [expr {$strap0 + 0.1}] [expr {$x_rs + 0.4}] [expr {$strap1 - 0.1}]
+    strap_to $x_rs [expr {$side * $x_if}] $w_if $strap0 $strap1
+}
+
+# VDD from the RL tops
+set vdd0 [expr {$y_rl + $rl_l / 2.0 + 0.3}]
+set vdd1 [expr {$y_rl + $rl_l / 2.0 + $head - 0.3}]
+foreach side {-1 1} {
+    set x_rl [expr {$side * 0.5 * $rl_pitch}]
+    via1 [expr {$x_rl - 1.0}] $vdd0 [expr {$x_rl + 1.0}] $vdd1
+}
+rect metal2 [expr {-$rl_pitch}] $vdd0 $rl_pitch $y_top
+
+# CMS from the RS bottoms, out through the left edge
+set cms0 [expr {$y_rs - $rs_l / 2.0 - $head + 0.3}]
+set cms1 [expr {$y_rs - $rs_l / 2.0 - 0.3}]
+rect metal1 [expr {-$rs_pitch / 2.0}] $cms0 [expr {$rs_pitch / 2.0}] $cms1
+via1 -0.6 [expr {$cms0 + 0.2}] 0.6 [expr {$cms1 - 0.2}]
+rect metal2 [expr {-$x_edge}] [expr {$cms0 + 0.2}] 0.6 [expr {$cms1 - 0.2}]
+
+# ----------------------------------------------------------------------------
+# Channel lines
+# ----------------------------------------------------------------------------
+
+foreach side {-1 1} {
+    vline [expr {$side * $x_s}] $w_s [expr {$y_tail}] [expr {$y_rf2}]
+    vline [expr {$side * $x_x}] $w_x [expr {$y_rf1 - 3.0}] [expr {$y_q2}]
+    vline [expr {$side * $x_if}] $w_if [expr {$y_q1 - 3.0}] $y_top
+    vline [expr {$side * $x_lo}] $w_lo 0 [expr {$y_q2 + $row_pitch / 2.0}]
+    vline [expr {$side * $x_rfg}] $w_rfg 0 [expr {$y_rf2 + $row_pitch / 2.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Guard ring and supply rails
+# ----------------------------------------------------------------------------
+
+proc ring_side {x0 y0 x1 y1} {
+    rect psd    $x0 $y0 $x1 $y1
+    set inset 0.23
+    rect psc    [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    rect locali $x0 $y0 $x1 $y1
+    rect mcon   [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+set ring_half 0.4
+ring_side [expr {-$x_ring - $ring_half}] [expr {$y_ring_bot - $ring_half}] \
+          [expr {$x_ring + $ring_half}]  [expr {$y_ring_bot + $ring_half}]
+ring_side [expr {-$x_ring - $ring_half}] [expr {$y_ring_top - $ring_half}] \
+          [expr {$x_ring + $ring_half}]  [expr {$y_ring_top + $ring_half}]
+foreach side {-1 1} {
+    ring_side [expr {$side * $x_ring - $ring_half}] [expr {$y_ring_bot - $ring_half}] \
+              [expr {$side * $x_ring + $ring_half}] [expr {$y_ring_top + $ring_half}]
+}
+
+# Tap strips across the core keep every n-diffusion within 15 um of a tap
+foreach y [list [expr {($y_tail + $y_rf1) / 2.0}] [expr {($y_rf2 + $y_q1) / 2.0}] \
+                [expr {$y_q2 + $row_pitch / 2.0 + 1.0}]] {
+    ring_side [expr {-$x_ring}] [expr {$y - $ring_half}] $x_ring [expr {$y + $ring_half}]
+}
+
+# VSS rail over the bottom of the ring
+via1 [expr {-$x_ring}] [expr {$y_ring_bot - 0.15}] $x_ring [expr {$y_ring_bot + 0.15}]
+rect metal2 [expr {-$x_edge}] 0.5 $x_edge 3.5
+rect metal2 [expr {-$x_edge}] [expr {$y_top - 3.5}] $x_edge [expr {$y_top - 0.5}]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set ports [list \
+    VDD  metal2 [expr {-$x_edge}] [expr {$y_top - 3.5}] $x_edge [expr {$y_top - 0.5}] \
+    VSS  metal2 [expr {-$x_edge}] 0.5 $x_edge 3.5 \
+    RFGP metal3 [expr {-$x_rfg - $w_rfg / 2.0}] 0 [expr {-$x_rfg + $w_rfg / 2.0}] 0.5 \
+    RFGN metal3 [expr {$x_rfg - $w_rfg / 2.0}] 0 [expr {$x_rfg + $w_rfg / 2.0}] 0.5 \
+    LOGP metal3 [expr {-$x_lo - $w_lo / 2.0}] 0 [expr {-$x_lo + $w_lo / 2.0}] 0.5 \
+    LOGN metal3 [expr {$x_lo - $w_lo / 2.0}] 0 [expr {$x_lo + $w_lo / 2.0}] 0.5 \
+    IFP  metal3 [expr {-$x_if - $w_if / 2.0}] [expr {$y_top - 0.5}] [expr {-$x_if + $w_if / 2.0}] $y_top \
+    IFN  metal3 [expr {$x_if - $w_if / 2.0}] [expr {$y_top - 0.5}] [expr {$x_if + $w_if / 2.0}] $y_top \
+    CMS  metal2 [expr {-$x_edge}] [expr {$cms0 + 0.2}] [expr {-$x_edge + 0.5}] [expr {$cms1 - 0.2}] \
+    TG   metal3 [expr {-$w_tg / 2.0}] 0 [expr {$w_tg / 2.0}] 0.5]
+set index 1
+foreach {name layer x0 y0 x1 y1} $ports {
+    place_label $name $layer $x0 $y0 $x1 $y1 $index
+    incr index
+}
+
+# ----------------------------------------------------------------------------
+# Checks and output
+# ----------------------------------------------------------------------------
+
+select top cell
+set size [box size]
+puts "easmix_core: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
