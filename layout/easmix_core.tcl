@@ -126,9 +126,19 @@ proc unit_width {nf length} {
 }
 
 # One multi-finger transistor with its gates joined by poly and metal 1
-# bars above and below the fingers
-proc fet {kind x y finger_w length nf} {
-    place $kind [dict create w $finger_w l $length nf $nf guard 0 topc 1 botc 1] $x $y
+# bars above and below the fingers. A drain strapped at the top (1) or the
+# bottom (-1) gets metal 1 only under its strap and the source only in the
+# middle, which keeps the drain's coupling to the source columns low. The
+# generator's source columns are the inner ones, used here as drains.
+proc fet {kind x y finger_w length nf {drain_side 0}} {
+    set parameters [dict create w $finger_w l $length nf $nf guard 0 topc 1 botc 1]
+    if {$drain_side != 0} {
+        set cover 30
+        # A sign anchors the vias at the top (-) or the bottom (+)
+        dict set parameters viasrc [string map {1 - -1 +} $drain_side]$cover
+        dict set parameters viadrn $cover
+    }
+    place $kind $parameters $x $y
 
     set half [expr {$finger_w / 2.0}]
     set pitch [finger_pitch $length]
@@ -216,10 +226,10 @@ set sw_units  [expr {$sw_nf / $sw_unit_nf}]
 set rf_pitch  [expr {[unit_width $rf_unit_nf $rf_l] + $unit_gap}]
 set sw_pitch  [expr {[unit_width $sw_unit_nf $sw_l] + $unit_gap}]
 
-# Strap rows inside a 5 um finger: top, middle and bottom
+# Strap rows 1 um wide inside a finger: top, middle and bottom
 proc straps {y finger_w} {
     set half [expr {$finger_w / 2.0}]
-    set width [expr {($finger_w - 2 * 0.2 - 2 * 0.5) / 3.0}]
+    set width 1.0
     set top1 [expr {$y + $half - 0.2}]
     set top0 [expr {$top1 - $width}]
     set mid0 [expr {$y - $width / 2.0}]
@@ -274,12 +284,13 @@ set rf_span [expr {$rf_row_units * $rf_pitch / 2.0}]
 set rf_dummy_x [expr {$rf_span + ([unit_width $dummy_nf $rf_l] + $unit_gap) / 2.0}]
 
 foreach y [list $y_rf1 $y_rf2] row {0 1} {
-    lassign [straps $y $rf_fw] xp0 xp1 xn0 xn1 sr0 sr1
+    lassign [straps $y $rf_fw] xp0 xp1 sr0 sr1 xn0 xn1
     for {set u 0} {$u < $rf_row_units} {incr u} {
         set x [expr {-$rf_span + ($u + 0.5) * $rf_pitch}]
-        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf
+        set side [expr {($u + $row) % 2 == 0 ? 1 : -1}]
+        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf $side
         strap_columns $x $rf_unit_nf $rf_l [even_columns $rf_unit_nf] $sr0 $sr1
-        if {($u + $row) % 2 == 0} {
+        if {$side > 0} {
             strap_columns $x $rf_unit_nf $rf_l [odd_columns $rf_unit_nf] $xp0 $xp1
             gate_stub $x $y $rf_fw 1
         } else {
@@ -328,13 +339,14 @@ set sw_span [expr {$sw_row_units * $sw_pitch / 2.0}]
 set sw_dummy_x [expr {$sw_span + ([unit_width $dummy_nf $sw_l] + $unit_gap) / 2.0}]
 
 foreach y [list $y_q1 $y_q2] row {0 1} {
-    lassign [straps $y $sw_fw] ifp0 ifp1 ifn0 ifn1 src0 src1
+    lassign [straps $y $sw_fw] ifp0 ifp1 src0 src1 ifn0 ifn1
     set u 0
     foreach device [quad_pattern $sw_row_units $row] {
         set x [expr {-$sw_span + ($u + 0.5) * $sw_pitch}]
-        fet sky130_fd_pr__nfet_01v8_lvt $x $y $sw_fw $sw_l $sw_unit_nf
+        set side [expr {$device eq "A" || $device eq "D" ? 1 : -1}]
+        fet sky130_fd_pr__nfet_01v8_lvt $x $y $sw_fw $sw_l $sw_unit_nf $side
         strap_columns $x $sw_unit_nf $sw_l [even_columns $sw_unit_nf] $src0 $src1
-        if {$device eq "A" || $device eq "D"} {
+        if {$side > 0} {
             strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $ifp0 $ifp1
         } else {
             strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $ifn0 $ifn1
@@ -430,7 +442,7 @@ rect metal2 [expr {-$x_edge}] [expr {$cms0 + 0.2}] 0.6 [expr {$cms1 - 0.2}]
 
 foreach side {-1 1} {
     vline [expr {$side * $x_s}] $w_s [expr {$y_tail}] [expr {$y_rf2}]
-    vline [expr {$side * $x_x}] $w_x [expr {$y_rf1 - 3.0}] [expr {$y_q2}]
+    vline [expr {$side * $x_x}] $w_x [expr {$y_rf1 - 3.0}] [expr {$y_q2 + 1.0}]
     vline [expr {$side * $x_if}] $w_if [expr {$y_q1 - 3.0}] $y_top
     vline [expr {$side * $x_lo}] $w_lo 0 [expr {$y_q2 + $row_pitch / 2.0}]
     vline [expr {$side * $x_rfg}] $w_rfg 0 [expr {$y_rf2 + $row_pitch / 2.0}]
