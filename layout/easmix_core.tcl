@@ -129,14 +129,24 @@ proc unit_width {nf length} {
 # bars above and below the fingers. A drain strapped at the top (1) or the
 # bottom (-1) gets metal 1 only under its strap and the source only in the
 # middle, which keeps the drain's coupling to the source columns low. The
-# generator's source columns are the inner ones, used here as drains.
-proc fet {kind x y finger_w length nf {drain_side 0}} {
-    set parameters [dict create w $finger_w l $length nf $nf guard 0 topc 1 botc 1]
+# drain takes the inner columns (odd) or the outer ones (even), and the
+# generator names the outer ones its drain. A gate side other than 0 keeps
+# the gate contacts and bars on that side alone, which needs a length of
+# 0.26 um or more (shorter gates alternate their contacts).
+proc fet {kind x y finger_w length nf {drain_side 0} {drain_columns odd} {gate_side 0}} {
+    set ends [list 1 -1]
+    if {$gate_side != 0} {set ends [list $gate_side]}
+    set top [expr {1 in $ends}]
+    set bottom [expr {-1 in $ends}]
+    set parameters [dict create w $finger_w l $length nf $nf guard 0 topc $top botc $bottom]
     if {$drain_side != 0} {
-        set cover 30
+        set cover 20
+        set drain_via [expr {$drain_columns eq "odd" ? "viasrc" : "viadrn"}]
+        set source_via [expr {$drain_columns eq "odd" ? "viadrn" : "viasrc"}]
+
         # A sign anchors the vias at the top (-) or the bottom (+)
-        dict set parameters viasrc [string map {1 - -1 +} $drain_side]$cover
-        dict set parameters viadrn $cover
+        dict set parameters $drain_via [string map {1 - -1 +} $drain_side]$cover
+        dict set parameters $source_via $cover
     }
     place $kind $parameters $x $y
 
@@ -144,7 +154,7 @@ proc fet {kind x y finger_w length nf {drain_side 0}} {
     set pitch [finger_pitch $length]
     set first [column_x $x $nf $length 0]
     set last [column_x $x $nf $length $nf]
-    foreach side {1 -1} {
+    foreach side $ends {
         rect poly [expr {$first + $pitch / 2 - 0.25}] [expr {$y + $side * ($half + 0.09)}] \
                   [expr {$last - $pitch / 2 + 0.25}] [expr {$y + $side * ($half + 0.44)}]
         rect metal1 $first [expr {$y + $side * ($half + 0.16)}] \
@@ -226,10 +236,10 @@ set sw_units  [expr {$sw_nf / $sw_unit_nf}]
 set rf_pitch  [expr {[unit_width $rf_unit_nf $rf_l] + $unit_gap}]
 set sw_pitch  [expr {[unit_width $sw_unit_nf $sw_l] + $unit_gap}]
 
-# Strap rows 1 um wide inside a finger: top, middle and bottom
+# Strap rows 0.6 um wide inside a finger: top, middle and bottom
 proc straps {y finger_w} {
     set half [expr {$finger_w / 2.0}]
-    set width 1.0
+    set width 0.6
     set top1 [expr {$y + $half - 0.2}]
     set top0 [expr {$top1 - $width}]
     set mid0 [expr {$y - $width / 2.0}]
@@ -284,11 +294,11 @@ set rf_span [expr {$rf_row_units * $rf_pitch / 2.0}]
 set rf_dummy_x [expr {$rf_span + ([unit_width $dummy_nf $rf_l] + $unit_gap) / 2.0}]
 
 foreach y [list $y_rf1 $y_rf2] row {0 1} {
-    lassign [straps $y $rf_fw] xp0 xp1 sr0 sr1 xn0 xn1
+    lassign [straps $y $rf_fw] xn0 xn1 sr0 sr1 xp0 xp1
     for {set u 0} {$u < $rf_row_units} {incr u} {
         set x [expr {-$rf_span + ($u + 0.5) * $rf_pitch}]
         set side [expr {($u + $row) % 2 == 0 ? 1 : -1}]
-        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf $side
+        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf [expr {-$side}] odd $side
         strap_columns $x $rf_unit_nf $rf_l [even_columns $rf_unit_nf] $sr0 $sr1
         if {$side > 0} {
             strap_columns $x $rf_unit_nf $rf_l [odd_columns $rf_unit_nf] $xp0 $xp1
@@ -319,7 +329,8 @@ foreach y [list $y_rf1 $y_rf2] row {0 1} {
 # ----------------------------------------------------------------------------
 
 # Row patterns ABBA CDDC over BAAB DCCD. XSWA and XSWD drain to IFP, XSWB
-# and XSWC to IFN, XSWA and XSWC take LOGP.
+# and XSWC to IFN, XSWA and XSWC take LOGP. The drains take the outer
+# columns, so that no unit end adds junction to the RF-pair drains.
 proc quad_pattern {units row} {
     set half {}
     for {set i 0} {$i < $units / 2} {incr i} {
@@ -344,12 +355,12 @@ foreach y [list $y_q1 $y_q2] row {0 1} {
     foreach device [quad_pattern $sw_row_units $row] {
         set x [expr {-$sw_span + ($u + 0.5) * $sw_pitch}]
         set side [expr {$device eq "A" || $device eq "D" ? 1 : -1}]
-        fet sky130_fd_pr__nfet_01v8_lvt $x $y $sw_fw $sw_l $sw_unit_nf $side
-        strap_columns $x $sw_unit_nf $sw_l [even_columns $sw_unit_nf] $src0 $src1
+        fet sky130_fd_pr__nfet_01v8_lvt $x $y $sw_fw $sw_l $sw_unit_nf $side even
+        strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $src0 $src1
         if {$side > 0} {
-            strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $ifp0 $ifp1
+            strap_columns $x $sw_unit_nf $sw_l [even_columns $sw_unit_nf] $ifp0 $ifp1
         } else {
-            strap_columns $x $sw_unit_nf $sw_l [odd_columns $sw_unit_nf] $ifn0 $ifn1
+            strap_columns $x $sw_unit_nf $sw_l [even_columns $sw_unit_nf] $ifn0 $ifn1
         }
         if {$device eq "A" || $device eq "C"} {
             gate_stub $x $y $sw_fw 1
