@@ -33,27 +33,22 @@ set dummy_nf    2
 # Floorplan
 # ----------------------------------------------------------------------------
 
-set unit_gap    1.0
-set row_pitch   8.0
-set block_gap   10.0
+set unit_gap      1.0
+set block_gap     10.0
+set channel_gap   3.28
+set line_gap      1.0
+set ring_gap      2.0
 
-# Channel x of each left-side vertical on metal 3, mirrored for the N side
-set x_s         24.5
-set x_x         27.3
-set x_if        30.3
-set x_lo        33.0
-set x_rfg       35.0
-set w_s         2.0
-set w_x         1.6
-set w_if        2.4
-set w_lo        1.0
-set w_rfg       1.0
-set w_tg        1.0
+# Widths of the vertical metal 3 lines
+set w_s           2.0
+set w_x           1.6
+set w_if          2.4
+set w_lo          1.0
+set w_rfg         1.0
+set w_tg          1.0
 
-set x_ring      37.5
-set x_edge      39.0
-set y_ring_bot  2.0
-set y_tail      10.0
+set y_ring_bot    2.0
+set y_tail        10.0
 
 set output      build/gds/easmix_core.gds
 
@@ -222,20 +217,6 @@ proc vline {x_line line_w y0 y1} {
     rect metal3 [expr {$x_line - $line_w / 2.0}] $y0 [expr {$x_line + $line_w / 2.0}] $y1
 }
 
-# ----------------------------------------------------------------------------
-# Derived sizes
-# ----------------------------------------------------------------------------
-
-set tail_fw [expr {double($tail_w) / $tail_nf}]
-set rf_fw   [expr {double($rf_w) / $rf_nf}]
-set sw_fw   [expr {double($sw_w) / $sw_nf}]
-
-set rf_units  [expr {$rf_nf / $rf_unit_nf}]
-set sw_units  [expr {$sw_nf / $sw_unit_nf}]
-
-set rf_pitch  [expr {[unit_width $rf_unit_nf $rf_l] + $unit_gap}]
-set sw_pitch  [expr {[unit_width $sw_unit_nf $sw_l] + $unit_gap}]
-
 # Strap rows 0.6 um wide inside a finger: top, middle and bottom
 proc straps {y finger_w} {
     set half [expr {$finger_w / 2.0}]
@@ -249,6 +230,42 @@ proc straps {y finger_w} {
     return [list $top0 $top1 $mid0 $mid1 $bot0 $bot1]
 }
 
+# ----------------------------------------------------------------------------
+# Derived sizes
+# ----------------------------------------------------------------------------
+
+set tail_fw [expr {double($tail_w) / $tail_nf}]
+set rf_fw   [expr {double($rf_w) / $rf_nf}]
+set sw_fw   [expr {double($sw_w) / $sw_nf}]
+
+set rf_units  [expr {$rf_nf / $rf_unit_nf}]
+set sw_units  [expr {$sw_nf / $sw_unit_nf}]
+
+set rf_pitch  [expr {[unit_width $rf_unit_nf $rf_l] + $unit_gap}]
+set sw_pitch  [expr {[unit_width $sw_unit_nf $sw_l] + $unit_gap}]
+set row_pitch [expr {max($rf_fw, $sw_fw) + 3.0}]
+
+set rf_row_units $rf_units
+set rf_span      [expr {$rf_row_units * $rf_pitch / 2.0}]
+set rf_dummy_x   [expr {$rf_span + ([unit_width $dummy_nf $rf_l] + $unit_gap) / 2.0}]
+set sw_row_units [expr {2 * $sw_units}]
+set sw_span      [expr {$sw_row_units * $sw_pitch / 2.0}]
+set sw_dummy_x   [expr {$sw_span + ([unit_width $dummy_nf $sw_l] + $unit_gap) / 2.0}]
+set tail_left    [column_x 0 $tail_nf $tail_l 0]
+set tail_right   [column_x 0 $tail_nf $tail_l $tail_nf]
+set tail_half    [expr {$tail_fw / 2.0}]
+
+# Channel lines outside the widest row, P side at negative x
+set array_edge [expr {max($rf_dummy_x + [unit_width $dummy_nf $rf_l] / 2.0,
+                          $sw_dummy_x + [unit_width $dummy_nf $sw_l] / 2.0, $tail_right)}]
+set x_s    [expr {$array_edge + $channel_gap + $w_s / 2.0}]
+set x_x    [expr {$x_s + ($w_s + $w_x) / 2.0 + $line_gap}]
+set x_if   [expr {$x_x + ($w_x + $w_if) / 2.0 + $line_gap}]
+set x_lo   [expr {$x_if + ($w_if + $w_lo) / 2.0 + $line_gap}]
+set x_rfg  [expr {$x_lo + ($w_lo + $w_rfg) / 2.0 + $line_gap}]
+set x_ring [expr {$x_rfg + $w_rfg / 2.0 + $ring_gap}]
+set x_edge [expr {$x_ring + 1.5}]
+
 load easmix_core -silent
 snap internal
 
@@ -256,9 +273,6 @@ snap internal
 # Tail
 # ----------------------------------------------------------------------------
 
-set tail_left  [column_x 0 $tail_nf $tail_l 0]
-set tail_right [column_x 0 $tail_nf $tail_l $tail_nf]
-set tail_half  [expr {$tail_fw / 2.0}]
 fet sky130_fd_pr__nfet_01v8 0 $y_tail $tail_fw $tail_l $tail_nf
 
 # Drain strap to S, sources down to the VSS rail
@@ -289,9 +303,6 @@ via2 [expr {-$w_tg / 2.0}] [expr {$w_tg / 2.0}] [lindex $tg 0] [lindex $tg 1]
 
 set y_rf1 [expr {$y_tail + $block_gap}]
 set y_rf2 [expr {$y_rf1 + $row_pitch}]
-set rf_row_units $rf_units
-set rf_span [expr {$rf_row_units * $rf_pitch / 2.0}]
-set rf_dummy_x [expr {$rf_span + ([unit_width $dummy_nf $rf_l] + $unit_gap) / 2.0}]
 
 foreach y [list $y_rf1 $y_rf2] row {0 1} {
     lassign [straps $y $rf_fw] xn0 xn1 sr0 sr1 xp0 xp1
@@ -345,9 +356,6 @@ proc quad_pattern {units row} {
 
 set y_q1 [expr {$y_rf2 + $block_gap}]
 set y_q2 [expr {$y_q1 + $row_pitch}]
-set sw_row_units [expr {2 * $sw_units}]
-set sw_span [expr {$sw_row_units * $sw_pitch / 2.0}]
-set sw_dummy_x [expr {$sw_span + ([unit_width $dummy_nf $sw_l] + $unit_gap) / 2.0}]
 
 foreach y [list $y_q1 $y_q2] row {0 1} {
     lassign [straps $y $sw_fw] ifp0 ifp1 src0 src1 ifn0 ifn1
@@ -520,7 +528,7 @@ foreach {name layer x0 y0 x1 y1} $ports {
 
 select top cell
 set size [box size]
-puts "easmix_core: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um"
+puts "easmix_core: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um, channels from [format %.2f $x_s] to [format %.2f $x_rfg] um"
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt
