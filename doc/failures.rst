@@ -100,3 +100,19 @@ at ss_cold, code 0, a dip to 0.81 V against a final 1.27 V before settling.
 NBIAS, which now carries about 32 pF of shift-sink gate, is still rising when
 WAKE ends, so the amplifier first acts on followers that are not yet biased.
 The row is met. A wake-time boost of NBIAS is pending.
+
+8. Drawn core short of gain at ff_hot
+=====================================
+
+The first drawing of easmix_core passed DRC and LVS, but the core bench on
+the extracted netlist gave 7.79 dB at ff_hot against the row's 8 dB (9.90 dB
+at tt, 11.92 dB at ss_cold), where the schematic gives 8.44 dB. Runs with
+groups of extracted capacitors removed by hand showed that the RF-pair drains
+XP and XN cost 0.43 dB with 115 fF a node, and that the split into single
+fingers costs another 0.1 dB. Most of the drain capacitance sat between the
+full-length metal 1 columns of drains and sources inside the devices, and
+in the unshared end columns of the quad's units, which were sources. Each
+drain now has metal 1 only under its strap, the quad's drains take the outer
+columns, the RF pair's gates are contacted at the end away from the drain
+strap, and the straps are 0.6 um wide. XP and XN fell to 57 fF, and the gain
+at ff_hot rose to 8.09 dB.

@@ -1,0 +1,130 @@
+.. ----------------------------------------------------------------------------
+.. layout.rst  Drawn Gilbert core: floorplan, matching and checks
+.. ----------------------------------------------------------------------------
+
+===================
+easmix_core layout
+===================
+
+1. Floorplan
+============
+
+easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
+device generators, and ``make layout`` writes it to
+``build/gds/easmix_core.gds``. The cell is 78.0 um wide and 89.9 um tall. The
+tail lies at the bottom. Above it are the two rows of the RF pair, the two
+rows of the LO quad, the sense strips RS and the load strips RL, and the VDD
+rail runs along the top edge. Every device size is set in one block at the
+head of the script, so a new schematic size is one edit there.
+
+All fingers run vertically, 5 um long. Metal 2 straps run along each row
+over the fingers, and vertical metal 3 lines join the rows beside the arrays.
+The nets of the P side (IFP, XP, LOGP, RFGP) leave every row to the left, and
+those of the N side to the right, on lines placed as mirror images about the
+centre line. The tail's drain node S reaches metal 3 on both sides.
+
+A p-tap guard ring on metal 1 encloses the devices, and three tap strips
+cross the core between the tail, the RF pair, the quad and the resistors, so
+that every n-diffusion lies within 15 um of a tap. VSS is the only net that
+taps the substrate. The VSS rail on metal 2 lies over the bottom side of the
+ring.
+
+.. figure:: easmix_core_layout.png
+   :width: 100%
+
+   easmix_core as drawn by ``make layout`` (``layout/easmix_core.tcl``),
+   pictured by ``$PYTHON_EXE scripts/plot_layout.py
+   build/gds/easmix_core.gds doc/easmix_core_layout.png``. Diffusion is
+   green, poly red, metal 1 blue, metal 2 magenta and metal 3 cyan. From the
+   bottom: VSS rail, tail, RF pair, LO quad, RS, RL and VDD rail.
+
+2. Matching
+===========
+
+Each switch of the quad is split into four units of four fingers, placed in
+two rows in common centroid as the table below gives. XSWA and XSWD drain
+to IFP, XSWB and XSWC to IFN, and XSWA and XSWC take LOGP. Each IF rail and
+each LO phase therefore has its centroid at the centre of the array.
+
+=====  ==========================
+Row    Units, left to right
+=====  ==========================
+Upper  B A A B D C C D
+Lower  A B B A C D D C
+=====  ==========================
+
+The RF pair is split into units of four fingers, ten a device, and
+interdigitated: XRFP and XRFN alternate along each row, and the upper row
+starts with XRFN. RL and RS are four strips each, drawn by one generator call
+at the schematic's width and length (2.85 um by 4.8 um and 1.41 um by
+16.2 um), with the outer two strips as dummies. Every row of the RF pair
+and the quad ends in a two-finger dummy at each side. Dummies have gate,
+source and drain shorted to VSS, so LVS drops them.
+
+The capacitance of the RF-pair drains XP and XN costs conversion gain at
+2.4 GHz, about 0.0035 dB a femtofarad at ff_hot. Three measures hold it to
+57 fF a node in the extraction, against 115 fF in the first drawing:
+
+* each drain has metal 1 only under its own strap, at one end of its fingers,
+  and each source only in the middle
+* the quad's units take their drains (the IF nodes) on the outer columns, so
+  no unit end adds junction to XP or XN
+* the RF pair's gates are contacted at one end and their drains strapped at
+  the other
+
+3. Ports
+========
+
+Every port is labelled on metal in the top cell, as the table below gives.
+Places are given from the centre line of the cell.
+
+====  =======  ======  ===============================================
+Port  Layer    Width   Place
+====  =======  ======  ===============================================
+VDD   metal 2  3 um    rail along the top edge
+VSS   metal 2  3 um    rail along the bottom edge, over the guard ring
+IFP   metal 3  2.4 um  line 30.3 um left, top edge
+IFN   metal 3  2.4 um  line 30.3 um right, top edge
+LOGP  metal 3  1 um    line 33 um left, bottom edge
+LOGN  metal 3  1 um    line 33 um right, bottom edge
+RFGP  metal 3  1 um    line 35 um left, bottom edge
+RFGN  metal 3  1 um    line 35 um right, bottom edge
+TG    metal 3  1 um    centre line, bottom edge
+CMS   metal 2  1.1 um  left edge, level with the bottom of RS
+====  =======  ======  ===============================================
+
+The tail's source and drain straps are 2 um wide on metal 2, and S runs on
+2 um metal 3 lines, for tail currents up to 2.5 mA.
+
+4. Checks and results
+=====================
+
+``signoff run signoff/easmix_core.toml`` runs Magic and KLayout DRC, netgen
+LVS, the capacitance extraction and the core bench on the extracted netlist.
+The bench ``benches/core.sp`` feeds the core through the schematic of
+easmix_input, with VB_RF and VB_LO from the schematic of easmix_bias, the LO
+and RF sources and IF loads of ``benches/drive.spice``, the tail set to
+1.6 mA by a diode copy of the tail, and CMS loaded by easmix_shift. The gain
+is taken by ``easmix.post`` as for the gain bench. The results of that run
+are given below, with the schematic of the core in the same bench for
+comparison.
+
+==========================  ========  ========  ========
+Check                       tt        ss_cold   ff_hot
+==========================  ========  ========  ========
+DRC (Magic and KLayout)     no error
+LVS (netgen)                match
+Gain, extracted, >= 8 dB    10.19 dB  12.23 dB  8.09 dB
+Gain, schematic             10.56 dB  12.64 dB  8.44 dB
+==========================  ========  ========  ========
+
+The bench holds the tail at 1.6 mA in every corner, so at ff_hot the low RL
+leaves Vd at 0.45 V instead of the 0.6 V that the loop would set. The
+schematic itself then gives only 8.44 dB, and the drawn core meets the row
+by 0.09 dB. The capacitance at XP and XN takes about 0.2 dB of the 0.35 dB
+lost there. The rest comes from the other wiring and from simulating the
+fingers one by one, which cost 0.1 dB in the first drawing.
+
+The planted fault ``tests/faults/crossed_quad_drain.patch`` straps the drains
+of one XSWA unit to IFN. LVS then finds an extra switch between LOGP, XP and
+IFN, and the faults check of the run reports it caught.
