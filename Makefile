@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep crossings wake-lo clean
+.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo layout clean
 
 all: build
 
@@ -44,7 +44,7 @@ build/spice/easmix_buffer.spice: spice/easmix.spice spice/easmix_bias.spice scri
 	mkdir -p build/spice
 	$(PYTHON) scripts/open_loop.py --buffer spice/easmix.spice spice/easmix_bias.spice $@
 
-build: build/spice/easmix_trim.spice build/spice/easmix_open.spice build/spice/easmix_buffer.spice
+build: build/spice/easmix_trim.spice build/spice/easmix_open.spice build/spice/easmix_buffer.spice layout
 
 # ----------------------------------------------------------------------------
 # Tests and runs
@@ -72,6 +72,17 @@ trim-sweep: $(VENV)/stamp build
 	        || status=1; \
 	    cat runs/trim_sweep_$$corner.txt; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/easmix_core.tcl < /dev/null > build/gds/easmix_core.log 2>&1
+	grep "^easmix_core:" build/gds/easmix_core.log
 
 # The crossings of the ranges, each with its temperature: the short benches
 # at codes 0 and 15 and the gain bench at code 8, recorded in runs/ with
