@@ -40,7 +40,7 @@ GAIN_CURVE = [
 BEGIN = "* begin string, typed out by scripts/dac_taps.py"
 END = "* end string"
 
-STRING_OHMS = 5000.0       # VDD to VSS at tt, 27 C, foot switch included
+STRING_OHMS = 4000.0       # VDD to VSS at tt, 27 C, foot switch included
 FOOT_SWITCH_OHMS = 19.0    # nfet_01v8 w=40 l=0.15, Vgs 1.8 V, tt
 PIECE_LENGTH = 2.0         # um, target length of each piece
 

@@ -13,11 +13,10 @@
 * 19 ohm.
 
 * begin string, typed out by scripts/dac_taps.py
-* VDD to tap 0, 1074.4 ohm
-xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrtop_1     top_1     top_2     VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrtop_2     top_2     tap0      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-* tap 0 to 1, 46.7 ohm
+* VDD to tap 0, 859.5 ohm
+xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_2p85 l=2.52
+xrtop_1     top_1     tap0      VSS  sky130_fd_pr__res_high_po_2p85 l=2.52
+* tap 0 to 1, 37.4 ohm
 xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
 xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
 xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
@@ -26,97 +25,117 @@ xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
 xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
 xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
 xrstep0_7   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-* tap 1 to 2, 49.9 ohm
-xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-* tap 2 to 3, 51.7 ohm
-xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-* tap 3 to 4, 54.8 ohm
-xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-* tap 4 to 5, 57.5 ohm
-xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-* tap 5 to 6, 59.7 ohm
-xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-* tap 6 to 7, 65.0 ohm
-xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-* tap 7 to 8, 68.2 ohm
-xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-* tap 8 to 9, 77.4 ohm
-xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-* tap 9 to 10, 84.6 ohm
+xrstep0_8   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
+xrstep0_9   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
+* tap 1 to 2, 39.9 ohm
+xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_7   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep1_8   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+* tap 2 to 3, 41.4 ohm
+xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_7   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+xrstep2_8   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=2.01
+* tap 3 to 4, 43.8 ohm
+xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+xrstep3_7   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=1.82
+* tap 4 to 5, 46.0 ohm
+xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_6   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+xrstep4_7   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.97
+* tap 5 to 6, 47.8 ohm
+xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_6   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep5_7   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+* tap 6 to 7, 52.0 ohm
+xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+xrstep6_6   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=1.94
+* tap 7 to 8, 54.6 ohm
+xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep7_5   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+xrstep7_6   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=2.10
+* tap 8 to 9, 61.9 ohm
+xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.00
+xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.00
+xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.00
+xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.00
+xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.00
+xrstep8_5   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.00
+* tap 9 to 10, 67.7 ohm
 xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
 xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
 xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
 xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
-* tap 10 to 11, 91.3 ohm
+xrstep9_4   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
+* tap 10 to 11, 73.0 ohm
 xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
 xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
 xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
 xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
-* tap 11 to 12, 100.0 ohm
+xrstep10_4  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
+* tap 11 to 12, 80.0 ohm
 xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
 xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
 xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
 xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
-* tap 12 to 13, 112.3 ohm
-xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.70
-xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.70
-xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.70
-* tap 13 to 14, 127.2 ohm
-xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.09
-xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.09
-xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.09
-* tap 14 to 15, 157.9 ohm
-xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.52
-xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.52
-* tap 15 to foot, 2702.3 ohm
-xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_5  bottom_5  bottom_6  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_6  bottom_6  foot      VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
+xrstep11_4  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
+* tap 12 to 13, 89.8 ohm
+xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrstep12_3  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+* tap 13 to 14, 101.8 ohm
+xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+xrstep13_3  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.32
+* tap 14 to 15, 126.3 ohm
+xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=2.07
+xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=2.07
+xrstep14_2  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=2.07
+* tap 15 to foot, 2158.0 ohm
+xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
+xrbottom_5  bottom_5  foot      VSS  sky130_fd_pr__res_high_po_2p85 l=1.90
 * end string
 
 * ----------------------------------------------------------------------------
@@ -184,21 +203,21 @@ xtgn14      tap14     SEL14     VREF    VSS  sky130_fd_pr__nfet_01v8_lvt   w=20 
 xtgn15      tap15     SEL15     VREF    VSS  sky130_fd_pr__nfet_01v8_lvt   w=20    l=0.15  nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * PMOS halves, 40/0.35 (lvt minimum length) for the same output resistance
-xtgp0       tap0      selb0     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp1       tap1      selb1     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp2       tap2      selb2     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp3       tap3      selb3     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp4       tap4      selb4     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp5       tap5      selb5     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp6       tap6      selb6     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp7       tap7      selb7     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp8       tap8      selb8     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp9       tap9      selb9     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp10      tap10     selb10    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp11      tap11     selb11    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp12      tap12     selb12    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp13      tap13     selb13    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp14      tap14     selb14    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-xtgp15      tap15     selb15    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=40    l=0.35  nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
+xtgp0       tap0      selb0     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp1       tap1      selb1     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp2       tap2      selb2     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp3       tap3      selb3     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp4       tap4      selb4     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp5       tap5      selb5     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp6       tap6      selb6     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp7       tap7      selb7     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp8       tap8      selb8     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp9       tap9      selb9     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp10      tap10     selb10    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp11      tap11     selb11    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp12      tap12     selb12    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp13      tap13     selb13    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp14      tap14     selb14    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xtgp15      tap15     selb15    VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 .ends easmix_dac

@@ -7,40 +7,45 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* 40 uA, twice the PBIAS diode, off when PBIAS is at VDD
-XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8      w=80  l=2    nf=16
-+      ad=11.6   as=13.05  pd=84.64   ps=95.22
+* 160 uA, eight times the PBIAS diode, off when PBIAS is at VDD
+XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=320  l=2    nf=64
++      ad=46.4     as=47.85    pd=338.56    ps=349.14
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* W/L 150 for gm, because the pair's channel noise sets the loop's floor
-* at code 0. L 3 for flicker and ro.
+* 80 uA a side, because the pair's channel noise sets the loop's floor at
+* code 0. W/L 600 keeps Vsg, and with it the tail's Vsd at code 0, where it
+* was at 20 uA. L 3 and not 2, because at l=2 the output-side device's gds
+* at code 15 (ss, 85 C) left the loop gain at 10 kHz below 35 dB.
 * The wells go to VDD, not to TAIL, because the body effect then shrinks
 * the tail node's travel over the codes by a fifth, which the tail's
 * headroom at code 0 needs.
-XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=450 l=3    nf=90
-+      ad=65.25  as=66.7   pd=476.1   ps=486.68
-XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt  w=450 l=3    nf=90
-+      ad=65.25  as=66.7   pd=476.1   ps=486.68
+XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=1800 l=3    nf=360
++      ad=261      as=262.45   pd=1904.4    ps=1914.98
+XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=1800 l=3    nf=360
++      ad=261      as=262.45   pd=1904.4    ps=1914.98
 
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* 5 kohm degeneration (0.1 V) keeps MD low. With 0.3 V the diode side put
-* XPS in triode at code 15 (ss, 1.62 V, 85 C), and the unbalanced pair then
-* passed its tail current noise, and with it the PBIAS noise, to TG.
-XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2    nf=4
-+      ad=2.9    as=4.35   pd=21.16   ps=31.74
-XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20  l=2    nf=4
-+      ad=2.9    as=4.35   pd=21.16   ps=31.74
-XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=10
-XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=10
+* About 2.5 kohm of degeneration (0.2 V) for low mirror noise. l 1, because
+* the diode's gate load and the degeneration set the mirror pole, which at
+* l 2 cost 6 degrees of margin. More drop puts XPS in triode at code 15
+* (ss, 1.62 V, 85 C), and the unbalanced pair then passes the tail's and
+* PBIAS's noise to TG.
+XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=1    nf=24
++      ad=17.4     as=18.85    pd=126.96    ps=137.54
+XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=1    nf=24
++      ad=17.4     as=18.85    pd=126.96    ps=137.54
+XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
+XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 25.4 pF for the dominant pole, fourteen 30 x 30 um units
+* 163 pF for the dominant pole, ninety 30 x 30 um units. The pair's gm
+* grew fourfold, so C_TG did too, to hold the unity-gain frequency near 8 MHz.
 XC0    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC1    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC2    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
@@ -55,13 +60,89 @@ XC10   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC11   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC12   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC13   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC14   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC15   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC16   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC17   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC18   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC19   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC20   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC21   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC22   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC23   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC24   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC25   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC26   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC27   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC28   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC29   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC30   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC31   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC32   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC33   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC34   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC35   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC36   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC37   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC38   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC39   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC40   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC41   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC42   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC43   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC44   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC45   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC46   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC47   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC48   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC49   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC50   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC51   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC52   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC53   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC54   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC55   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC56   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC57   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC58   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC59   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC60   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC61   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC62   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC63   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC64   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC65   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC66   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC67   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC68   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC69   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC70   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC71   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC72   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC73   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC74   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC75   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC76   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC77   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC78   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC79   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC80   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC81   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC82   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC83   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC84   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC85   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC86   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC87   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC88   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC89   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
 * ----------------------------------------------------------------------------
-* Empties C_TG in about 50 ns
-XCLAMP TG    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8      w=2   l=0.15 nf=1
-+      ad=0.58   as=0.58   pd=4.58    ps=4.58
+* Empties C_TG in about 60 ns
+XCLAMP TG    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=0.15 nf=2
++      ad=1.45   as=2.9    pd=10.58   ps=21.16
 
 * ----------------------------------------------------------------------------
 * Wake preset
