@@ -100,3 +100,30 @@ at ss_cold, code 0, a dip to 0.81 V against a final 1.27 V before settling.
 NBIAS, which now carries about 32 pF of shift-sink gate, is still rising when
 WAKE ends, so the amplifier first acts on followers that are not yet biased.
 The row is met. A wake-time boost of NBIAS is pending.
+
+8. Fourfold amplifier current at l=2
+====================================
+
+The amplifier tail went to 160 uA, with the pair at 1200/2 and the mirror
+at 120/2, and the compensation was left at 14 plates. At ss, 1.62 V, code 0,
+85 C the closed-loop noise fell from 20.95 to 14.6 nV/rtHz (19.5 dB). The
+pair's gm grew 3.9 times and the unity-gain frequency with it, so the phase
+margin (loop bench, ss_cold) fell to 22 degrees at code 0 and -40 C and to
+nothing at code 15. The loop gain at 10 kHz also fell to 33.6 dB at code 15
+and 85 C, because the output-side input device had only 0.15 V of Vsd there
+and its gds set the amplifier's gain. The pair went back to l=3 and
+C_TG grew with the gm (next entry).
+
+9. Phase margin of the larger amplifier
+=======================================
+
+With the pair at 1800/3, the followers at 0.2 mA and 50 plates the noise at
+the same case was 12.8 nV/rtHz (20.7 dB), but the phase margin at ss_cold,
+code 15, -40 C was 41 degrees at 13.5 MHz, and 55 degrees at 9.8 MHz with
+70 plates. The loss came from the mirror: the degenerated diode's gm of
+about 0.3 mS into 2.5 pF of mirror gate puts a pole near 19 MHz, and every
+signal of this amplifier passes the mirror. With the mirror at 120/1 and
+2 kohm, and 90 plates, the margin is 65.7 to 78.2 degrees at every corner,
+code and temperature. The followers' sinks, doubled for 0.2 mA, doubled
+the gate load on NBIAS as well and stretched the wake time to 1.35 us at
+ss_cold, until NBIAS got its wake boost.

@@ -26,7 +26,7 @@ xnfeed   NBIAS  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=80    l=2     
 * NBIAS diode, 40 uA
 xndio    NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=2     nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
 * While WAKE is high NBIAS gets nine times the current into nine times the
-* diode, so it keeps its level and charges the 64 pF of shift-sink gate
+* diode, so it keeps its level and charges the 70 pF of shift-sink gate
 * before WAKE ends. The diode's switch sits at its drain, so it does not
 * degenerate the mirror.
 xnbst    NBIAS  pwk    VDD    VDD  sky130_fd_pr__pfet_01v8      w=80    l=0.5   nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22

@@ -202,7 +202,8 @@ xtgn13      tap13     SEL13     VREF    VSS  sky130_fd_pr__nfet_01v8_lvt   w=20 
 xtgn14      tap14     SEL14     VREF    VSS  sky130_fd_pr__nfet_01v8_lvt   w=20    l=0.15  nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 xtgn15      tap15     SEL15     VREF    VSS  sky130_fd_pr__nfet_01v8_lvt   w=20    l=0.15  nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* PMOS halves, 40/0.35 (lvt minimum length) for the same output resistance
+* PMOS halves, 80/0.35 (lvt minimum length). On the low codes the NMOS is
+* nearly off, and the PMOS channel noise reaches VREF.
 xtgp0       tap0      selb0     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xtgp1       tap1      selb1     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xtgp2       tap2      selb2     VREF    VDD  sky130_fd_pr__pfet_01v8_lvt   w=80    l=0.35  nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22

@@ -29,11 +29,11 @@ XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=1800 l=3    nf=360
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* About 2.5 kohm of degeneration (0.2 V) for low mirror noise. l 1, because
-* the diode's gate load and the degeneration set the mirror pole, which at
-* l 2 cost 6 degrees of margin. More drop puts XPS in triode at code 15
-* (ss, 1.62 V, 85 C), and the unbalanced pair then passes the tail's and
-* PBIAS's noise to TG.
+* 2 kohm of degeneration (0.15 V at tt) for low mirror noise. More drop
+* puts XPS in triode at code 15 (ss, 1.62 V, 85 C), and the unbalanced pair
+* then passes the tail's and PBIAS's noise to TG. l 1, because the diode's
+* gate load over its degenerated gm sets the mirror pole, which at l 2 cost
+* about 3 degrees of margin.
 XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=1    nf=24
 +      ad=17.4     as=18.85    pd=126.96    ps=137.54
 XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=1    nf=24

@@ -19,7 +19,7 @@ XFR    VDD   VREF  VRP   VSS  sky130_fd_pr__nfet_01v8_lvt w=800  l=1    nf=160
 * About 0.2 mA from NBIAS. L is 16 instead of the l=2 of the bias rule,
 * because the sink's flicker current reaches the loop unattenuated: at l=2
 * it alone gives 25 nV/rtHz at 10 kHz, at l=8 about 5. W/L is 22.5.
-* The gates add about 32 pF each to NBIAS, which the bias block charges
+* The gates add about 34 pF each to NBIAS, which the bias block charges
 * with a wake-time boost.
 XSS    VSP   NBIAS VSS   VSS  sky130_fd_pr__nfet_01v8     w=360  l=16   nf=72
 +      ad=52.2     as=53.65    pd=380.88    ps=391.46
