@@ -124,6 +124,7 @@ code 15, -40 C was 41 degrees at 13.5 MHz, and 55 degrees at 9.8 MHz with
 about 0.3 mS into 2.5 pF of mirror gate puts a pole near 19 MHz, and every
 signal of this amplifier passes the mirror. With the mirror at 120/1 and
 2 kohm, and 90 plates, the margin is 65.7 to 78.2 degrees at every corner,
-code and temperature. The followers' sinks, doubled for 0.2 mA, doubled
+code and temperature. The tail then went to 200 uA with 112 plates, which
+uses the last of the loop's current budget, for another 0.4 dB. The followers' sinks, doubled for 0.2 mA, doubled
 the gate load on NBIAS as well and stretched the wake time to 1.35 us at
 ss_cold, until NBIAS got its wake boost.

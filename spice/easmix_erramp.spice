@@ -7,45 +7,45 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* 160 uA, eight times the PBIAS diode, off when PBIAS is at VDD
-XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=320  l=2    nf=64
-+      ad=46.4     as=47.85    pd=338.56    ps=349.14
+* 200 uA, ten times the PBIAS diode, off when PBIAS is at VDD
+XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=400  l=2    nf=80
++      ad=58       as=59.45    pd=423.2     ps=433.78
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 80 uA a side, because the pair's channel noise sets the loop's floor at
-* code 0. W/L 600 keeps Vsg, and with it the tail's Vsd at code 0, where it
+* 100 uA a side, because the pair's channel noise sets the loop's floor at
+* code 0. W/L 750 keeps Vsg, and with it the tail's Vsd at code 0, where it
 * was at 20 uA. L 3 and not 2, because at l=2 the output-side device's gds
 * at code 15 (ss, 85 C) left the loop gain at 10 kHz below 35 dB.
 * The wells go to VDD, not to TAIL, because the body effect then shrinks
 * the tail node's travel over the codes by a fifth, which the tail's
 * headroom at code 0 needs.
-XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=1800 l=3    nf=360
-+      ad=261      as=262.45   pd=1904.4    ps=1914.98
-XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=1800 l=3    nf=360
-+      ad=261      as=262.45   pd=1904.4    ps=1914.98
+XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2250 l=3    nf=450
++      ad=326.25   as=327.7    pd=2380.5    ps=2391.08
+XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2250 l=3    nf=450
++      ad=326.25   as=327.7    pd=2380.5    ps=2391.08
 
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* 2 kohm of degeneration (0.15 V at tt) for low mirror noise. More drop
+* 2 kohm of degeneration (0.19 V at tt) for low mirror noise. More drop
 * puts XPS in triode at code 15 (ss, 1.62 V, 85 C), and the unbalanced pair
 * then passes the tail's and PBIAS's noise to TG. l 1, because the diode's
 * gate load over its degenerated gm sets the mirror pole, which at l 2 cost
 * about 3 degrees of margin.
-XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=1    nf=24
-+      ad=17.4     as=18.85    pd=126.96    ps=137.54
-XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=120  l=1    nf=24
-+      ad=17.4     as=18.85    pd=126.96    ps=137.54
+XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=150  l=1    nf=30
++      ad=21.75    as=23.2     pd=158.7     ps=169.28
+XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=150  l=1    nf=30
++      ad=21.75    as=23.2     pd=158.7     ps=169.28
 XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
 XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 163 pF for the dominant pole, ninety 30 x 30 um units. The pair's gm
-* grew fourfold, so C_TG did too, to hold the unity-gain frequency near 8 MHz.
+* 202 pF for the dominant pole, 112 units of 30 x 30 um. The pair's gm
+* grew fivefold, so C_TG did too, to hold the unity-gain frequency near 8 MHz.
 XC0    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC1    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC2    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
@@ -136,11 +136,33 @@ XC86   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC87   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC88   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC89   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC90   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC91   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC92   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC93   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC94   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC95   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC96   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC97   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC98   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC99   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC100  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC101  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC102  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC103  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC104  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC105  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC106  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC107  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC108  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC109  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC110  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC111  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
 * ----------------------------------------------------------------------------
-* Empties C_TG in about 60 ns
+* Empties C_TG in about 80 ns
 XCLAMP TG    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=0.15 nf=2
 +      ad=1.45   as=2.9    pd=10.58   ps=21.16
 
