@@ -124,7 +124,11 @@ code 15, -40 C was 41 degrees at 13.5 MHz, and 55 degrees at 9.8 MHz with
 about 0.3 mS into 2.5 pF of mirror gate puts a pole near 19 MHz, and every
 signal of this amplifier passes the mirror. With the mirror at 120/1 and
 2 kohm, and 90 plates, the margin is 65.7 to 78.2 degrees at every corner,
-code and temperature. The tail then went to 200 uA with 112 plates, which
-uses the last of the loop's current budget, for another 0.4 dB. The followers' sinks, doubled for 0.2 mA, doubled
-the gate load on NBIAS as well and stretched the wake time to 1.35 us at
+code and temperature. The followers' sinks, doubled for 0.2 mA, doubled the
+gate load on NBIAS as well and stretched the wake time to 1.35 us at
 ss_cold, until NBIAS got its wake boost.
+
+The tail then went to 200 uA and the mirror to 150/1, which uses the last
+of the loop's current budget, for another 0.4 dB. At 2250/3 the pair left
+the loop gain at 10 kHz at 35.3 dB at code 15 (ss, 85 C), so it went to
+2100/3.75 with 120 plates, for 37.3 dB at a cost of 0.06 dB of noise.

@@ -15,16 +15,17 @@ XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=400  l=2    nf=80
 * Input pair
 * ----------------------------------------------------------------------------
 * 100 uA a side, because the pair's channel noise sets the loop's floor at
-* code 0. W/L 750 keeps Vsg, and with it the tail's Vsd at code 0, where it
-* was at 20 uA. L 3 and not 2, because at l=2 the output-side device's gds
-* at code 15 (ss, 85 C) left the loop gain at 10 kHz below 35 dB.
+* code 0. Vsg places TAIL between two limits, the tail's Vsd at code 0 (ss,
+* -40 C) and the output-side device's Vsd at code 15 (ss, 85 C), where that
+* device's gds sets the loop gain. W/L 560 at l 3.75 leaves the tail 0.22 V
+* and the loop 37 dB at 10 kHz.
 * The wells go to VDD, not to TAIL, because the body effect then shrinks
 * the tail node's travel over the codes by a fifth, which the tail's
 * headroom at code 0 needs.
-XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2250 l=3    nf=450
-+      ad=326.25   as=327.7    pd=2380.5    ps=2391.08
-XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2250 l=3    nf=450
-+      ad=326.25   as=327.7    pd=2380.5    ps=2391.08
+XPS    MD    VSP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2100 l=3.75 nf=420
++      ad=304.5    as=305.95   pd=2221.8    ps=2232.38
+XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2100 l=3.75 nf=420
++      ad=304.5    as=305.95   pd=2221.8    ps=2232.38
 
 * ----------------------------------------------------------------------------
 * Mirror load
@@ -44,8 +45,9 @@ XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 202 pF for the dominant pole, 112 units of 30 x 30 um. The pair's gm
-* grew fivefold, so C_TG did too, to hold the unity-gain frequency near 8 MHz.
+* 216 pF for the dominant pole, 120 units of 30 x 30 um. The pair's gm
+* grew about fivefold, so C_TG did too, to hold the unity-gain frequency
+* near 8 MHz.
 XC0    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC1    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC2    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
@@ -158,11 +160,19 @@ XC108  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC109  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC110  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC111  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC112  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC113  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC114  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC115  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC116  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC117  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC118  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC119  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
 * ----------------------------------------------------------------------------
-* Empties C_TG in about 80 ns
+* Empties C_TG in about 90 ns
 XCLAMP TG    ENB   VSS   VSS  sky130_fd_pr__nfet_01v8      w=10  l=0.15 nf=2
 +      ad=1.45   as=2.9    pd=10.58   ps=21.16
 
