@@ -125,13 +125,14 @@ def tian_loop_gain(v_return, v_forward, i_probe):
     return (t_voltage * t_current - 1.0) / (t_voltage + t_current + 2.0)
 
 
-def phase_margin(frequency, loop_gain, sign_frequency=100.0):
+def phase_margin(frequency, loop_gain, sign_frequency=100.0, need_crossing=True):
     """Phase margin in degrees, and the dc gain and unity-gain frequency.
 
     The margin is 0 unless the loop gain at `sign_frequency` is that of
     negative feedback (real part positive), because a swapped loop shows the
     same magnitude with a margin 180 degrees off. A negative loop that never
-    crosses unity fails, since it holds nothing.
+    crosses unity fails, since it holds nothing, unless `need_crossing` is
+    false: then its margin is None and its unity-gain frequency 0.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -158,7 +159,14 @@ def phase_margin(frequency, loop_gain, sign_frequency=100.0):
             "negative_feedback": False,
         }
     if magnitude[0] < 1.0 or below.size == 0:
-        raise MeasureError("loop gain never crosses unity inside the sweep")
+        if need_crossing or np.any(magnitude >= 1.0):
+            raise MeasureError("loop gain never crosses unity inside the sweep")
+        return {
+            "pm_deg": None,
+            "dc_gain_db": 20.0 * math.log10(magnitude[0]),
+            "ugf_hz": 0.0,
+            "negative_feedback": True,
+        }
     k = below[0]
     weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     log_f = math.log(frequency[k]) + weight * (math.log(frequency[k + 1]) - math.log(frequency[k]))

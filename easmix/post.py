@@ -42,16 +42,28 @@ def loop_figures(folder, name="loop.dat"):
 
 
 def buffer_figures(folder):
-    beside = loop_figures(folder)
+    """Driver margin alone, and beside the common-mode loop where it crosses.
+
+    Beside the common-mode loop the driver's own loop gain may stay below
+    unity, because that loop holds TG harder than the driver does. Such a
+    run has no crossing to judge and prints only its dc gain.
+    """
     alone = loop_figures(folder, "loop_alone.dat")
-    return {
-        "pm_deg": min(beside["pm_deg"], alone["pm_deg"]),
-        "pm_with_loop_deg": beside["pm_deg"],
+    frequency, (v_return, v_forward, i_probe) = measure.read_complex(
+        os.path.join(folder, "loop.dat"), 3)
+    beside = measure.phase_margin(frequency, measure.tian_loop_gain(v_return, v_forward, i_probe),
+                                  need_crossing=False)
+    figures = {
+        "pm_deg": alone["pm_deg"],
         "pm_alone_deg": alone["pm_deg"],
         "dc_gain_alone_db": alone["dc_gain_db"],
         "ugf_alone_mhz": alone["ugf_mhz"],
-        "ugf_with_loop_mhz": beside["ugf_mhz"],
+        "dc_gain_with_loop_db": beside["dc_gain_db"],
     }
+    if beside["pm_deg"] is not None:
+        figures["pm_with_loop_deg"] = beside["pm_deg"]
+        figures["pm_deg"] = min(alone["pm_deg"], beside["pm_deg"])
+    return figures
 
 
 def wake_figures(folder):

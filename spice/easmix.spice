@@ -19,20 +19,6 @@ xshift  VDD VSS CMS VREF NBIAS VSP VRP easmix_shift
 xerramp VDD VSS VSP VRP PBIAS ENB WAKE TGP TG easmix_erramp
 
 * ----------------------------------------------------------------------------
-* Wire loads, easmix_core
-* ----------------------------------------------------------------------------
-
-* Core nets inside the drawn cell's outline, 0.2 fF/um of metal 1 and 2
-cw_ifp      IFP    VSS  30f
-cw_ifn      IFN    VSS  30f
-cw_rfgp     RFGP   VSS  6f
-cw_rfgn     RFGN   VSS  6f
-cw_logp     LOGP   VSS  12f
-cw_logn     LOGN   VSS  12f
-cw_cms      CMS    VSS  10f
-cw_tg       TG     VSS  25f
-
-* ----------------------------------------------------------------------------
 * Wire loads, easmix_input
 * ----------------------------------------------------------------------------
 

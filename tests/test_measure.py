@@ -91,6 +91,12 @@ def test_latched_positive_loop_without_crossing_has_zero_margin():
     assert margin["dc_gain_db"] == pytest.approx(-160.0, abs=0.01)
 
 
+def test_negative_loop_below_unity_has_no_margin_when_allowed():
+    frequency = np.logspace(1, 9, 321)
+    margin = measure.phase_margin(frequency, single_pole(frequency, 0.5, 1e3), need_crossing=False)
+    assert margin["pm_deg"] is None and margin["negative_feedback"] is True
+
+
 def test_phase_margin_needs_a_unity_crossing():
     frequency = np.logspace(1, 4, 50)
     with pytest.raises(measure.MeasureError):

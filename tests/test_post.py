@@ -107,3 +107,15 @@ def test_buffer_without_its_second_run_fails(tmp_path):
     frequency = np.logspace(1, 9, 321)
     write_probe(tmp_path / "loop.dat", frequency, two_pole_gain(frequency, 1e7))
     assert post.main(["buffer", "--dir", str(tmp_path)]) == 1
+
+
+def test_buffer_beside_a_stronger_loop_keeps_the_driver_margin(tmp_path, capsys):
+    frequency = np.logspace(1, 9, 321)
+    weak = 0.5 / (1 + 1j * frequency / 1e6)
+    write_probe(tmp_path / "loop.dat", frequency, weak)
+    write_probe(tmp_path / "loop_alone.dat", frequency, two_pole_gain(frequency, 1e6))
+    assert post.main(["buffer", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "pm_with_loop_deg" not in printed
+    assert float(printed.split("pm_deg =")[1].split()[0]) == pytest.approx(51.8, abs=0.6)
+    assert float(printed.split("dc_gain_with_loop_db =")[1].split()[0]) == pytest.approx(-6.02, abs=0.05)
