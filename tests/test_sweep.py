@@ -60,3 +60,58 @@ def test_missing_repeated_and_mixed_lines_fail():
         sweep.read_sweep(mixed)
     with pytest.raises(sweep.SweepError):
         sweep.read_sweep(["gain tt code=3.0: ngspice: Error"])
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+
+def sample_output(samples, corner="tt"):
+    return [f"gain {corner} code={code}.0 sample={index} temp=27.0: gain_db={gain}"
+            for index, gains in enumerate(samples) for code, gain in enumerate(gains)]
+
+
+def test_largest_step_of_each_sample(tmp_path, capsys):
+    fine = [9.0 + 0.27 * code for code in range(16)]
+    wide = list(fine)
+    wide[12] += 0.04
+    path = tmp_path / "samples.txt"
+    path.write_text("\n".join(reversed(sample_output([fine, wide, fine]))) + "\n")
+
+    corner, samples = sweep.read_samples(open(path))
+    assert corner == "tt"
+    assert [sample for sample, _ in samples] == ["sample=0", "sample=1", "sample=2"]
+    assert sweep.steps(samples[1][1])["largest_step_db"] == pytest.approx(0.31)
+
+    assert sweep.main(["--samples", str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "samples = 3" in out
+    assert "largest_step_db = 0.3100" in out
+
+
+def test_a_sample_short_of_a_code_or_garbled_fails(tmp_path):
+    fine = [9.0 + 0.27 * code for code in range(16)]
+    lines = sample_output([fine, fine])
+    with pytest.raises(sweep.SweepError):
+        sweep.read_samples(lines[:-1])
+    with pytest.raises(sweep.SweepError):
+        sweep.read_samples(lines[:20] + ["gain tt code=4.0 sample=1 temp=27.0: ngspice: Error"]
+                           + lines[21:])
+    with pytest.raises(sweep.SweepError):
+        sweep.read_sweep(lines)
+
+    path = tmp_path / "empty.txt"
+    path.write_text("row gain_typ, missed\n")
+    assert sweep.main(["--samples", str(path)]) == 1
+
+
+def test_the_record_carries_the_string_ratio(tmp_path, capsys):
+    gains = [9.0 + 0.27 * code for code in range(16)]
+    lines = [f"gain tt code={code}.0 temp=27.0 vdd=1.8: vref_avg={1.8 - 0.018 * code - 0.36:.4f}, "
+             f"gain_db={gain}" for code, gain in enumerate(gains)]
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert sweep.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "tt  code  0  gain   9.000 dB  beta 0.2000" in out
+    assert "tt  code 15  gain  13.050 dB  beta 0.3500  step +0.270" in out
