@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep clean
+.PHONY: all build test gain signoff trim-sweep trim-mismatch clean
 
 all: build
 
@@ -58,16 +58,28 @@ signoff: $(VENV)/stamp build
 # All 16 codes on transistors at 1.8 V and 27 C in each process corner, recorded
 # in runs/. Fails when a step is not between 0 and 0.3 dB.
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+JOBS  ?= 3
 
 trim-sweep: $(VENV)/stamp build
 	mkdir -p runs
 	status=0; for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) gain --corner $$corner --at code=$(CODES) --at vdd=1.8 --at temp=27 \
-	        --samples 0 > build/trim_sweep_$$corner.log; \
+	        --samples 0 -j $(JOBS) > build/trim_sweep_$$corner.log; \
 	    $(PYTHON) -m easmix.sweep build/trim_sweep_$$corner.log > runs/trim_sweep_$$corner.txt \
 	        || status=1; \
 	    cat runs/trim_sweep_$$corner.txt; \
 	done; exit $$status
+
+# The same 16 codes at tt over five fixed-seed mismatch samples, with the
+# largest step of each sample. The sweep reads every run, so a row that the
+# gain bench misses (gain_typ at the top codes) does not stop the record.
+trim-mismatch: $(VENV)/stamp build
+	mkdir -p runs
+	signoff sim $(CONFIG) gain --corner tt --at code=$(CODES) --at vdd=1.8 --at temp=27 \
+	    --samples 5 -j $(JOBS) > build/trim_mismatch_tt.log; \
+	status=0; $(PYTHON) -m easmix.sweep --samples build/trim_mismatch_tt.log \
+	    > runs/trim_mismatch_tt.txt || status=1; \
+	cat runs/trim_mismatch_tt.txt; exit $$status
 
 clean:
 	rm -rf build
