@@ -2,51 +2,47 @@
 # ----------------------------------------------------------------------------
 # dac_taps.py  Segment values of the tapered trim string
 # ----------------------------------------------------------------------------
-"""Type out the easmix_dac string segments as res_high_po_2p85 pieces.
+"""Type out the easmix_dac string segments as res_high_po_5p73 pieces.
 
 Every segment is made of pieces of one width and of lengths close to
 PIECE_LENGTH, in series or in parallel, so that the share of head resistance
 is nearly the same in every segment and the tap ratios track across corners.
 
-The taps follow the gain curve of the whole mixer on transistors. GAIN_CURVE
-holds (Vd/VDD, gain) from gain bench runs at tt, 1.8 V, 27 C at all codes of
-earlier strings. It is interpolated in log(Vd) and inverted for the wanted
-gain at each code, so a new sweep refines it.
+The taps follow the gain curve of the whole mixer on transistors, read from
+the 16-code sweeps in runs/ (make trim-sweep) at tt, ss_cold and ff_hot, all
+at 1.8 V and 27 C. A record without a beta column was measured on the string
+now in the netlist, so its ratios are taken from there. Each corner's curve is
+interpolated in log(Vd). Each tap is placed one step out from code 8 where
+the steepest corner moves by exactly the wanted step, so no corner exceeds
+it, and a new sweep refines the taps.
 
 With --write FILE the lines between the string markers of FILE are replaced.
 """
 
 import math
+import os
+import re
 import sys
 
 import numpy as np
 
 BETA_MID = 0.3056          # Vd / VDD at code 8
-STEP_UP_DB = 0.292         # codes 9 to 15
-STEP_DOWN_DB = 0.269       # codes 0 to 7
-
-# gain bench, tt, 1.8 V, 27 C, schematic, all codes of the fifth and the
-# sixth string, both with VB_RF and VB_LO 50 mV lower, merged
-GAIN_CURVE = [
-    (0.2145, 8.728), (0.2150, 8.741), (0.2238, 8.996), (0.2243, 9.009),
-    (0.2338, 9.268), (0.2343, 9.278), (0.2442, 9.539), (0.2446, 9.546),
-    (0.2552, 9.811), (0.2555, 9.814), (0.2668, 10.082), (0.2670, 10.083),
-    (0.2789, 10.351), (0.2920, 10.622), (0.3056, 10.890), (0.3213, 11.186),
-    (0.3383, 11.479), (0.3386, 11.480), (0.3567, 11.773), (0.3571, 11.775),
-    (0.3771, 12.070), (0.3774, 12.071), (0.3999, 12.365), (0.4000, 12.370),
-    (0.4259, 12.661), (0.4277, 12.684), (0.4611, 12.980), (0.4778, 13.089),
-]
+STEP_UP_DB = 0.295         # codes 9 to 15, steepest corner
+STEP_DOWN_DB = 0.275       # codes 0 to 7, steepest corner
 
 BEGIN = "* begin string, typed out by scripts/dac_taps.py"
 END = "* end string"
 
 STRING_OHMS = 5000.0       # VDD to VSS at tt, 27 C, foot switch included
 FOOT_SWITCH_OHMS = 19.0    # nfet_01v8 w=40 l=0.15, Vgs 1.8 V, tt
-PIECE_LENGTH = 2.0         # um, target length of each piece
+PIECE_LENGTH = 6.0         # um, target length of each piece
 
 # res_high_po at tt, 27 C (kit model): head 345.83 ohm.um over (w + 0.155),
 # body 325 ohm/sq over l + 0.247 with tc1 0.514e-3 from tnom 30 C.
-WIDTH = 2.85
+# Mismatch is 6.3% over sqrt(w) on the head and 2.06% over sqrt(w l) on the
+# body, so wide pieces with a small head share match best.
+DEVICE = "sky130_fd_pr__res_high_po_5p73"
+WIDTH = 5.73
 HEAD_OHMS = 345.8312 / (WIDTH - 0.001 + 0.1558)
 BODY_OHMS_PER_UM = 325.0 / (WIDTH - 0.001) * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * 9)
 
@@ -59,25 +55,107 @@ def piece_length(ohms):
     return (ohms - HEAD_OHMS) / BODY_OHMS_PER_UM - 0.247
 
 
-def beta(code):
-    """Vd/VDD that gives the wanted gain step from code 8 on the measured curve."""
-    logs = np.log([point[0] for point in GAIN_CURVE])
-    gains = np.array([point[1] for point in GAIN_CURVE])
-    if np.any(np.diff(gains) <= 0):
-        raise ValueError("GAIN_CURVE must rise with Vd")
-    if code >= 8:
-        wanted = STEP_UP_DB * (code - 8)
-    else:
-        wanted = -STEP_DOWN_DB * (8 - code)
-    wanted += np.interp(math.log(BETA_MID), logs, gains)
-    if not gains[0] <= wanted <= gains[-1]:
-        raise ValueError(f"code {code}: {wanted:.3f} dB is outside the measured curve")
-    return math.exp(np.interp(wanted, gains, logs))
+# ----------------------------------------------------------------------------
+# Measured gain curves
+# ----------------------------------------------------------------------------
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ("tt", "ss_cold", "ff_hot")
+RECORD = os.path.join(ROOT, "runs", "trim_sweep_{corner}.txt")
+NETLIST = os.path.join(ROOT, "spice", "easmix_dac.spice")
+RECORD_LINE = re.compile(r"^(\S+)\s+code\s+(\d+)\s+gain\s+([-+0-9.]+) dB(?:\s+beta\s+([0-9.]+))?")
+SEGMENT_LINE = re.compile(r"^\* (?:VDD to tap 0|tap (\d+) to (?:\d+|foot)), ([0-9.]+) ohm")
+EXTRAPOLATE = 0.08         # largest reach past a measured end, in log(Vd)
+
+
+def netlist_betas(path=NETLIST):
+    """Tap ratios of the string in the netlist, from its segment comments."""
+    with open(path) as handle:
+        values = [float(match.group(2)) for match in map(SEGMENT_LINE.match, handle) if match]
+    if len(values) != 17:
+        raise ValueError(f"{path}: found {len(values)} segment values, expected 17")
+    total = sum(values) + FOOT_SWITCH_OHMS
+    return [sum(values[:code + 1]) / total for code in range(16)]
+
+
+def read_record(path, fallback):
+    """(Vd/VDD, gain) of every code in a sweep record."""
+    points = {}
+    with open(path) as handle:
+        for match in map(RECORD_LINE.match, handle):
+            if match:
+                code = int(match.group(2))
+                ratio = float(match.group(4)) if match.group(4) else fallback()[code]
+                points[code] = (ratio, float(match.group(3)))
+    if sorted(points) != list(range(16)):
+        raise ValueError(f"{path}: the record does not hold all 16 codes")
+    return [points[code] for code in range(16)]
+
+
+def curves():
+    """Measured points of each corner, sorted by Vd/VDD."""
+    cache = []
+
+    def fallback():
+        if not cache:
+            cache.append(netlist_betas())
+        return cache[0]
+
+    measured = {}
+    for corner in CORNERS:
+        points = sorted(read_record(RECORD.format(corner=corner), fallback))
+        gains = [gain for _, gain in points]
+        if any(later <= earlier for earlier, later in zip(gains, gains[1:])):
+            raise ValueError(f"{corner}: the gain must rise with Vd")
+        measured[corner] = points
+    return measured
+
+
+def gain_at(points, ratio):
+    """Gain at Vd/VDD, linear in log(Vd), extended a little past the ends."""
+    logs = np.log([point[0] for point in points])
+    gains = np.array([point[1] for point in points])
+    where = math.log(ratio)
+    if where < logs[0] - EXTRAPOLATE or where > logs[-1] + EXTRAPOLATE:
+        raise ValueError(f"Vd/VDD {ratio:.4f} is too far outside the measured curve")
+    if where > logs[-1]:
+        return gains[-1] + (where - logs[-1]) * (gains[-1] - gains[-2]) / (logs[-1] - logs[-2])
+    if where < logs[0]:
+        return gains[0] + (where - logs[0]) * (gains[1] - gains[0]) / (logs[1] - logs[0])
+    return float(np.interp(where, logs, gains))
+
+
+def steepest_step(measured, lower, upper):
+    """Largest gain step over the corners between two values of Vd/VDD."""
+    return max(gain_at(points, upper) - gain_at(points, lower) for points in measured.values())
+
+
+def next_tap(measured, ratio, step, rising):
+    """Vd/VDD one code away at which the steepest corner moves by step."""
+    low, high = (ratio, ratio * 1.08) if rising else (ratio / 1.08, ratio)
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        moved = steepest_step(measured, ratio, middle) if rising else steepest_step(measured, middle, ratio)
+        if (moved < step) == rising:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def taps(measured):
+    """Vd/VDD of every code, out from code 8 one step at a time."""
+    betas = {8: BETA_MID}
+    for code in range(9, 16):
+        betas[code] = next_tap(measured, betas[code - 1], STEP_UP_DB, rising=True)
+    for code in range(7, -1, -1):
+        betas[code] = next_tap(measured, betas[code + 1], STEP_DOWN_DB, rising=False)
+    return [betas[code] for code in range(16)]
 
 
 def segments():
     """Segments from VDD down: top, fifteen steps, bottom (less the foot switch)."""
-    betas = [beta(code) for code in range(16)]
+    betas = taps(curves())
     values = [("top", "VDD", "tap0", STRING_OHMS * betas[0])]
     for code in range(15):
         values.append((f"step{code}", f"tap{code}", f"tap{code + 1}",
@@ -112,7 +190,7 @@ def string_lines():
             for branch in range(parallel):
                 suffix = f"{index}" if parallel == 1 else f"{branch}"
                 lines.append(f"{'xr' + name + '_' + suffix:<11} {top:<9} {bottom:<9} VSS"
-                             f"  sky130_fd_pr__res_high_po_2p85 l={length:.2f}")
+                             f"  {DEVICE} l={length:.2f}")
     lines.append(END)
     return betas, lines
 

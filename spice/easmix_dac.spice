@@ -7,116 +7,128 @@
 * ----------------------------------------------------------------------------
 * String
 * ----------------------------------------------------------------------------
-* res_high_po_2p85 pieces of 1.6 to 2.4 um keep the head share near 0.3 in
-* every segment, so the tap ratios hold across corners. Segment values come
-* from scripts/dac_taps.py. The bottom segment is short by the foot switch's
-* 19 ohm.
+* res_high_po_5p73 pieces of 5 to 7 um keep the head share near 0.14 in
+* every segment, so the tap ratios hold across corners. Each step segment
+* is three to nine such pieces in parallel, which puts its mismatch near
+* 0.2% (1 sigma), against 0.5 to 0.9% for the earlier 2p85 pieces of 2 um.
+* Segment values come from scripts/dac_taps.py. The bottom segment is short
+* by the foot switch's 19 ohm.
 
 * begin string, typed out by scripts/dac_taps.py
-* VDD to tap 0, 1074.4 ohm
-xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrtop_1     top_1     top_2     VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrtop_2     top_2     tap0      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-* tap 0 to 1, 46.7 ohm
-xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_3   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-xrstep0_7   tap0      tap1      VSS  sky130_fd_pr__res_high_po_2p85 l=2.02
-* tap 1 to 2, 49.9 ohm
-xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_2p85 l=1.81
-* tap 2 to 3, 51.7 ohm
-xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_2p85 l=1.92
-* tap 3 to 4, 54.8 ohm
-xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_2p85 l=2.11
-* tap 4 to 5, 57.5 ohm
-xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_2p85 l=1.77
-* tap 5 to 6, 59.7 ohm
-xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_2p85 l=1.89
-* tap 6 to 7, 65.0 ohm
-xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_2p85 l=2.17
-* tap 7 to 8, 68.2 ohm
-xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_2p85 l=1.74
-* tap 8 to 9, 77.4 ohm
-xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_2p85 l=2.14
-* tap 9 to 10, 84.6 ohm
-xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
-xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
-xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
-xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_2p85 l=1.71
-* tap 10 to 11, 91.3 ohm
-xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
-xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
-xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
-xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_2p85 l=1.95
-* tap 11 to 12, 100.0 ohm
-xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
-xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
-xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
-xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_2p85 l=2.26
-* tap 12 to 13, 112.3 ohm
-xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.70
-xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.70
-xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_2p85 l=1.70
-* tap 13 to 14, 127.2 ohm
-xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.09
-xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.09
-xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_2p85 l=2.09
-* tap 14 to 15, 157.9 ohm
-xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.52
-xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_2p85 l=1.52
-* tap 15 to foot, 2702.3 ohm
-xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_5  bottom_5  bottom_6  VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
-xrbottom_6  bottom_6  foot      VSS  sky130_fd_pr__res_high_po_2p85 l=2.13
+* VDD to tap 0, 1067.0 ohm
+xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_5p73 l=4.99
+xrtop_1     top_1     top_2     VSS  sky130_fd_pr__res_high_po_5p73 l=4.99
+xrtop_2     top_2     tap0      VSS  sky130_fd_pr__res_high_po_5p73 l=4.99
+* tap 0 to 1, 47.6 ohm
+xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_3   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_7   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+xrstep0_8   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=6.28
+* tap 1 to 2, 50.1 ohm
+xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+xrstep1_7   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=5.79
+* tap 2 to 3, 52.7 ohm
+xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep2_7   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+* tap 3 to 4, 55.6 ohm
+xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=5.58
+* tap 4 to 5, 58.6 ohm
+xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+xrstep4_6   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.96
+* tap 5 to 6, 61.8 ohm
+xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+xrstep5_6   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.36
+* tap 6 to 7, 65.4 ohm
+xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.64
+xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.64
+xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.64
+xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.64
+xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.64
+xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.64
+* tap 7 to 8, 69.2 ohm
+xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.04
+xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.04
+xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.04
+xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.04
+xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.04
+xrstep7_5   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.04
+* tap 8 to 9, 79.4 ohm
+xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=5.72
+xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=5.72
+xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=5.72
+xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=5.72
+xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=5.72
+* tap 9 to 10, 84.8 ohm
+xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=6.20
+xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=6.20
+xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=6.20
+xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=6.20
+xrstep9_4   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=6.20
+* tap 10 to 11, 91.5 ohm
+xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.79
+xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.79
+xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.79
+xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.79
+xrstep10_4  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.79
+* tap 11 to 12, 99.9 ohm
+xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.77
+xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.77
+xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.77
+xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.77
+* tap 12 to 13, 111.4 ohm
+xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.58
+xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.58
+xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.58
+xrstep12_3  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.58
+* tap 13 to 14, 129.1 ohm
+xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.55
+xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.55
+xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.55
+* tap 14 to 15, 158.1 ohm
+xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=7.09
+xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=7.09
+xrstep14_2  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=7.09
+* tap 15 to foot, 2698.8 ohm
+xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
+xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
+xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
+xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
+xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
+xrbottom_5  bottom_5  bottom_6  VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
+xrbottom_6  bottom_6  foot      VSS  sky130_fd_pr__res_high_po_5p73 l=5.52
 * end string
 
 * ----------------------------------------------------------------------------
