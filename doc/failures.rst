@@ -100,3 +100,71 @@ at ss_cold, code 0, a dip to 0.81 V against a final 1.27 V before settling.
 NBIAS, which now carries about 32 pF of shift-sink gate, is still rising when
 WAKE ends, so the amplifier first acts on followers that are not yet biased.
 The row is met. A wake-time boost of NBIAS is pending.
+
+8. Upper trim span short at the fast corner
+===========================================
+
+This is the third attempt on row trim_span_up. At ff, 1.8 V, 27 C the gain
+rose 1.93 dB from code 8 to code 15, against 2.05 dB at tt and 2.01 dB at
+ss (make trim-sweep). The plan blamed the switches, which were thought to
+leave saturation at code 15 because the quad source rides up with the lower
+switch threshold. The gain bench now prints the stack at the operating
+point, and the least switch Vds over the gain window with the LO running.
+The table below gives it for codes 8 and 15 at 1.8 V and 27 C, in mV.
+
+======== ==== ============ ========== ========== ====== ====== =========
+Corner   Code Quad source  Switch Vds Switch min RF Vds Tail   Gain, dB
+======== ==== ============ ========== ========== ====== ====== =========
+tt       8    551          700        416        213    338    10.895
+tt       15   516          465        183        202    315    12.941
+ss_cold  8    597          654        371        196    401    11.167
+ss_cold  15   564          417        136        186    378    13.175
+ff_hot   8    503          748        466        233    270    10.527
+ff_hot   15   466          518        238        220    246    12.459
+======== ==== ============ ========== ========== ====== ====== =========
+
+The switches have the most room at ff, not the least, because VB_LO is the
+drop of a fixed 20 uA in a resistor and falls with the low resistor corner.
+Single runs were repeated by hand from the run folders with one change each,
+at codes 8 and 15, as listed below.
+
+* VB_LO taken from the supply rather than from IREF, so that the stack
+  scales with the output common mode as the DAC does (quad source 51 mV
+  higher at ff, 47 mV lower at ss): the ff span fell from 1.93 to 1.91 dB. At ss the
+  code-15 gain rose by only 0.01 dB although the switches gained 43 mV, and
+  the RF pair was left with 151 mV of Vds at code 8, under its budget.
+* The same ff runs with the resistors at their typical corner: the span
+  rose to 1.99 dB.
+* A larger LO swing at the quad gates (0.07 pF across them instead of
+  0.2 pF), for harder switching: the ss code-15 gain fell by 0.22 dB, with
+  80 mV left on the switches.
+
+The gate biases therefore move the ff span by a few hundredths of a dB
+either way. About half of the shortfall comes from the low resistor corner.
+RL is 15% low there, so the loop runs the pair at 15% more current for the
+same Vd. Its gm/Id then falls faster with code, and the gain rises more
+slowly.
+The other half comes from the fast devices at typical resistors. Neither
+half is a headroom limit, and the biases were left as they were.
+
+The string was retapered from the three corner sweeps, each tap placed so
+that the steepest corner moves by 0.295 dB above code 8 and 0.275 dB below.
+It is now built from res_high_po_5p73 pieces for matching. The sweeps of the
+new string are given below, and the full tables are in runs/.
+
+======== ============== ============== ============ ===========
+Corner   Steps above 8  Steps below 8  Span up, dB  Span down
+======== ============== ============== ============ ===========
+tt       0.291 to 0.296 0.274 to 0.275 2.054        2.198
+ss_cold  0.249 to 0.296 0.275 to 0.276 2.016        2.203
+ff_hot   0.273 to 0.284 0.266 to 0.274 1.940        2.172
+======== ============== ============== ============ ===========
+
+The best figure of row trim_span_up is 1.940 dB at ff. The slope above code
+8 is 5.6% lower at ff than at tt and 1.9% lower at ss, against the 2.5%
+asked for. Every step is under 0.3 dB at every corner, but the steps above
+code 8 at ff and the last step at ss (0.249 dB, where the gain bends) fall
+below the 0.286 dB window. The next step is a core change: a wider RF pair runs at a lower
+current density, where gm/Id depends less on current, so the slope varies
+less with the resistor corner. This changes the drawn core and is left for
+the layout owner to agree.
