@@ -14,6 +14,7 @@ STEP_LIMIT_DB = 0.3
 LINE = re.compile(r"^gain (\S+) ([^:]*):.*\bgain_db=([-+0-9.eE]+)")
 VREF = re.compile(r"\bvref_avg=([-+0-9.eE]+)")
 SETTINGS = ("temp", "vdd")
+SAMPLE_SUFFIX = re.compile(r"^(.+?)((?:#|/|_sample_?)\d+)$")
 
 
 class SweepError(RuntimeError):
@@ -34,6 +35,9 @@ def read_runs(lines, betas=None):
         if not match:
             continue
         corner, keys, gain = match.group(1), match.group(2).split(), float(match.group(3))
+        suffix = SAMPLE_SUFFIX.match(corner)
+        if suffix:
+            corner, keys = suffix.group(1), keys + [suffix.group(2).lstrip("#/_")]
         if not math.isfinite(gain):
             raise SweepError(f"gain is not finite in: {line.strip()}")
         values = dict(key.split("=", 1) for key in keys if "=" in key)
@@ -77,7 +81,11 @@ def read_sweep(lines, betas=None):
 
 
 def read_samples(lines):
-    """Corner and gains of each sample, in sample order, all at one corner."""
+    """Corner and gains of each sample, in sample order, all at one corner.
+
+    The run without mismatch that signoff makes ahead of the samples, if
+    present, comes first with an empty sample name.
+    """
     runs = read_runs(lines)
     corners = {corner for corner, _ in runs}
     if len(corners) != 1:
@@ -122,16 +130,16 @@ def print_samples(corner, samples):
     print(f"{corner}  steps in dB from code k-1 to code k")
     print(f"{'sample':<10}" + "".join(f"{code:>7d}" for code in range(1, CODES))
           + f"{'largest':>9}{'down':>8}{'up':>8}")
-    passed, largest = True, 0.0
-    for index, (sample, gains) in enumerate(samples):
+    passed, largest, count = True, 0.0, 0
+    for sample, gains in samples:
         figures = steps(gains)
-        label = sample or str(index)
         row = "".join(f"{step:7.3f}" for step in figures["steps"])
-        print(f"{label:<10}{row}{figures['largest_step_db']:9.3f}"
+        print(f"{sample or 'nominal':<10}{row}{figures['largest_step_db']:9.3f}"
               f"{figures['span_down_db']:8.3f}{figures['span_up_db']:8.3f}")
         passed = passed and within_limit(figures)
         largest = max(largest, abs(figures["largest_step_db"]))
-    print(f"samples = {len(samples)}")
+        count += bool(sample)
+    print(f"samples = {count}")
     print(f"largest_step_db = {largest:.4f}")
     return passed
 

@@ -68,7 +68,7 @@ def test_missing_repeated_and_mixed_lines_fail():
 
 def sample_output(samples, corner="tt"):
     return [f"gain {corner} code={code}.0 sample={index} temp=27.0: gain_db={gain}"
-            for index, gains in enumerate(samples) for code, gain in enumerate(gains)]
+            for index, gains in enumerate(samples, 1) for code, gain in enumerate(gains)]
 
 
 def test_largest_step_of_each_sample(tmp_path, capsys):
@@ -76,16 +76,18 @@ def test_largest_step_of_each_sample(tmp_path, capsys):
     wide = list(fine)
     wide[12] += 0.04
     path = tmp_path / "samples.txt"
-    path.write_text("\n".join(reversed(sample_output([fine, wide, fine]))) + "\n")
+    nominal = output(fine)
+    path.write_text("\n".join(nominal + list(reversed(sample_output([fine, wide, fine])))) + "\n")
 
     corner, samples = sweep.read_samples(open(path))
     assert corner == "tt"
-    assert [sample for sample, _ in samples] == ["sample=0", "sample=1", "sample=2"]
-    assert sweep.steps(samples[1][1])["largest_step_db"] == pytest.approx(0.31)
+    assert [sample for sample, _ in samples] == ["", "sample=1", "sample=2", "sample=3"]
+    assert sweep.steps(samples[2][1])["largest_step_db"] == pytest.approx(0.31)
 
     assert sweep.main(["--samples", str(path)]) == 1
     out = capsys.readouterr().out
     assert "samples = 3" in out
+    assert out.count("nominal") == 1
     assert "largest_step_db = 0.3100" in out
 
 
@@ -115,3 +117,12 @@ def test_the_record_carries_the_string_ratio(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "tt  code  0  gain   9.000 dB  beta 0.2000" in out
     assert "tt  code 15  gain  13.050 dB  beta 0.3500  step +0.270" in out
+
+
+def test_a_sample_named_in_the_corner_is_grouped_by_it():
+    fine = [9.0 + 0.27 * code for code in range(16)]
+    lines = [f"gain tt#{index} code={code}.0 temp=27.0: gain_db={gain}"
+             for index in (1, 2) for code, gain in enumerate(fine)]
+    corner, samples = sweep.read_samples(lines)
+    assert corner == "tt"
+    assert [sample for sample, _ in samples] == ["1", "2"]
