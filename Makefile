@@ -71,13 +71,14 @@ trim-sweep: $(VENV)/stamp build
 	done; exit $$status
 
 # The same 16 codes at tt over five fixed-seed mismatch samples, with the
-# largest step of each sample. The sweep reads every run, so a row that the
-# gain bench misses (gain_typ at the top codes) does not stop the record.
+# largest step of each sample. signoff prints only the spread over the
+# samples, so the gains are read from the run folders. A row that the gain
+# bench misses (gain_typ at the top codes) does not stop the record.
 trim-mismatch: $(VENV)/stamp build
 	mkdir -p runs
 	signoff sim $(CONFIG) gain --corner tt --at code=$(CODES) --at vdd=1.8 --at temp=27 \
-	    --samples 5 -j $(JOBS) > build/trim_mismatch_tt.log; \
-	status=0; $(PYTHON) -m easmix.sweep --samples build/trim_mismatch_tt.log \
+	    --samples 5 -j $(JOBS) --out build/trim_mismatch > build/trim_mismatch_tt.log; \
+	status=0; $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/spec/gain \
 	    > runs/trim_mismatch_tt.txt || status=1; \
 	cat runs/trim_mismatch_tt.txt; exit $$status
 

@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 
@@ -11,7 +12,8 @@ from easmix.trim import CODES, spans
 
 STEP_LIMIT_DB = 0.3
 
-LINE = re.compile(r"^gain (\S+) ([^:]*):.*\bgain_db=([-+0-9.eE]+)")
+LINE = re.compile(r"^gain (\S+) ([^:]*):.*\bgain_db=([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=[,\s]|$)")
+FOLDER = re.compile(r"^(\w+?)_code_([0-9.]+)_temp_([-0-9.]+)_vdd_([0-9.]+)(?:_sample_(\d+))?$")
 VREF = re.compile(r"\bvref_avg=([-+0-9.eE]+)")
 SETTINGS = ("temp", "vdd")
 SAMPLE_SUFFIX = re.compile(r"^(.+?)((?:#|/|_sample_?)\d+)$")
@@ -94,6 +96,25 @@ def read_samples(lines):
     return corners.pop(), [(sample, runs[(corner, sample)]) for corner, sample in order]
 
 
+def folder_lines(folder):
+    """Gain lines rebuilt from the run folders of a sweep with samples.
+
+    signoff prints only the spread over the samples, so each sample's gain
+    is read from the post.log of its own run folder.
+    """
+    lines = []
+    for name in sorted(os.listdir(folder)):
+        match = FOLDER.match(name)
+        path = os.path.join(folder, name, "post.log")
+        if not match or not os.path.exists(path):
+            continue
+        corner, code, temp, vdd, sample = match.groups()
+        gain = re.search(r"^gain_db = (\S+)$", open(path).read(), re.MULTILINE)
+        keys = f"code={code} temp={temp} vdd={vdd}" + (f" sample={sample}" if sample else "")
+        lines.append(f"gain {corner} {keys}: gain_db={gain.group(1) if gain else 'none'}")
+    return lines
+
+
 def steps(gains):
     """Steps between adjacent codes, the largest, and the spans about code 8."""
     differences = [gains[code + 1] - gains[code] for code in range(CODES - 1)]
@@ -149,10 +170,12 @@ def main(argv=None):
     parser.add_argument("output", nargs="?", type=argparse.FileType(), default=sys.stdin)
     parser.add_argument("--samples", action="store_true",
                         help="one sweep for each mismatch sample")
+    parser.add_argument("--runs", help="read the gains from this folder of run folders")
     args = parser.parse_args(argv)
     try:
         if args.samples:
-            passed = print_samples(*read_samples(args.output))
+            lines = folder_lines(args.runs) if args.runs else args.output
+            passed = print_samples(*read_samples(lines))
         else:
             betas = {}
             corner, gains = read_sweep(args.output, betas)

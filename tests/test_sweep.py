@@ -126,3 +126,26 @@ def test_a_sample_named_in_the_corner_is_grouped_by_it():
     corner, samples = sweep.read_samples(lines)
     assert corner == "tt"
     assert [sample for sample, _ in samples] == ["1", "2"]
+
+
+def test_samples_are_read_from_the_run_folders(tmp_path):
+    fine = [9.0 + 0.27 * code for code in range(16)]
+    for sample in ("", "_sample_1", "_sample_2"):
+        for code, gain in enumerate(fine):
+            folder = tmp_path / f"tt_code_{code}.0_temp_27.0_vdd_1.8{sample}"
+            folder.mkdir()
+            (folder / "post.log").write_text(f"gain_db = {gain:.4f}\n")
+    corner, samples = sweep.read_samples(sweep.folder_lines(tmp_path))
+    assert corner == "tt"
+    assert [sample for sample, _ in samples] == ["", "sample=1", "sample=2"]
+
+    (tmp_path / "tt_code_7.0_temp_27.0_vdd_1.8_sample_2" / "post.log").write_text("gain: no data\n")
+    with pytest.raises(sweep.SweepError):
+        sweep.read_samples(sweep.folder_lines(tmp_path))
+
+
+def test_a_spread_line_is_not_read_as_a_gain():
+    fine = [9.0 + 0.27 * code for code in range(16)]
+    spread = "gain tt code=0.0 temp=27.0 vdd=1.8 mismatch: gain_db=8.6798..8.737(sigma 0.02)"
+    corner, gains = sweep.read_sweep(output(fine) + [spread])
+    assert gains == fine
