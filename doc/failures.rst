@@ -164,7 +164,11 @@ The best figure of row trim_span_up is 1.940 dB at ff. The slope above code
 8 is 5.6% lower at ff than at tt and 1.9% lower at ss, against the 2.5%
 asked for. Every step is under 0.3 dB at every corner, but the steps above
 code 8 at ff and the last step at ss (0.249 dB, where the gain bends) fall
-below the 0.286 dB window. The next step is a core change: a wider RF pair runs at a lower
-current density, where gm/Id depends less on current, so the slope varies
-less with the resistor corner. This changes the drawn core and is left for
-the layout owner to agree.
+below the 0.286 dB window. Over five mismatch samples at tt (make
+trim-mismatch) the largest step is 0.295 dB and no step reaches 0.3 dB, but
+the last step falls to 0.280 and 0.281 dB in samples 1 and 2.
+
+The next step is a core change. A wider RF pair runs at a lower current
+density, where gm/Id depends less on current, so the slope varies less with
+the resistor corner. This changes the drawn core and is left for the layout
+owner to agree.
