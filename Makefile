@@ -60,15 +60,18 @@ signoff: $(VENV)/stamp build
 	signoff run $(CONFIG)
 
 # All 16 codes on transistors at 1.8 V and 27 C in each process corner, recorded
-# in runs/. Fails when a step is not between 0 and 0.3 dB.
+# in runs/, the three corners side by side with JOBS cores each. Fails when a
+# step is not between 0 and 0.3 dB.
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 JOBS  ?= 3
 
 trim-sweep: $(VENV)/stamp build
 	mkdir -p runs
-	status=0; for corner in tt ss_cold ff_hot; do \
+	for corner in tt ss_cold ff_hot; do \
 	    signoff sim $(CONFIG) gain --corner $$corner --at code=$(CODES) --at vdd=1.8 --at temp=27 \
-	        --samples 0 -j $(JOBS) > build/trim_sweep_$$corner.log; \
+	        --samples 0 -j $(JOBS) --out build/trim_sweep/$$corner > build/trim_sweep_$$corner.log & \
+	done; wait
+	status=0; for corner in tt ss_cold ff_hot; do \
 	    $(PYTHON) -m easmix.sweep build/trim_sweep_$$corner.log > runs/trim_sweep_$$corner.txt \
 	        || status=1; \
 	    cat runs/trim_sweep_$$corner.txt; \

@@ -7,7 +7,8 @@ easmix failures
 =================
 
 Each entry records a failure seen in simulation, its cause and the fix. The
-runs named are schematic runs with estimated wire loads.
+runs named are schematic runs with estimated wire loads, up to entry 11.
+Entry 12 and later runs use the extracted core.
 
 1. Loop gain lost at code 15 in the fast corner
 ===============================================
@@ -99,7 +100,8 @@ waveforms show the outputs held at the preset level until about 0.7 us and,
 at ss_cold, code 0, a dip to 0.81 V against a final 1.27 V before settling.
 NBIAS, which now carries about 32 pF of shift-sink gate, is still rising when
 WAKE ends, so the amplifier first acts on followers that are not yet biased.
-The row is met. A wake-time boost of NBIAS is pending.
+The row is met. NBIAS got a wake-time boost (entry 9), after which the dip is
+under 5 mV at every corner and code (wake bench, figure dip_mv).
 
 8. Fourfold amplifier current at l=2
 ====================================
@@ -220,3 +222,18 @@ drain now has metal 1 only under its strap, the quad's drains take the outer
 columns, the RF pair's gates are contacted at the end away from the drain
 strap, and the straps are 0.6 um wide. XP and XN fell to 57 fF, and the gain
 at ff_hot rose to 8.09 dB.
+
+12. Upper trim span on the extracted core
+=========================================
+
+With the drawn core in the mixer, the quieter loop and the string at 4 kohm
+(same ratios as in entry 10), the gain bench at 1.8 V, 27 C and codes 8 and
+15 gave spans of 2.012 dB at tt, 1.861 dB at ss_cold and 2.002 dB at ff_hot.
+The extraction takes 0.3 dB from code 8 at ss but 0.45 dB from code 15, where
+the switches keep only 137 mV of Vds at the LO's peak, so the shortfall moved
+from ff to ss. Entry 10 showed that the gate biases move the span by a few
+hundredths of a dB, and a higher top tap would push the ss stack further
+into the bend. The row stays pending with this figure after its three
+recorded attempts (entries 2, 6 and 10). A wider RF pair at a lower current
+density, which flattens gm/Id against current, is the change left to try, and it
+redraws the core.

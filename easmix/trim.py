@@ -40,13 +40,15 @@ def search(gain_of, target=TARGET_DB, codes=CODES):
             measured[code] = gain_of(code)
         return measured[code]
 
+    # The first probe is the mid code, which the span check runs anyway
     low, high = 0, codes - 1
+    middle = min(MID_CODE, high)
     while low < high:
-        middle = (low + high) // 2
         if gain(middle) < target:
             low = middle + 1
         else:
             high = middle
+        middle = (low + high) // 2
 
     best = low
     if low > 0 and abs(gain(low - 1) - target) < abs(gain(low) - target):

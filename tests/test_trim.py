@@ -39,6 +39,7 @@ def test_search_measures_few_codes():
 
     trim.search(law)
     assert len(calls) <= 5 and len(set(calls)) == len(calls)
+    assert calls[0] == trim.MID_CODE
 
 
 def test_spans_have_the_sign_of_the_gain_law():
