@@ -81,11 +81,13 @@ trim-sweep: $(VENV)/stamp build
 # largest step of each sample. signoff prints only the spread over the
 # samples, so the gains are read from the run folders. A row that the gain
 # bench misses (gain_typ at the top codes) does not stop the record.
+# SIM_FLAGS=--schematic takes the core's schematic, at two thirds of the time.
 trim-mismatch: $(VENV)/stamp build
 	mkdir -p runs
 	signoff sim $(CONFIG) gain --corner tt --at code=$(CODES) --at vdd=1.8 --at temp=27 \
-	    --samples 5 -j $(JOBS) --out build/trim_mismatch > build/trim_mismatch_tt.log; \
-	status=0; $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/spec/gain \
+	    --samples 5 -j $(JOBS) $(SIM_FLAGS) --out build/trim_mismatch > build/trim_mismatch_tt.log; \
+	status=0; { echo "# gain bench at tt, 1.8 V, 27 C: signoff sim $(CONFIG) gain --samples 5 $(SIM_FLAGS)"; \
+	    $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/spec/gain; } \
 	    > runs/trim_mismatch_tt.txt || status=1; \
 	cat runs/trim_mismatch_tt.txt; exit $$status
 

@@ -42,7 +42,7 @@ def main(argv):
     axes.axhspan(10, 12, color="0.92", zorder=0)
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Gain against code, 1.8 V, 27 C, schematic (make trim-sweep)", fontsize=9)
+    axes.set_title("Gain against code, 1.8 V, 27 C, drawn core extracted (make trim-sweep)", fontsize=9)
     axes.set_xticks(range(0, 16, 2))
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
