@@ -54,7 +54,7 @@ test: $(VENV)/stamp build
 	$(PYTHON) -m pytest -q tests
 
 gain: $(VENV)/stamp build
-	signoff sim $(CONFIG) gain --corner tt | grep -E "^gain tt[: ]|^row (gain_typ|power)"
+	signoff sim $(CONFIG) gain --corner tt --at temp=27 --samples 0 | grep -E "^gain tt[: ]|^row (gain_typ|power)"
 
 signoff: $(VENV)/stamp build
 	signoff run $(CONFIG)

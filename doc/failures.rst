@@ -237,3 +237,14 @@ into the bend. The row stays pending with this figure after its three
 recorded attempts (entries 2, 6 and 10). A wider RF pair at a lower current
 density, which flattens gm/Id against current, is the change left to try, and it
 redraws the core.
+
+13. Wake run with the LO running judged on its ripple
+=====================================================
+
+The recorded wake run with the LO running at tt (make wake-lo, extracted
+core) failed its post at codes 0 and 15. The IF common mode carries the LO's
+ripple, -35 to +50 mV about its final value, so it never stays in the 10 mV
+band. The wake_lo bench now averages the common mode over five LO periods
+before judging it, and the post was rerun on the same run folders: 0.79 us
+at code 0 and 0.84 us at code 15, with no dip beyond 0.3 mV, as with the LO
+at balance.

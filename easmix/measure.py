@@ -233,6 +233,26 @@ def largest_dip(time, signal, final, start):
     return float(max(0.0, np.max(final - signal[time >= start])))
 
 
+def period_average(time, signal, period, periods=5, points=50):
+    """Moving average over whole periods, on a uniform grid, centred.
+
+    Removes a ripple at the period and its harmonics, such as the LO's at the
+    IF common mode, so that settling can be judged on what remains.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2:
+        raise MeasureError("time and signal differ in length or are empty")
+    if period <= 0 or periods < 1:
+        raise MeasureError("period and periods must be positive")
+    width = periods * points
+    grid = np.arange(time[0], time[-1], period / points)
+    if grid.size <= width:
+        raise MeasureError("run is shorter than the averaging window")
+    smooth = np.convolve(np.interp(grid, time, signal), np.ones(width) / width, mode="valid")
+    return grid[width // 2: width // 2 + smooth.size], smooth
+
+
 def first_crossing(time, signal, level, rising=True):
     """Time of the first crossing of `level` in the given direction."""
     time = np.asarray(time, dtype=float)

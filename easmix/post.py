@@ -19,6 +19,8 @@ GAIN_WINDOW = (60e-9, 160e-9)       # three IF cycles once the common mode holds
 WAKE_BAND = 10e-3                   # common mode within 10 mV of final
 WAKE_HOLD = 0.1e-6                  # and held there to the end of the run
 LOOP_GAIN_AT = 10e3
+F_LO = 2.4e9
+LO_PERIODS = 5                      # averaged in a wake run with the LO running
 
 
 def gain_figures(folder):
@@ -66,14 +68,20 @@ def buffer_figures(folder):
     return figures
 
 
-def wake_figures(folder):
+def wake_figures(folder, lo_running=False):
     final = read_scalar(os.path.join(folder, "final.dat"))
     time, (enable, common_mode) = measure.read_real(os.path.join(folder, "wake.dat"), 2)
     supply = read_scalar(os.path.join(folder, "vdd.dat"))
     start = measure.first_crossing(time, enable, supply / 2, rising=True)
+    if lo_running:
+        time, common_mode = measure.period_average(time, common_mode, 1 / F_LO, LO_PERIODS)
     settle = measure.settling_time(time, common_mode, final, WAKE_BAND, start, WAKE_HOLD)
     dip = measure.largest_dip(time, common_mode, final, start)
     return {"wake_us": settle * 1e6, "final_cm_v": final, "dip_mv": dip * 1e3}
+
+
+def wake_lo_figures(folder):
+    return wake_figures(folder, lo_running=True)
 
 
 def noise_figures(folder):
@@ -91,7 +99,7 @@ def read_scalar(path):
 
 
 FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
-           "wake": wake_figures}
+           "wake": wake_figures, "wake_lo": wake_lo_figures}
 
 
 def main(argv=None):

@@ -194,3 +194,21 @@ def test_largest_dip_start_outside_run_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(measure.MeasureError):
         measure.largest_dip(time, np.ones(11), 1.0, 2.0)
+
+
+def test_period_average_removes_the_ripple_and_keeps_the_level():
+    period = 1 / 2.4e9
+    time = np.linspace(0, 200 * period, 40001)
+    level = np.where(time < 100 * period, 1.0, 1.5)
+    ripple = 0.05 * np.sin(2 * math.pi * time / period) + 0.03 * np.sin(4 * math.pi * time / period)
+    t, smooth = measure.period_average(time, level + ripple, period, 5)
+    late = t > 120 * period
+    assert np.max(np.abs(smooth[late] - 1.5)) < 1e-3
+    assert np.max(np.abs(smooth[t < 80 * period] - 1.0)) < 1e-3
+
+
+def test_period_average_needs_a_run_longer_than_its_window():
+    period = 1 / 2.4e9
+    time = np.linspace(0, 3 * period, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.period_average(time, np.ones(301), period, 5)

@@ -28,13 +28,16 @@ target, which trims the conversion gain to 11 ±1 dB. The macro wakes within
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The top
 level `spice/easmix.spice` wires them and holds the estimated wire loads of
-each block. The trim logic `rtl/easmix_trim.sv` is synthesised by Yosys to
+each block that is not drawn yet. The Gilbert core is drawn in Magic by
+`layout/easmix_core.tcl` from the kit's device generators (`make layout`,
+described in `doc/layout.rst`), and every bench of the mixer simulates its
+extracted netlist in place of the schematic. The trim logic `rtl/easmix_trim.sv` is synthesised by Yosys to
 sky130_fd_sc_hd cells and written as a SPICE subcircuit, which every bench
 simulates as transistors.
 
 | Block | Contents |
 |---|---|
-| easmix_core | Tail, RF pair, LO quad, load and sense resistors |
+| easmix_core | Tail, RF pair, LO quad, load and sense resistors (drawn) |
 | easmix_input | MIM coupling capacitors and bias resistors for RF and LO |
 | easmix_bias | IREF mirror with series switch, NBIAS, PBIAS, VB_RF, VB_LO, TGP preset driver, WAKE pulse |
 | easmix_shift | Matched NMOS source followers for the sensed and reference levels |
@@ -102,8 +105,9 @@ on the way in `doc/failures.rst`.
 ## 4. Set-up and use
 
 The project needs the chip tools of this machine (ngspice, Yosys with
-read_slang, the SKY130 kit under `$PDK_ROOT`) and the sign-off command
-`signoff`, which judges every row of the specification. Only a run whose last
+read_slang, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`,
+the SKY130 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which
+judges every row of the specification. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list, `signoff/pending`.
 
@@ -116,6 +120,14 @@ make gain
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
-`make trim-sweep` measures all 16 codes on transistors at 1.8 V and 27 C in
-each process corner and records the steps in `runs/`.
+`make signoff` runs the mixer's sign-off, and `.ci/run` runs both
+configurations, the mixer (`signoff/easmix.toml`) and the drawn core alone
+(`signoff/easmix_core.toml`). These targets record runs in `runs/`, outside
+CI:
+
+| Target | Run |
+|---|---|
+| `make trim-sweep` | all 16 codes at 1.8 V and 27 C in each process corner |
+| `make trim-mismatch` | all 16 codes at tt over five fixed-seed mismatch samples |
+| `make crossings` | the short benches at the crossings of the ranges (`extra/easmix_extra.toml`) |
+| `make wake-lo` | the wake bench with the LO running at tt, codes 0 and 15 |
