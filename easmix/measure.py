@@ -130,9 +130,9 @@ def phase_margin(frequency, loop_gain, sign_frequency=100.0, need_crossing=True)
 
     The margin is 0 unless the loop gain at `sign_frequency` is that of
     negative feedback (real part positive), because a swapped loop shows the
-    same magnitude with a margin 180 degrees off. A negative loop that never
-    crosses unity fails, since it holds nothing, unless `need_crossing` is
-    false: then its margin is None and its unity-gain frequency 0.
+    same magnitude with a margin 180 degrees off. A loop whose gain stays
+    below unity has a margin of 0, or None when `need_crossing` is false, and
+    a unity-gain frequency of 0.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -158,15 +158,18 @@ def phase_margin(frequency, loop_gain, sign_frequency=100.0, need_crossing=True)
             "ugf_hz": 0.0,
             "negative_feedback": False,
         }
-    if magnitude[0] < 1.0 or below.size == 0:
-        if need_crossing or np.any(magnitude >= 1.0):
-            raise MeasureError("loop gain never crosses unity inside the sweep")
+    if magnitude[0] < 1.0 and not np.any(magnitude >= 1.0):
+        # A loop that never reaches unity holds nothing: latched at a rail,
+        # it keeps a trace of gain whose sign says nothing. Beside a stronger
+        # loop (need_crossing false) it has no margin to judge.
         return {
-            "pm_deg": None,
+            "pm_deg": 0.0 if need_crossing else None,
             "dc_gain_db": 20.0 * math.log10(magnitude[0]),
             "ugf_hz": 0.0,
-            "negative_feedback": True,
+            "negative_feedback": bool(at_sign > 0),
         }
+    if magnitude[0] < 1.0 or below.size == 0:
+        raise MeasureError("loop gain never crosses unity inside the sweep")
     k = below[0]
     weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     log_f = math.log(frequency[k]) + weight * (math.log(frequency[k + 1]) - math.log(frequency[k]))

@@ -97,12 +97,17 @@ def test_negative_loop_below_unity_has_no_margin_when_allowed():
     assert margin["pm_deg"] is None and margin["negative_feedback"] is True
 
 
-def test_phase_margin_needs_a_unity_crossing():
+def test_loop_below_unity_has_zero_margin_whatever_its_sign():
+    frequency = np.logspace(1, 9, 321)
+    for sign in (1, -1):
+        margin = measure.phase_margin(frequency, sign * single_pole(frequency, 1e-6, 1e3))
+        assert margin["pm_deg"] == 0.0 and margin["ugf_hz"] == 0.0
+
+
+def test_phase_margin_needs_the_crossing_inside_the_sweep():
     frequency = np.logspace(1, 4, 50)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency, single_pole(frequency, 100.0, 1e3))
-    with pytest.raises(measure.MeasureError):
-        measure.phase_margin(frequency, single_pole(frequency, 0.5, 1e3))
 
 
 def test_tian_combination_of_an_ideal_voltage_loop():
