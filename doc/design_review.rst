@@ -120,8 +120,9 @@ Number  Failing case                              Severity  Fix                 
 The figures below come from the CI sign-off run on the extracted core and
 from the recorded runs named with them.
 
-* Finding 9. The worst ratio is 21.0 dB at ss_cold, code 0, 85 C, where the
-  closed loop gives 12.3 nV/rtHz. The sense resistors are now the largest
+* Finding 9. The worst ratio is 20.96 dB at ss_cold, code 0, 85 C, where the
+  closed loop gives 12.3 nV/rtHz. At the crossing ff, 1.62 V, 85 C, code 15
+  the ratio is 19.8 dB (make crossings), which stays pending. The sense resistors are now the largest
   path (6.8 nV/rtHz), ahead of the error amplifier (7.0 nV/rtHz at its
   worst) and each follower (4.2 nV/rtHz). The loop and bias draw 1.17 mA of
   the 1.2 mA budget, so more current in the loop is no longer a remedy.
@@ -130,7 +131,8 @@ from the recorded runs named with them.
   showed that the switches have the most room at ff, so the plan's account
   of the ff shortfall did not hold, and the gate biases move the span by
   a few hundredths of a dB. The row stays pending with its best figure.
-* Finding 11. Over five fixed-seed samples at tt no step reached 0.3 dB.
+* Finding 11. Over five fixed-seed samples at tt (core schematic, final
+  string) the largest step is 0.299 dB, in sample 2. No step reached 0.3 dB.
 * Finding 12. Beside the common-mode loop, the driver's own loop gain stays
   below unity at tt and ff_hot, because the common-mode loop holds TG harder
   than the driver does. The row is therefore judged on the driver with the
