@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo layout clean
+.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo layout logic flow clean
 
 all: build
 
@@ -124,6 +124,20 @@ wake-lo: $(VENV)/stamp build
 	signoff sim extra/easmix_extra.toml wake_lo --corner tt --at code=0,15 --at lo_amp=0.5 \
 	    --at wake_step=10p -j 2 --out build/wake_lo 2>&1 | tee runs/wake_lo_running.txt; \
 	exit $${PIPESTATUS[0]}
+
+# ----------------------------------------------------------------------------
+# Trim logic
+# ----------------------------------------------------------------------------
+
+# The Verilator testbench and the Icarus reset test, on the RTL and on the
+# synthesised gates
+logic: $(VENV)/stamp build/synth/easmix_trim.json
+	$(PYTHON) -m easmix.logic
+
+# The stock OpenROAD flow on sky130hd, afresh in build/flow, with the slack
+# of each corner timed alone
+flow: $(VENV)/stamp
+	$(PYTHON) -m easmix.flow
 
 clean:
 	rm -rf build
