@@ -27,10 +27,11 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# The core is wider than the design needs, so the met4 and met5 straps of the
-# platform grid (27 um pitch) each land at least once inside it.
-export DIE_AREA    = 0 0 50 50
-export CORE_AREA   = 5.52 5.44 44.62 43.52
-export PLACE_DENSITY = 0.40
+# The core is only a little wider than the platform grid needs. pdngen
+# stops with PDN-0185 below about 29 um, since the first met4 strap sits
+# 13.6 um in.
+export DIE_AREA      = 0 0 36 38
+export CORE_AREA     = 2.76 2.72 33.12 35.36
+export PLACE_DENSITY = 0.50
 
 export TNS_END_PERCENT = 100
