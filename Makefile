@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo layout logic flow clean
+.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare layout logic flow clean
 
 all: build
 
@@ -90,6 +90,39 @@ trim-mismatch: $(VENV)/stamp build
 	    $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/spec/gain; } \
 	    > runs/trim_mismatch_tt.txt || status=1; \
 	cat runs/trim_mismatch_tt.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+# The model's parameters at 1.8 V and 27 C in each process corner, written by
+# the model bench, for the unit tests that prove the trim on the model. A row
+# that the bench misses does not stop the copy.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-cases: $(VENV)/stamp build
+	mkdir -p build/model_cases
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --at vdd=1.8 --at temp=27 --samples 0 \
+	        --out build/model_cases/$$corner > build/model_cases/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(MODEL_CORNERS); do \
+	    cp build/model_cases/$$corner/spec/model/$${corner}_temp_27.0_vdd_1.8/model.json \
+	        tests/cases/model_$$corner.json || exit 1; \
+	done
+
+# The trim search on the model and on transistors at the slow and fast
+# corners, 1.8 V and 27 C, side by side in runs/, disagreements included.
+trim-compare: $(VENV)/stamp build
+	mkdir -p runs build/trim_compare
+	for corner in ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) model trim --corner $$corner --at vdd=1.8 --at temp=27 --samples 0 \
+	        -j 2 --out build/trim_compare/$$corner > build/trim_compare/$$corner.log 2>&1 & \
+	done; wait
+	{ echo "# trim search on the model and on transistors at 1.8 V and 27 C, extracted core"; \
+	  echo "# signoff sim $(CONFIG) model trim --corner CORNER --at vdd=1.8 --at temp=27"; \
+	  $(PYTHON) -m easmix.compare build/trim_compare/ss_cold.log build/trim_compare/ff_hot.log; } \
+	    > runs/trim_compare.txt; status=$$?; cat runs/trim_compare.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Drawn core

@@ -112,9 +112,15 @@ def gate_sources(work):
 # Main
 # ----------------------------------------------------------------------------
 
+def work_folder():
+    """The bench's run folder under signoff, else WORK."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return os.path.join(folder, "logic") if folder else WORK
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="easmix.logic")
-    parser.add_argument("--work", default=WORK, help="build folder")
+    parser.add_argument("--work", default=work_folder(), help="build folder")
     args = parser.parse_args(argv)
 
     try:

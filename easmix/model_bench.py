@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# model_bench.py  Model from block runs, checked against one gain run
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import sys
+
+from easmix import blocks, measure, trim
+from easmix.measure import MeasureError
+from easmix.model import Model
+from easmix.post import F_IF, F_RF, GAIN_WINDOW
+
+CHECK_CODE = 8
+
+# One IF cycle after the gain bench's settling holds whole cycles of the RF,
+# the LO and their products, as the bench's own three-cycle window does.
+CHECK_WINDOW = (GAIN_WINDOW[0], GAIN_WINDOW[0] + 1 / F_IF)
+
+CONTROL = """\
+.control
+set num_threads=1
+set wr_singlescale
+save v(ifp) v(ifn) v(rfp) v(rfn)
+{tran}
+let if_diff = v(ifp) - v(ifn)
+let rf_diff = v(rfp) - v(rfn)
+wrdata gain_check.dat if_diff rf_diff
+quit
+.endc
+"""
+
+
+def check_deck(root, header, netlist):
+    """The gain bench at code 8, run to the end of one IF cycle."""
+    text, tran = trim.trim_deck(root, header, netlist)
+    if f"code={CHECK_CODE}" not in text:
+        raise MeasureError(f"the gain bench does not run code {CHECK_CODE}")
+    fields = tran.split()
+    if len(fields) < 3:
+        raise MeasureError(f"cannot read the gain bench's '{tran}'")
+    fields[2] = f"{(CHECK_WINDOW[1] + 1e-9) * 1e9:.3f}n"
+    control = CONTROL.format(tran=" ".join(fields))
+    body, end = text.rsplit(".end", 1)
+    return body + control + ".end" + end
+
+
+def transistor_gain_db(folder):
+    time, (if_diff, rf_diff) = measure.read_real(os.path.join(folder, "gain_check.dat"), 2)
+    return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *CHECK_WINDOW)
+
+
+def model_trim(model, rf_amplitude):
+    """The trim search of the trim bench, with the model's tone in place of a run."""
+    def gain_of(code):
+        return 20 * math.log10(model.if_amplitude(code, rf_amplitude) / rf_amplitude)
+
+    code, gain, _ = trim.search(gain_of)
+    return code, gain
+
+
+def figures(model, transistor_db, rf_amplitude):
+    gains = model.gains_db()
+    code, gain = model_trim(model, rf_amplitude)
+    result = {
+        "gain_db": gains[CHECK_CODE],
+        "transistor_gain_db": transistor_db,
+        "gain_error_db": abs(gains[CHECK_CODE] - transistor_db),
+        "step_db": model.largest_step_db(),
+        "span_down_db": gains[CHECK_CODE] - gains[0],
+        "span_up_db": gains[15] - gains[CHECK_CODE],
+        "iip3_dbm": model.iip3_dbm(),
+        "trim_code": code,
+        "trim_gain_db": gain,
+        "ksw": model.ksw(CHECK_CODE),
+        "gm_over_id": model.gm_over_id(CHECK_CODE),
+        "vd_v": model.drop(CHECK_CODE),
+    }
+    for loop_code in model.loop_codes:
+        margin = model.loop_margin(loop_code)
+        result[f"loop_pm_code{loop_code}_deg"] = margin["pm_deg"]
+        result[f"loop_gain_code{loop_code}_db"] = margin["dc_gain_db"]
+        result[f"pole_pm_code{loop_code}_deg"] = model.pole_margin(loop_code)["pm_deg"]
+        result[f"cm_reduction_code{loop_code}_db"] = model.cm_reduction_db(loop_code)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m easmix.model_bench")
+    parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: {error} is not set", file=sys.stderr)
+        return 2
+
+    root = os.getcwd()
+    try:
+        # The transistor run goes alongside the block runs, one thread each
+        check = blocks.start_ngspice(folder, "gain_check.sp", check_deck(root, header, netlist))
+        try:
+            parameters = blocks.simulate(root, folder, header, netlist, vdd)
+        finally:
+            blocks.finish_ngspice(folder, "gain_check.sp", *check, minutes=30)
+        parameters["generator"] = ("written by python3 -m easmix.model_bench from the model "
+                                   f"bench's block runs at {os.environ.get('SIGNOFF_CORNER', '?')}, "
+                                   f"{vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
+        with open(os.path.join(folder, "model.json"), "w") as handle:
+            json.dump(parameters, handle)
+        _, rf_amplitude = rf_tone(root)
+        result = figures(Model(parameters), transistor_gain_db(folder), rf_amplitude)
+    except (MeasureError, trim.TrimError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def rf_tone(root):
+    """RF amplitude at the pins in the gain bench: twice the source EMF a side."""
+    params, _ = blocks.gain_bench_params(root)
+    for field in params.split():
+        if field.startswith("rf_emf="):
+            return params, 2 * spice_number(field.split("=", 1)[1])
+    raise MeasureError("the gain bench sets no rf_emf")
+
+
+def spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    lowered = text.lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * scale[suffix]
+    return float(lowered)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# test_datasheet_table.py  Worst values for the datasheet's table
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet_table  # noqa: E402
+
+LOWER = {"name": "gain_mid", "figure": "gain.gain_db", "min": 8, "unit": "dB", "about": "Gain"}
+UPPER = {"name": "trim_step", "figure": "model.step_db", "max": 0.3, "unit": "dB", "about": "Step"}
+
+
+def test_worst_is_the_lowest_against_a_minimum_either_order():
+    values = [("tt", 10.5), ("ss_cold temp=85", 9.06), ("ff_hot", 11.9)]
+    assert datasheet_table.worst(LOWER, values)[:2] == ("ss_cold temp=85", 9.06)
+    assert datasheet_table.worst(LOWER, values[::-1])[:2] == ("ss_cold temp=85", 9.06)
+
+
+def test_worst_is_the_highest_against_a_maximum_either_order():
+    values = [("tt", 0.2995), ("ss_cold", 0.2826), ("ff_hot", 0.31)]
+    assert datasheet_table.worst(UPPER, values)[:2] == ("ff_hot", 0.31)
+    assert datasheet_table.worst(UPPER, values[::-1])[:2] == ("ff_hot", 0.31)
+
+
+def test_rows_status_and_source():
+    rows = datasheet_table.table([LOWER, UPPER], {"gain_mid": [("tt", 7.5)],
+                                                  "trim_step": [("tt", 0.29)]}, {"gain_mid"})
+    assert rows[0][-1] == "missed, pending" and rows[0][-2] == "extracted core"
+    assert rows[1][-1] == "met" and rows[1][-2] == "model"
+
+
+def test_missing_row_or_garbled_value_fails(tmp_path):
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table([LOWER], {}, set())
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\ngain_mid,tt,ten,dB,schematic\n")
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_values(str(garbled))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_values(str(tmp_path / "none.csv"))
