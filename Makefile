@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo layout logic flow clean
+.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo plots layout logic flow clean
 
 all: build
 
@@ -90,6 +90,29 @@ trim-mismatch: $(VENV)/stamp build
 	    $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/spec/gain; } \
 	    > runs/trim_mismatch_tt.txt || status=1; \
 	cat runs/trim_mismatch_tt.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# Each plot in doc/ from its own runs in build/plots. The loop run and the
+# ss_cold wake run are the worst cases of the last sign-off. The gain plot is
+# drawn from the records of make trim-sweep.
+PLOTS := build/plots
+
+plots: $(VENV)/stamp build
+	signoff sim extra/easmix_extra.toml noise_sweep --corner tt --at code=0,15 --samples 0 -j 2 \
+	    --out $(PLOTS)/noise_sweep
+	signoff sim $(CONFIG) loop --corner tt --at code=15 --at temp=-40 --samples 0 --out $(PLOTS)/loop
+	signoff sim $(CONFIG) wake --corner ss_cold --at code=15 --samples 0 --out $(PLOTS)/wake_ss
+	signoff sim $(CONFIG) wake --corner tt --at code=0 --samples 0 --out $(PLOTS)/wake_tt
+	$(PYTHON) scripts/plot_noise.py $(PLOTS)/noise_sweep/spec/noise_sweep/tt_code_0.0 \
+	    $(PLOTS)/noise_sweep/spec/noise_sweep/tt_code_15.0 doc/cm_noise.png
+	$(PYTHON) scripts/plot_loop.py $(PLOTS)/loop/spec/loop/tt_code_15.0_temp_-40.0 doc/loop_gain.png
+	$(PYTHON) scripts/plot_wake.py $(PLOTS)/wake_ss/spec/wake/ss_cold_code_15.0 \
+	    $(PLOTS)/wake_tt/spec/wake/tt_code_0.0 doc/wake.png
+	$(PYTHON) scripts/plot_sweep.py runs/trim_sweep_tt.txt runs/trim_sweep_ss_cold.txt \
+	    runs/trim_sweep_ff_hot.txt doc/gain_vs_code.png
 
 # ----------------------------------------------------------------------------
 # Drawn core
