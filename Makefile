@@ -11,7 +11,8 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare layout logic flow clean
+.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare \
+        plots datasheet-table layout logic flow clean
 
 all: build
 
@@ -123,6 +124,37 @@ trim-compare: $(VENV)/stamp build
 	  echo "# signoff sim $(CONFIG) model trim --corner CORNER --at vdd=1.8 --at temp=27"; \
 	  $(PYTHON) -m easmix.compare build/trim_compare/ss_cold.log build/trim_compare/ff_hot.log; } \
 	    > runs/trim_compare.txt; status=$$?; cat runs/trim_compare.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# Each plot in doc/ from its own runs in build/plots. The loop run and the
+# ss_cold wake run are the worst cases of the last sign-off. The gain plot is
+# drawn from the records of make trim-sweep.
+PLOTS := build/plots
+
+plots: $(VENV)/stamp build
+	signoff sim extra/easmix_extra.toml noise_sweep --corner tt --at code=0,15 --samples 0 -j 2 \
+	    --out $(PLOTS)/noise_sweep
+	signoff sim $(CONFIG) loop --corner tt --at code=15 --at temp=-40 --samples 0 --out $(PLOTS)/loop
+	signoff sim $(CONFIG) wake --corner ss_cold --at code=15 --samples 0 --out $(PLOTS)/wake_ss
+	signoff sim $(CONFIG) wake --corner tt --at code=0 --samples 0 --out $(PLOTS)/wake_tt
+	$(PYTHON) scripts/plot_noise.py $(PLOTS)/noise_sweep/spec/noise_sweep/tt_code_0.0 \
+	    $(PLOTS)/noise_sweep/spec/noise_sweep/tt_code_15.0 doc/cm_noise.png
+	$(PYTHON) scripts/plot_loop.py $(PLOTS)/loop/spec/loop/tt_code_15.0_temp_-40.0 doc/loop_gain.png
+	$(PYTHON) scripts/plot_wake.py $(PLOTS)/wake_ss/spec/wake/ss_cold_code_15.0 \
+	    $(PLOTS)/wake_tt/spec/wake/tt_code_0.0 doc/wake.png
+	$(PYTHON) scripts/plot_sweep.py runs/trim_sweep_tt.txt runs/trim_sweep_ss_cold.txt \
+	    runs/trim_sweep_ff_hot.txt doc/gain_vs_code.png
+
+# The electrical characteristics from the last sign-off run in build/signoff,
+# RUN naming that run
+datasheet-table: $(VENV)/stamp
+	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" \
+	    --config signoff/easmix.limits.toml build/signoff/easmix/spec/values.csv \
+	    --config signoff/easmix_core.limits.toml build/signoff/easmix_core/spec/values.csv \
+	    --pending signoff/pending doc/characteristics.rst
 
 # ----------------------------------------------------------------------------
 # Drawn core
