@@ -18,15 +18,16 @@ now covers it, or the reason it is still open.
 Number  Failing case                              Severity  Fix                                                 Test or run
 ======  ========================================  ========  ==================================================  ==========================================================
 1       Trim span above code 8 falls short of     serious   Tapered string: seven upper steps of 0.293 dB,      Rows trim_span_up and trim_span_down on the trim bench at
-        2 dB with equal steps                               eight lower steps of about 0.27 dB                  every corner. Row trim_step waits for the model (pending).
+        2 dB with equal steps                               eight lower steps of about 0.27 dB                  every corner, row trim_step on the model bench, and the
+                                                                                                                doubled-segment fault.
 2       Wake-up set by TG slewing from its clamp  serious   WAKE pulse presets TG from the tail replica TGP;    Row wake at codes 0 and 15 at every corner.
                                                             NBIAS fed at four times IREF
-3       Wake bench with the LO running is too     serious   Wake bench holds the LO at balance, 2.5 us, 1 ns    CI wall time in the README (1147 s). The wake run with
-        slow for CI                                         step                                                the LO running is pending.
-4       Thermal noise of the loop fills its       serious   String at about 0.3 mA, followers at about          Row cm_noise at codes 0 and 15. The per-path noise print
-        noise share                                         0.1 mA, RS/2 near 2 kohm                            is pending.
-5       Phase margin blind to the loop sign       minor     Loop bench prints a margin of 0 unless the loop     tests/test_tian_ngspice.py (a swapped loop reads 0). The
-                                                            gain at 100 Hz is that of negative feedback         planted fault is pending.
+3       Wake bench with the LO running is too     serious   Wake bench holds the LO at balance, 2.5 us, 1 ns    CI wall time in the README. The wake run with the LO
+        slow for CI                                         step                                                running is recorded (make wake-lo).
+4       Thermal noise of the loop fills its       serious   String at about 0.3 mA, followers at about          Row cm_noise at codes 0 and 15, the noise bench's print
+        noise share                                         0.1 mA, RS/2 near 2 kohm                            of each path and the model's flicker budget.
+5       Phase margin blind to the loop sign       minor     Loop bench prints a margin of 0 unless the loop     tests/test_tian_ngspice.py (a swapped loop reads 0) and
+                                                            gain at 100 Hz is that of negative feedback         the swapped-input fault, caught by loop_pm.
 6       Error amplifier input range at low        serious   Input pair flavour chosen by a dc sweep at both     Row loop_pm at codes 0 and 15 on ss_cold, and the
         supply and cold                                     extreme corners; loop bench prints the tail Vds     loop bench's tail_vds figure.
 7       DAC tap switches below threshold at       serious   Low-threshold transmission gates with one device    Rows cm_noise and wake at codes 0 and 15 on ss_cold.

@@ -248,3 +248,34 @@ band. The wake_lo bench now averages the common mode over five LO periods
 before judging it, and the post was rerun on the same run folders: 0.79 us
 at code 0 and 0.84 us at code 15, with no dip beyond 0.3 mV, as with the LO
 at balance.
+
+14. Quasi-static model of the quad
+==================================
+
+The first model took the quad's switching from dc sweeps of the core alone
+(the IF current for a small RF offset against the LO gate voltage, averaged
+over a sine LO cycle), the RF and LO dividers and the IF load from ac runs at
+LO balance. At tt, 1.8 V, 27 C it gave 11.34 dB at code 8 against 10.54 dB
+on transistors, and its largest step was 0.29 dB. A transient of the core
+alone with the LO and an RF tone at the gates over one IF cycle gave a
+conversion 8% below the quasi-static one. The RF current that the quad's
+source capacitance takes while the quad switches is missing from any dc
+sweep. The model now takes a dynamic factor from transient runs at a few
+codes.
+
+15. Dynamic factor with the IF held and ideal gate drive
+========================================================
+
+The dynamic factor was first measured with RF at the LO frequency, so that
+the IF is dc and three LO periods suffice, with the gates driven by ideal
+sources and the IF pins held at their target. Code 8 then agreed within
+0.05 dB, but the steps above code 11 came out at 0.31 to 0.37 dB against
+0.29 dB on transistors, because a held IF and ideal gate drive leave out the
+IF ripple at the LO's harmonics and the coupling networks at full swing,
+which flatten the top codes. The same runs found a tail gate servo that
+settled at 151 V at ff_hot, code 14, with the tail fully on. The switching
+block now drives the pins from the bench's 50 ohm sources through
+easmix_input, lets the IF pins go into their own load once the servo has set
+the tail gate, and measures at codes 0, 8, 12, 14 and 15. The servo is
+clamped to the rails, starts from the last code's gate and runs twice, and a
+run whose pins still carry more than 0.1% of the load current fails.

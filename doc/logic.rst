@@ -95,8 +95,9 @@ foot switch, and is given to every output. A smaller core stops the power
 grid generator, because the platform's first met4 strap lies 13.6 um inside
 the core.
 
-``easmix/flow.py`` runs the flow afresh in ``build/flow`` and then opens
-``6_final.odb`` once for each corner with only that corner's Liberty, the
+``easmix/flow.py`` runs the flow afresh in ``build/flow`` (under signoff, in
+the bench's run folder) and then opens ``6_final.odb`` once for each corner
+with only that corner's Liberty, the
 committed SDC and the final SPEF (``flow/report.tcl``). It prints the worst
 setup and hold slack over both corners and the sum of the detailed router's
 DRC entries (``5_route_drc.rpt``) and the nets that ``check_antennas`` flags

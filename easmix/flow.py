@@ -11,6 +11,8 @@ import subprocess
 import sys
 import time
 
+from easmix import bench_folder
+
 CONFIG = "flow/config.mk"
 SDC = "flow/constraint.sdc"
 REPORT = "flow/report.tcl"
@@ -130,15 +132,9 @@ def report(root, work, corner):
 # Main
 # ----------------------------------------------------------------------------
 
-def work_folder():
-    """The bench's run folder under signoff, else WORK."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    return os.path.join(folder, "flow") if folder else WORK
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="easmix.flow")
-    parser.add_argument("--work", default=work_folder(), help="flow folder")
+    parser.add_argument("--work", default=bench_folder("flow", WORK), help="flow folder")
     parser.add_argument("--cores", type=int, default=2, help="cores for the flow")
     parser.add_argument("--report-only", action="store_true",
                         help="time and count an existing run")

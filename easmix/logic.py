@@ -9,6 +9,8 @@ import shutil
 import subprocess
 import sys
 
+from easmix import bench_folder
+
 RTL = "rtl/easmix_trim.sv"
 TESTBENCH = "tb/easmix_trim_tb.sv"
 RESET_TEST = "tb/easmix_trim_reset.sv"
@@ -112,15 +114,9 @@ def gate_sources(work):
 # Main
 # ----------------------------------------------------------------------------
 
-def work_folder():
-    """The bench's run folder under signoff, else WORK."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    return os.path.join(folder, "logic") if folder else WORK
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="easmix.logic")
-    parser.add_argument("--work", default=work_folder(), help="build folder")
+    parser.add_argument("--work", default=bench_folder("logic", WORK), help="build folder")
     args = parser.parse_args(argv)
 
     try:

@@ -1,0 +1,272 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  easmix mixer macro datasheet
+.. ----------------------------------------------------------------------------
+
+=========================================================
+easmix: 2.4 GHz double-balanced mixer with trimmed gain
+=========================================================
+
+1. Description
+==============
+
+easmix is a double-balanced active mixer hard macro for the low-IF receiver
+of a duty-cycled wireless microcontroller, in SKY130 with 1.8 V devices. A
+Gilbert cell converts the 2.4 GHz band to a low IF. Its IF common mode is held
+by feedback to the tail gate: a resistive sense averages the outputs, a
+source follower shifts the average down to a PMOS-input five-transistor
+amplifier, and the amplifier drives the tail. Within the loop's bandwidth
+the feedback also removes most of the tail's flicker noise from the output
+common mode. A 4-bit resistor-string DAC sets the common-mode target. With
+the output common mode held at VDD - Vd, each branch carries Vd/RL, so the
+target sets the tail current and the conversion gain, which a production
+trim brings to 11 dB within 1 dB. The macro wakes within 2 us of EN rising
+and draws a few nA when off.
+
+The block diagram below shows the signal path and the loop.
+
+.. code-block:: text
+
+            VDD ─┬──────────────┬─ VDD
+                 RL             RL                   easmix_dac ─ VREF ─┐
+   IFP ──────────┼──┐       ┌───┼────────── IFN      (tapered string,   │
+                 │  RS     RS   │                      16 taps)         │
+              ┌──┴──┐ └CMS┘ ┌───┴─┐                                     │
+  LOP/LON ────┤quad ├───────┤quad ├──  CMS ─► easmix_shift ◄────────────┘
+              └──┬──┘       └──┬──┘              │VSP    │VRP
+  RFP/RFN ──── RF pair ────────┘                 ▼       ▼
+                 │                        easmix_erramp (PMOS-input 5T)
+                tail ◄───────── TG ──────────────┘
+                 │
+  EN, TRIM[3:0] ─► easmix_trim ─► SEL[15:0], ENA, ENB
+  IREF ─► easmix_bias ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE
+
+The macro is made of the blocks in the table below. Each analog block is a
+SPICE subcircuit in ``spice/``, the core is drawn in Magic, and the logic is
+SystemVerilog synthesised to sky130_fd_sc_hd cells.
+
+=============  ===========================================================
+Block          Contents
+=============  ===========================================================
+easmix_core    Tail, RF pair, LO quad, load resistors RL, sense resistors RS
+easmix_input   MIM coupling capacitors and bias resistors for RF and LO
+easmix_bias    IREF mirror with series switch, gate biases, TGP preset
+               driver, WAKE pulse
+easmix_shift   Matched NMOS source followers for the sensed and reference
+               levels
+easmix_erramp  PMOS-input five-transistor amplifier, compensation, TG clamp
+               and preset switch
+easmix_dac     Tapered res_high_po string, foot switch, low-threshold tap
+               switches
+easmix_trim    One-hot decoder and enable buffers
+=============  ===========================================================
+
+2. Pins
+=======
+
+The macro has the pins below. Digital pins are 1.8 V CMOS from the same
+supply.
+
+=============  =========  ====================================================
+Pin            Direction  Function
+=============  =========  ====================================================
+VDD, VSS       supply     1.62 to 1.98 V
+RFP, RFN       input      RF, 2.4 GHz band, AC-coupled on chip
+LOP, LON       input      LO, differential sine, AC-coupled on chip
+IFP, IFN       output     IF, each loaded by 0.5 pF
+IREF           input      Bias reference, 10 uA into the pin
+EN             input      1 operates, 0 powers down
+TRIM[3:0]      input      Gain code, 0 lowest gain, 8 mid, 15 highest
+=============  =========  ====================================================
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions in the table below. The
+test conditions are those of the benches in ``benches/``, which drive the
+pins as a receiver would.
+
+=====================  ====================================================
+Condition              Value
+=====================  ====================================================
+Supply                 1.62 to 1.98 V
+Temperature            -40 to 85 C
+Process corners        tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+                       resistors and capacitors high), ff_hot (ff, 1.98 V,
+                       85 C, low)
+LO                     2.4 GHz sine, 0.5 V peak a side from 50 ohm a side
+RF                     2.43 GHz, 100 ohm differential source, 10.8 mV peak
+                       differential at the pins in gain runs
+IF load                0.5 pF on each output, IF at 30 MHz in gain runs
+IREF                   10 uA from a PMOS mirror output on VDD
+EN, TRIM               through sky130_fd_sc_hd__buf_2 cells, 100 ps edges
+=====================  ====================================================
+
+4. Electrical characteristics
+=============================
+
+The table below lists every row of the specification with its limit, its
+worst value over every corner, temperature, code and sample that the row
+names, and where that worst value occurs. RUN_PLACEHOLDER
+
+Rows marked at 1.8 V and 27 C run each process corner there. The source
+column says where a figure comes from. "Extracted core" means a transistor
+run of the whole mixer with the Gilbert core from its extracted layout
+(Magic, capacitance only) and the other blocks from their schematics with
+estimated wire loads. "Model" means the Python model of section 7, whose
+parameters come from block runs made in the same run at the same corner.
+The logic rows come from the testbench and reset test of the RTL and gates,
+and from the routed gates of the flow.
+
+.. include:: characteristics.rst
+
+The noise figures are estimates from .noise with the LO held at balance,
+because ngspice has no periodic noise analysis. IIP3 is a stretch row and
+gates nothing. It is the model's intercept of the RF pair's third-order
+term, referred to the pins and stated as V^2/(2 x 100 ohm) of the
+differential peak there.
+
+The plots below show the main curves. Each one is made by a committed
+script from a named run (``make plots``), and every run simulates the
+extracted core.
+
+.. figure:: gain_vs_code.png
+   :width: 80%
+
+   Conversion gain against trim code at 1.8 V and 27 C in each process
+   corner, from the 16-code sweeps of ``make trim-sweep`` recorded in
+   ``runs/``, with the 10 to 12 dB window.
+
+.. figure:: cm_noise.png
+   :width: 80%
+
+   Output common-mode noise against frequency at tt, codes 0 and 15, with the
+   loop closed and with the tail gate held at its operating point, from the
+   noise_sweep bench of ``extra/easmix_extra.toml`` (.noise, LO at balance).
+
+.. figure:: loop_gain.png
+   :width: 80%
+
+   Loop gain and phase of the common-mode loop at its worst corner of the
+   sign-off run (tt, code 15, -40 C), from the loop bench's Tian probe.
+
+.. figure:: wake.png
+   :width: 80%
+
+   Wake-up from EN rising at ss_cold, code 15 (the slowest), and at tt,
+   code 0, from the wake bench.
+
+5. Power-down and wake-up
+=========================
+
+With EN low, ENA is low and ENB high. The bias block opens IREF with a
+series switch, so the external reference falls out of compliance and no
+current flows into the pin, and it clamps NBIAS, VB_RF and VB_LO to VSS and
+PBIAS to VDD. The error amplifier clamps TG to VSS, so the tail is off, and
+the DAC's foot switch opens the string. The decoder drives every SEL line low
+whatever TRIM holds.
+
+When EN rises, the bias block raises WAKE for about 0.3 us from an RC delay.
+While WAKE is high, TG is driven to the gate voltage of a tail replica fed at
+the code-8 current, so the loop only has to settle the code's offset from
+that current. NBIAS is fed from a mirror of IREF scaled up by four during the
+same time, so that the followers are biased before WAKE ends. The wake time
+is counted from EN to the IF common mode staying within 10 mV of its final
+value. The wake bench holds the LO at balance to keep its time step long. A
+recorded run with the LO running at tt (``make wake-lo``, ``runs/``) settles
+in 0.79 us at code 0 and 0.84 us at code 15 once the LO ripple is averaged
+over five LO periods.
+
+6. Trim procedure
+=================
+
+The gain is trimmed once in production. A tone is applied at the RF pins,
+the IF amplitude is read at each code visited, and the code whose gain is
+nearest 11 dB is kept. The search (``easmix/trim.py``) starts at code 8,
+halves the range toward the lowest code at or above 11 dB in four
+measurements, and then compares that code with the one below it. The gain
+rises with the code, by steps of 0.26 to 0.30 dB, so the kept code lies
+within half a step of 11 dB wherever the process puts code 8 inside the
+trim's span.
+
+The search is proved on the model at tt, ss_cold and ff_hot by the unit
+tests, from parameter sets that the model bench wrote (``make
+model-cases``, ``tests/cases/``). The trim bench runs the same search on
+transistors in one ngspice session at every corner, and ``make
+trim-compare`` records the codes and gains of both at the slow and fast
+corners side by side in ``runs/trim_compare.txt``.
+
+7. Model
+========
+
+The model (``easmix/model.py``) takes every parameter from block runs that
+the model bench makes at the same corner (``easmix/blocks.py``), and types
+in none. The conversion gain at code k is
+
+   Av = (2/pi) ksw (gm/Id) Vd
+
+where Vd is the load drop that the loop holds (VDD less the DAC tap),
+Id = Vd/RL the branch current and gm the RF pair's transconductance with
+the quad switched fully. ksw gathers every loss against ideal square-wave
+switching into RL. It is the product of the quasi-static switching factor,
+the RF coupling divider, the IF load (RL, RS, the quad's output conductance
+averaged over the LO cycle and the capacitance at 30 MHz) and a dynamic
+factor. The block runs behind these terms are listed below.
+
+========================  ==================================================
+Block run                 Gives
+========================  ==================================================
+Bias and DAC              The DAC tap at all 16 codes, VB_RF, VB_LO
+Core alone, 16 codes      RL, the tail and RF pair gm at the code's
+                          current, the quad's IF current and output
+                          conductance against the LO gate voltage, the RF
+                          pair's large-signal curve at code 8
+Core behind its input     Conversion at 2.4 GHz into its own IF load, with
+network                   the gates driven from 50 ohm through the coupling
+                          networks, at codes 0, 8, 12, 14 and 15
+Loop opened at TG,        RF and LO dividers, IF admittance, the loop's
+codes 0 and 15            stages from TG to the amplifier output, and the
+                          open-loop noise of every device at 10 kHz
+========================  ==================================================
+
+The tail gate of the core runs is set by a servo that draws no current at
+the IF pins with the pins held at the code's target, as the loop does. The
+dynamic factor is the conversion of the 2.4 GHz run against the quasi-static
+one, fitted in Vd between the five codes where it is measured. It holds the
+RF current that the quad's source capacitance takes while the quad switches,
+the IF ripple at the LO harmonics, and the coupling networks at full swing.
+
+The loop gain is the product of the measured stages, T = -(plant)
+(follower) (amplifier), and the model prints its phase margin beside that
+of its pole list T0/prod(1 + jf/fi), with T0 = gm_tail (RL/2) a_f A_ea. The
+flicker budget divides the plant's own noise by 1 + T and refers each loop
+path's noise to the amplifier input, from where it reaches the output one for
+one over the follower gain. IIP3 comes from the odd part of the RF pair's
+large-signal curve.
+
+MODEL_PLACEHOLDER
+
+8. Trim logic
+=============
+
+easmix_trim decodes TRIM into a one-hot SEL and buffers EN into ENA and ENB.
+Its testbench, reset test and flow are described in ``doc/logic.rst``. The
+gate netlist that Yosys writes is simulated as transistors in every bench of
+the mixer.
+
+9. Layout
+=========
+
+easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
+device generators, 78.0 um by 89.9 um, with the quad in common centroid and
+the RF pair interdigitated with dummies. It passes DRC and netgen LVS in the
+core's own analog configuration (``signoff/easmix_core.toml``), and every
+bench of the mixer simulates its extracted netlist. ``doc/layout.rst``
+describes the floorplan, the matching and the checks.
+
+.. figure:: easmix_core_layout.png
+   :width: 70%
+
+   easmix_core as drawn by ``make layout``.
+
+The other blocks are not drawn yet. They are simulated from their schematics
+with estimated wire loads.
