@@ -122,7 +122,9 @@ trim-compare: $(VENV)/stamp build
 	done; wait
 	{ echo "# trim search on the model and on transistors at 1.8 V and 27 C, extracted core"; \
 	  echo "# signoff sim $(CONFIG) model trim --corner CORNER --at vdd=1.8 --at temp=27"; \
-	  $(PYTHON) -m easmix.compare build/trim_compare/ss_cold.log build/trim_compare/ff_hot.log; } \
+	  $(PYTHON) -m easmix.compare build/trim_compare/ss_cold.log build/trim_compare/ff_hot.log \
+	    && echo && echo "# the runs behind the table" \
+	    && grep -hv "^Not a sign-off" build/trim_compare/ss_cold.log build/trim_compare/ff_hot.log; } \
 	    > runs/trim_compare.txt; status=$$?; cat runs/trim_compare.txt; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -193,7 +193,19 @@ tests, from parameter sets that the model bench wrote (``make
 model-cases``, ``tests/cases/``). The trim bench runs the same search on
 transistors in one ngspice session at every corner, and ``make
 trim-compare`` records the codes and gains of both at the slow and fast
-corners side by side in ``runs/trim_compare.txt``.
+corners side by side in ``runs/trim_compare.txt``. The table below gives
+that record.
+
+=========  ==========  =========  ===============  ==============
+Corner     Model code  Model dB   Transistor code  Transistor dB
+=========  ==========  =========  ===============  ==============
+ss_cold    9           11.101     8                10.866
+ff_hot     11          10.981     11               10.963
+=========  ==========  =========  ===============  ==============
+
+At ss_cold the transistors put codes 8 and 9 at 10.866 and 11.143 dB, 0.134
+and 0.143 dB from 11 dB, and the model puts them at 10.836 and 11.101 dB, so
+the two searches land one code apart. Both codes lie inside 10 to 12 dB.
 
 7. Model
 ========
@@ -243,7 +255,49 @@ path's noise to the amplifier input, from where it reaches the output one for
 one over the follower gain. IIP3 comes from the odd part of the RF pair's
 large-signal curve.
 
-MODEL_PLACEHOLDER
+The model's figures at 1.8 V and 27 C in each process corner are compared
+below with the transistors. They come from the runs of ``make
+model-cases``, whose parameters are the committed ``tests/cases/model_*.json``.
+The transistor gain at code 8 is the model bench's own gain run, over one IF
+cycle after the gain bench's settling. The transistor steps and spans are the
+16-code sweeps of ``make trim-sweep`` in ``runs/``. Both use the extracted
+core.
+
+=============================  =========  =========  =========
+Figure                         tt         ss_cold    ff_hot
+=============================  =========  =========  =========
+Gain at code 8, model (dB)     10.526     10.836     10.134
+Gain at code 8, transistors    10.534     10.864     10.116
+Largest step, model (dB)       0.297      0.281      0.299
+Largest step, transistors      0.297      0.278      0.297
+Span down, model (dB)          2.100      2.128      2.104
+Span down, transistors         2.093      2.129      2.088
+Span up, model (dB)            2.020      1.848      2.018
+Span up, transistors           2.012      1.861      2.002
+Trim code on the model         10         9          11
+IIP3, model (dBm)              -2.2       -2.6       -1.6
+=============================  =========  =========  =========
+
+The model follows the transistors within 0.05 dB at every code at tt. Its
+largest step lies within 0.002 dB of the recorded sweeps, which is also the
+margin that the top step keeps under 0.3 dB at tt and ff_hot, so the row
+trim_step is met with almost nothing to spare. No taper can add margin there
+without shortening the upper span, which is already short at ss_cold.
+
+At tt, 1.8 V and 27 C the model's loop and flicker budget agree with the
+loop and noise benches of the sign-off run, as the table below shows. The
+model's pole list alone reads the margin about 9 degrees high, because it
+has no pole beyond the amplifier's output, follower and plant poles.
+
+=====================================  ==========  ==========
+Figure at tt, 1.8 V, 27 C              Code 0      Code 15
+=====================================  ==========  ==========
+Loop phase margin, model (deg)         74.4        67.7
+Loop phase margin, pole list (deg)     83.2        80.1
+Loop phase margin, loop bench (deg)    74.5        67.9
+Noise reduction, model (dB)            23.3        27.6
+Noise reduction, noise bench (dB)      23.2        27.3
+=====================================  ==========  ==========
 
 8. Trim logic
 =============

@@ -144,3 +144,25 @@ from the recorded runs named with them.
   wake time rose to 0.72 to 0.90 us.
 * Finding 14. LVS of the patched layout finds the extra switch between LOGP,
   XP and IFN.
+
+6. Review of the model and the logic
+====================================
+
+The model, the trim logic's testbench and flow, and their planted faults were
+read against the plan's section on the model, and the model's figures
+against the recorded transistor sweeps. Three cases were shown. The table
+below gives each with the test or run that covers it.
+
+======  ========================================  ========  ==================================================  ==========================================================
+Number  Failing case                              Severity  Fix                                                 Test or run
+======  ========================================  ========  ==================================================  ==========================================================
+15      A quasi-static model of the quad reads    serious   Dynamic factor from transient runs of the core      Row model_gain at every corner; the model bench's own
+        the gain 0.8 dB high and the top steps              behind its input network, RF at the LO frequency,   gain run at code 8. Failure notes 14 and 15.
+        0.07 dB wide                                        IF into its own load, at five codes
+16      The top trim step keeps 0.003 dB under    moderate  None: a smaller top segment shortens the upper      Row trim_step on the model bench at every corner, and
+        0.3 dB at ff_hot on transistors, about              span, which is already short at ss_cold. The        the recorded sweeps in runs/trim_sweep_*.txt beside the
+        the model's own error                               model's step error is stated in the datasheet       model's table in the datasheet.
+17      A tail gate servo in a block run can      serious   Servo clamped to the rails, started from the last   tests/test_model.py (a run whose pins still carry
+        settle at a false point (151 V at                   code's gate and run twice; a run whose pins carry   current fails).
+        ff_hot, code 14)                                    more than 0.1% of the load current fails
+======  ========================================  ========  ==================================================  ==========================================================

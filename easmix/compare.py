@@ -18,6 +18,8 @@ def read_figures(lines):
     """Figures that `signoff sim` printed, as {(bench, corner): {name: value}}."""
     found = {}
     for line in lines:
+        if line.startswith(("row ", "Not a sign-off")):
+            continue
         match = LINE.match(line.strip())
         if not match or "=" not in match.group(3):
             continue

@@ -11,13 +11,9 @@ import sys
 from easmix import blocks, measure, trim
 from easmix.measure import MeasureError
 from easmix.model import Model
-from easmix.post import F_IF, F_RF, GAIN_WINDOW
+from easmix.post import F_IF, F_RF
 
 CHECK_CODE = 8
-
-# One IF cycle after the gain bench's settling holds whole cycles of the RF,
-# the LO and their products, as the bench's own three-cycle window does.
-CHECK_WINDOW = (GAIN_WINDOW[0], GAIN_WINDOW[0] + 1 / F_IF)
 
 CONTROL = """\
 .control
@@ -34,22 +30,18 @@ quit
 
 
 def check_deck(root, header, netlist):
-    """The gain bench at code 8, run to the end of one IF cycle."""
+    """The gain bench at code 8, as the trim bench runs it."""
     text, tran = trim.trim_deck(root, header, netlist)
     if f"code={CHECK_CODE}" not in text:
         raise MeasureError(f"the gain bench does not run code {CHECK_CODE}")
-    fields = tran.split()
-    if len(fields) < 3:
-        raise MeasureError(f"cannot read the gain bench's '{tran}'")
-    fields[2] = f"{(CHECK_WINDOW[1] + 1e-9) * 1e9:.3f}n"
-    control = CONTROL.format(tran=" ".join(fields))
+    control = CONTROL.format(tran=tran)
     body, end = text.rsplit(".end", 1)
     return body + control + ".end" + end
 
 
 def transistor_gain_db(folder):
     time, (if_diff, rf_diff) = measure.read_real(os.path.join(folder, "gain_check.dat"), 2)
-    return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *CHECK_WINDOW)
+    return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *trim.WINDOW)
 
 
 def model_trim(model, rf_amplitude):

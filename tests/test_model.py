@@ -311,7 +311,7 @@ def test_compare_reads_both_benches():
     lines = [
         "model ss_cold temp=27.0 vdd=1.8: gain_db=10.9, trim_code=7, trim_gain_db=10.95",
         "trim ss_cold temp=27.0 vdd=1.8: code=8, gain_db=10.87, span_down_db=2.1",
-        "row trim_step, met: 0.28 dB",
+        "row trim_step, met on the schematic: 0.28 dB (at most 0.3) at ss_cold temp=27.0 vdd=1.8",
     ]
     figures = compare.read_figures(lines)
     row = compare.compare(figures, "ss_cold")

@@ -118,7 +118,9 @@ the way in `doc/failures.rst`, and the drawn core in `doc/layout.rst`.
 
 The project needs the chip tools of this machine (ngspice, Yosys with
 read_slang, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`,
-the SKY130 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which
+Verilator, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`) and the sign-off command
+`signoff`, which
 judges every row of the specification. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list, `signoff/pending`.
@@ -143,3 +145,15 @@ CI:
 | `make trim-mismatch` | all 16 codes at tt over five fixed-seed mismatch samples |
 | `make crossings` | the short benches at the crossings of the ranges (`extra/easmix_extra.toml`) |
 | `make wake-lo` | the wake bench with the LO running at tt, codes 0 and 15 |
+| `make trim-compare` | the trim search on the model and on transistors at ss_cold and ff_hot |
+
+These targets write files that are committed:
+
+| Target | Writes |
+|---|---|
+| `make model-cases` | `tests/cases/model_*.json`, the model's parameters at tt, ss_cold and ff_hot, for the unit tests |
+| `make plots` | the datasheet's plots in `doc/` from their own runs |
+| `make datasheet-table RUN="..."` | `doc/characteristics.rst` from the last sign-off run in `build/signoff` |
+
+`make logic` and `make flow` run the trim logic's testbench and reset test
+and its OpenROAD flow alone.
