@@ -34,14 +34,14 @@ vref    vref 0  {vdd-0.55}
 set num_threads=1
 set wr_singlescale
 save v(ifp) v(ifn) v(rfp) v(rfn) v(cms) v(tg)
-tran 10p 160n 0 10p
+tran 10p 94n 0 10p
 
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
 wrdata gain.dat if_diff rf_diff
 
-meas tran cms_avg avg v(cms) from=60n to=160n
-meas tran tg_avg avg v(tg) from=60n to=160n
+meas tran cms_avg avg v(cms) from=60n to=93.333n
+meas tran tg_avg avg v(tg) from=60n to=93.333n
 echo "cm_v = $&cms_avg"
 echo "tg_v = $&tg_avg"
 quit

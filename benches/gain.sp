@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(vdd) i(viref) v(xdut.vref)
 save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.s) v(xdut.tg)
-tran 10p 160n 0 10p
+tran 10p 94n 0 10p
 
 let if_diff = v(ifp) - v(ifn)
 let rf_diff = v(rfp) - v(rfn)
@@ -22,14 +22,14 @@ wrdata gain.dat if_diff rf_diff
 
 * power over the gain window, the IREF pin counted at VDD
 let supply_power = -i(vdd)*v(vdd) + i(viref)*v(vdd)
-meas tran power_w avg supply_power from=60n to=160n
+meas tran power_w avg supply_power from=60n to=93.333n
 let power_mw = power_w*1000
 echo "power_mw = $&power_mw"
 
 * common mode held with the LO running: IF common mode less its target
 let common_mode = (v(ifp)+v(ifn))/2
-meas tran cm_avg avg common_mode from=60n to=160n
-meas tran vref_avg avg v(xdut.vref) from=60n to=160n
+meas tran cm_avg avg common_mode from=60n to=93.333n
+meas tran vref_avg avg v(xdut.vref) from=60n to=93.333n
 let cm_error_mv = (cm_avg - vref_avg)*1000
 echo "cm_v = $&cm_avg"
 echo "cm_error_mv = $&cm_error_mv"
@@ -56,12 +56,12 @@ let vds_sw_ap = v(ifp) - v(xdut.xcore.xp)
 let vds_sw_bn = v(ifn) - v(xdut.xcore.xp)
 let vds_sw_cn = v(ifn) - v(xdut.xcore.xn)
 let vds_sw_dp = v(ifp) - v(xdut.xcore.xn)
-meas tran source_peak max quad_source from=60n to=160n
-meas tran sw_low_a min vds_sw_ap from=60n to=160n
-meas tran sw_low_b min vds_sw_bn from=60n to=160n
-meas tran sw_low_c min vds_sw_cn from=60n to=160n
-meas tran sw_low_d min vds_sw_dp from=60n to=160n
-meas tran tail_low min v(xdut.xcore.s) from=60n to=160n
+meas tran source_peak max quad_source from=60n to=93.333n
+meas tran sw_low_a min vds_sw_ap from=60n to=93.333n
+meas tran sw_low_b min vds_sw_bn from=60n to=93.333n
+meas tran sw_low_c min vds_sw_cn from=60n to=93.333n
+meas tran sw_low_d min vds_sw_dp from=60n to=93.333n
+meas tran tail_low min v(xdut.xcore.s) from=60n to=93.333n
 let sw_low_x = (sw_low_a + sw_low_b - abs(sw_low_a - sw_low_b))/2
 let sw_low_y = (sw_low_c + sw_low_d - abs(sw_low_c - sw_low_d))/2
 let v_quad_source_peak_mv = source_peak*1000

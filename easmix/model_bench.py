@@ -11,7 +11,7 @@ import sys
 from easmix import blocks, measure, trim
 from easmix.measure import MeasureError
 from easmix.model import Model
-from easmix.post import F_IF, F_RF
+from easmix.post import F_IF, F_RF, GAIN_WINDOW
 
 CHECK_CODE = 8
 
@@ -41,7 +41,7 @@ def check_deck(root, header, netlist):
 
 def transistor_gain_db(folder):
     time, (if_diff, rf_diff) = measure.read_real(os.path.join(folder, "gain_check.dat"), 2)
-    return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *trim.WINDOW)
+    return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *GAIN_WINDOW)
 
 
 def model_trim(model, rf_amplitude):

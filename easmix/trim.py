@@ -96,26 +96,9 @@ def gain_bench_parts(root):
     return circuit, tran[0]
 
 
-# One IF cycle after the gain bench's settling holds whole cycles of the RF,
-# the LO and their products, as the bench's own three-cycle window does. It
-# reads the gain within 0.002 dB of the three cycles, in 60% of the run time.
-WINDOW = (GAIN_WINDOW[0], GAIN_WINDOW[0] + 1 / F_IF)
-
-
-def one_cycle(tran):
-    """The gain bench's tran command, stopped 1 ns past WINDOW."""
-    fields = tran.split()
-    if len(fields) < 3 or fields[0] != "tran":
-        raise TrimError(f"cannot read the gain bench's '{tran}'")
-    fields[2] = f"{(WINDOW[1] + 1e-9) * 1e9:.3f}n"
-    return " ".join(fields)
-
-
 def trim_deck(root, header, netlist):
-    """The gain bench's circuit with the models and cells, and its tran
-    command stopped after one IF cycle of the gain window."""
+    """The gain bench's circuit with the models and cells, and its tran command."""
     circuit, tran = gain_bench_parts(root)
-    tran = one_cycle(tran)
     deck = ["* easmix trim search on transistors", f".include {header}", f".include {netlist}"]
     return "\n".join(deck + circuit + [".end", ""]), tran
 
@@ -172,7 +155,7 @@ class Session:
             os.remove(path)
         self.command(RUN.format(code=code, data=data, tran=self.tran))
         time, (if_diff, rf_diff) = measure.read_real(path, 2)
-        return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *WINDOW)
+        return measure.conversion_gain_db(time, if_diff, rf_diff, F_IF, F_RF, *GAIN_WINDOW)
 
     def close(self):
         if self.process.poll() is None:

@@ -266,7 +266,7 @@ def test_spice_numbers():
 def test_check_deck_runs_one_if_cycle(tmp_path):
     text = model_bench.check_deck(ROOT, "header.spice", "cells.spice")
     tran = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert tran == ["tran 10p 94.333n 0 10p"]
+    assert tran == ["tran 10p 94n 0 10p"]
     assert text.rstrip().endswith(".end")
 
 

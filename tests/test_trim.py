@@ -69,9 +69,7 @@ def test_the_trim_deck_is_the_gain_bench(tmp_path):
     root = os.path.join(os.path.dirname(__file__), "..")
     text, tran = trim.trim_deck(root, "HEADER", "NETLIST")
     gain = open(os.path.join(root, "benches", "gain.sp")).read()
-    bench = next(line for line in gain.splitlines() if line.startswith("tran "))
-    assert tran.split()[:2] == bench.split()[:2] and tran.split()[3:] == bench.split()[3:]
-    assert tran.split()[2] == "94.333n"
+    assert tran in gain and tran.startswith("tran ")
     assert ".include HEADER" in text and ".include NETLIST" in text
     assert "$ROOT" not in text and f"{root}/spice/easmix.spice" in text
     assert next(line for line in gain.splitlines() if line.startswith(".param")) in text
@@ -81,9 +79,3 @@ def test_the_trim_deck_is_the_gain_bench(tmp_path):
     (tmp_path / "benches" / "gain.sp").write_text("* no control section\n.end\n")
     with pytest.raises(trim.TrimError):
         trim.trim_deck(str(tmp_path), "HEADER", "NETLIST")
-
-
-def test_one_cycle_needs_a_tran_line():
-    assert trim.one_cycle("tran 10p 160n 0 10p") == "tran 10p 94.333n 0 10p"
-    with pytest.raises(trim.TrimError):
-        trim.one_cycle("ac dec 10 1 1g")
