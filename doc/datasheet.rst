@@ -106,7 +106,13 @@ EN, TRIM               through sky130_fd_sc_hd__buf_2 cells, 100 ps edges
 
 The table below lists every row of the specification with its limit, its
 worst value over every corner, temperature, code and sample that the row
-names, and where that worst value occurs. RUN_PLACEHOLDER
+names, and where that worst value occurs. Every figure comes from the CI
+sign-off run of commit 417483a on a clean clone (``signoff run`` of
+``signoff/easmix.toml`` and ``signoff/easmix_core.toml``), which
+``doc/characteristics.rst`` names and ``make datasheet-table`` writes from that
+run's values. The mixer's sign-off reads SIGNOFF OPEN, because the upper trim
+span at ss_cold is short and stays on the pending list. The core's own
+configuration reads SIGNOFF PASS.
 
 Rows marked at 1.8 V and 27 C run each process corner there. The source
 column says where a figure comes from. "Extracted core" means a transistor
@@ -303,9 +309,9 @@ Noise reduction, noise bench (dB)      23.2        27.3
 =============
 
 easmix_trim decodes TRIM into a one-hot SEL and buffers EN into ENA and ENB.
-Its testbench, reset test and flow are described in ``doc/logic.rst``. The
-gate netlist that Yosys writes is simulated as transistors in every bench of
-the mixer.
+Its testbench, reset test and flow are described in the document easmix_trim
+logic, sections 2 to 5. The gate netlist that Yosys writes is simulated as
+transistors in every bench of the mixer.
 
 9. Layout
 =========
@@ -314,8 +320,8 @@ easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
 device generators, 78.0 um by 89.9 um, with the quad in common centroid and
 the RF pair interdigitated with dummies. It passes DRC and netgen LVS in the
 core's own analog configuration (``signoff/easmix_core.toml``), and every
-bench of the mixer simulates its extracted netlist. ``doc/layout.rst``
-describes the floorplan, the matching and the checks.
+bench of the mixer simulates its extracted netlist. The document easmix_core
+layout describes the floorplan, the matching and the checks.
 
 .. figure:: easmix_core_layout.png
    :width: 70%

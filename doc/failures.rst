@@ -279,3 +279,17 @@ easmix_input, lets the IF pins go into their own load once the servo has set
 the tail gate, and measures at codes 0, 8, 12, 14 and 15. The servo is
 clamped to the rails, starts from the last code's gate and runs twice, and a
 run whose pins still carry more than 0.1% of the load current fails.
+
+16. CI past its half hour
+=========================
+
+With the model bench, the logic and the flow added, CI on a clean clone took
+1949 s. The spec stage took 1586 s, because the 18 gain runs came first and
+the trim searches, which start after them, took 900 s under the load of the
+model's runs. The faults took 324 s, most of it the model bench at three
+corners for the doubled segment. The gain is now read over one IF cycle
+after the loop has settled, in place of three, in every bench that measures
+it. One cycle holds whole cycles of the RF, the LO and their products, and at
+tt it reads 10.534 dB against 10.535 dB over three. The transients use KLU,
+which gives the same gain in six sevenths of the time, and the trim bench
+runs codes 0 and 15 in a second ngspice session beside its search.

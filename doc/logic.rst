@@ -97,8 +97,8 @@ the core.
 
 ``easmix/flow.py`` runs the flow afresh in ``build/flow`` (under signoff, in
 the bench's run folder) and then opens ``6_final.odb`` once for each corner
-with only that corner's Liberty, the
-committed SDC and the final SPEF (``flow/report.tcl``). It prints the worst
+with only that corner's Liberty, the committed SDC and the final SPEF
+(``flow/report.tcl``). It prints the worst
 setup and hold slack over both corners and the sum of the detailed router's
 DRC entries (``5_route_drc.rpt``) and the nets that ``check_antennas`` flags
 on the final design.

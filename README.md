@@ -61,23 +61,29 @@ The macro has these pins. Digital pins are 1.8 V CMOS from the same supply.
 
 ## 3. Results
 
-Every figure below comes from the sign-off run of CI (`signoff run` of
-`signoff/easmix.toml` and `signoff/easmix_core.toml` on a clean clone). The
-Gilbert core is simulated from its extracted layout (Magic, capacitance only)
-in every row, and the other blocks from their schematics with estimated wire
-loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+The datasheet, `doc/datasheet.rst`, gives every row of the specification
+with its limit, worst value, corner and source, the main curves, the
+power-down and wake-up, the trim procedure, the model and the layout. Every
+figure below comes from the CI sign-off run of commit 417483a on a clean
+clone (`signoff run` of `signoff/easmix.toml` and `signoff/easmix_core.toml`,
+empty HOME). The Gilbert core is simulated from its extracted layout (Magic,
+capacitance only) in every transistor row, and the other blocks from their
+schematics with estimated wire loads. The model rows come from the Python
+model, whose parameters come from block runs made in the same run at the same
+corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Rows
 marked at 1.8 V and 27 C run each process corner there. The table gives the
-worst value over every corner and temperature that a row names.
+worst value over every corner, temperature, code and sample that a row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain at code 8, tt | 10 to 12 dB | 10.54 dB | tt | extracted core | met |
+| Gain at code 8, tt | 10 to 12 dB | 10.53 dB | tt | extracted core | met |
 | Gain at code 8, every corner, -40 to 85 C | >= 8 dB | 9.06 dB (9.06 to 11.94) | ss_cold, 85 C | extracted core | met |
 | Gain at code 8, 8 mismatch samples | >= 8 dB | 10.47 dB | tt | extracted core | met |
-| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.87 dB (10.87 to 11.10) | ss_cold | extracted core | met |
+| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.86 dB (10.86 to 11.10) | ss_cold | extracted core | met |
 | Span from code 8 down to code 0 | >= 2 dB | 2.09 dB | ff_hot | extracted core | met |
-| Span from code 8 up to code 15 | >= 2 dB | 1.86 dB (2.01 at tt, 2.00 at ff_hot) | ss_cold | extracted core | missed, pending |
+| Span from code 8 up to code 15 | >= 2 dB | 1.86 dB (2.01 at tt) | ss_cold | extracted core | missed, pending |
+| Largest trim step, 1.8 V, 27 C | <= 0.3 dB | 0.299 dB (0.281 to 0.299) | ff_hot | model | met |
 | Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 20.96 dB (20.96 to 32.54) | ss_cold, code 0, 85 C | extracted core | met |
 | Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 24.84 dB | tt | extracted core | met |
 | Loop phase margin, codes 0 and 15 | >= 50 deg | 63.0 deg | tt, code 15, -40 C | extracted core | met |
@@ -85,34 +91,39 @@ worst value over every corner and temperature that a row names.
 | Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.90 us | ss_cold, code 15 | extracted core | met |
 | Supply power at code 8, LO running | <= 8 mW | 4.96 mW | tt | extracted core | met |
 | Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0071 uA | ff_hot | extracted core | met |
+| Model against transistors, gain at code 8 | <= 0.5 dB | 0.044 dB (0.008 to 0.044) | ss_cold | model | met |
+| IIP3, tt (stretch) | >= -15 dBm | -2.2 dBm | tt | model | printed |
+| Logic testbench, failed checks | 0 | 0 of 1280 | | RTL | met |
+| Reset test, unknown outputs | 0 | 0 | | RTL and gates | met |
+| Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 5.10 and 12.50 ns | | routed gates | met |
+| Routing and antenna violations | 0 | 0 | | routed gates | met |
 | Core alone at 1.6 mA, every corner | >= 8 dB | 8.09 dB (8.09 to 12.23) | ff_hot | extracted core | met |
-| Model rows, largest trim step, IIP3 | | not built | | | pending |
-| Logic testbench, reset test, flow | | not built | | | pending |
 
-The noise figures are estimates from .noise with the LO held at balance,
-because ngspice has no periodic noise analysis. The noise bench also prints
-the closed-loop noise of each loop path, and the sense resistors are the
-largest at the worst case. The buffer margin is that of the TGP driver's own
-loop with the common-mode amplifier off, because beside the running loop the
-driver's loop gain stays below unity at tt and ff_hot. The whole CI run, tests and both sign-offs, took 1410 s of wall time on the
-8-core development machine of this project (AMD EPYC, 23 GB), most of it in
-the three trim searches, which run in parallel. CI on another 8-core machine
-took 321 s for a clean clone of the previous version.
+The mixer's sign-off reads SIGNOFF OPEN, with only the upper span on the
+pending list, and the core's reads SIGNOFF PASS. All four planted faults were
+caught by their rows. The noise figures are estimates from .noise with the LO
+held at balance, because ngspice has no periodic noise analysis. The largest
+trim step on the model keeps only 0.001 dB under its limit at ff_hot, about
+the model's own error against the transistors, as the datasheet explains.
+The whole CI run, tests and both sign-offs, took 1014 s of wall time on the
+8-core development machine of this project (AMD EPYC, 23 GB).
 
 The recorded sweeps of all 16 codes (`make trim-sweep`, extracted core,
-1.8 V and 27 C) are in `runs/` and drawn below. The largest step is
-0.297 dB at tt, 0.278 dB at ss_cold and 0.297 dB at ff_hot. Over five
-mismatch samples at tt (`make trim-mismatch`, core schematic) the largest
-step is 0.299 dB. The wake run with the LO running at tt (`make wake-lo`)
-settles in 0.79 us at code 0 and 0.84 us at code 15 once the LO ripple is
-averaged over five LO periods.
+1.8 V and 27 C, gain then read over three IF cycles) are in `runs/` and drawn
+below. The largest step is 0.297 dB at tt, 0.278 dB at ss_cold and 0.297 dB
+at ff_hot. Over five mismatch samples at tt (`make trim-mismatch`, core
+schematic) the largest step is 0.299 dB. The wake run with the LO running at
+tt (`make wake-lo`) settles in 0.79 us at code 0 and 0.84 us at code 15 once
+the LO ripple is averaged over five LO periods. `make trim-compare` records
+the trim on the model beside the trim on transistors (`runs/trim_compare.txt`).
 
 ![Gain against code](doc/gain_vs_code.png)
 
 Every open item is listed in `signoff/pending`, which CI prints. The upper
 trim span is short at ss_cold after three recorded attempts. The design
 review and its coverage are in `doc/design_review.rst`, the failures met on
-the way in `doc/failures.rst`, and the drawn core in `doc/layout.rst`.
+the way in `doc/failures.rst`, the drawn core in `doc/layout.rst` and the
+trim logic in `doc/logic.rst`.
 
 ## 4. Set-up and use
 
