@@ -104,8 +104,7 @@ def main(argv=None):
                                    f"{vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
         with open(os.path.join(folder, "model.json"), "w") as handle:
             json.dump(parameters, handle)
-        _, rf_amplitude = rf_tone(root)
-        result = figures(Model(parameters), transistor_gain_db(folder), rf_amplitude)
+        result = figures(Model(parameters), transistor_gain_db(folder), rf_tone(root))
     except (MeasureError, trim.TrimError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -120,7 +119,7 @@ def rf_tone(root):
     params, _ = blocks.gain_bench_params(root)
     for field in params.split():
         if field.startswith("rf_emf="):
-            return params, 2 * spice_number(field.split("=", 1)[1])
+            return 2 * spice_number(field.split("=", 1)[1])
     raise MeasureError("the gain bench sets no rf_emf")
 
 

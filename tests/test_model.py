@@ -253,7 +253,7 @@ def test_gain_bench_params_read():
     params, lo_amp = blocks.gain_bench_params(ROOT)
     assert params.startswith(".param ") and "code=8" in params
     assert lo_amp == 0.5
-    assert model_bench.rf_tone(ROOT)[1] == pytest.approx(10.8e-3)
+    assert model_bench.rf_tone(ROOT) == pytest.approx(10.8e-3)
 
 
 def test_spice_numbers():
