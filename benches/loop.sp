@@ -18,8 +18,11 @@ op
 * the amplifier tail's source-drain voltage, printed as a magnitude
 let tail_vsd = v(vdd) - v(xdut.xerramp.tail)
 let tg_v = v(tg)
+* the output-side input device, between the amplifier tail and TG
+let out_vsd = v(xdut.xerramp.tail) - v(tga)
 echo "tail_vsd_v = $&tail_vsd"
 echo "tg_v = $&tg_v"
+echo "out_vsd_v = $&out_vsd"
 
 ac dec 20 10 1g
 let v_return = v(tga)

@@ -7,10 +7,12 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* L 0.5 for ro and leakage, 32 fingers of 5 um for the amplifier's range
-* at code 15, one finger's share matched by the TGP replica
-XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=160 l=0.5   nf=32
-+      ad=23.2 as=24.65 pd=169.3 ps=179.9
+* L 0.5 for ro and leakage. 64 fingers of 10 um hold TG near 0.69 V at
+* code 15 (ff, 1.62 V, 85 C), which leaves the amplifier's output device
+* 0.2 V, and lower the tail's Vdsat for the switches' room. One finger's
+* share is matched by the TGP replica.
+XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=640 l=0.5   nf=64
++      ad=92.8 as=95.7 pd=658.56 ps=679.14
 
 * ----------------------------------------------------------------------------
 * RF transconductance pair
