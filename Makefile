@@ -78,19 +78,25 @@ trim-sweep: $(VENV)/stamp build
 	    cat runs/trim_sweep_$$corner.txt; \
 	done; exit $$status
 
-# The same 16 codes at tt over five fixed-seed mismatch samples, with the
-# largest step of each sample. signoff prints only the spread over the
-# samples, so the gains are read from the run folders. A row that the gain
-# bench misses (gain_typ at the top codes) does not stop the record.
-# SIM_FLAGS=--schematic takes the core's schematic, at two thirds of the time.
+# The same 16 codes over SAMPLES fixed-seed mismatch samples at CORNER, at
+# 1.8 V and 27 C, with the largest step of each sample. signoff prints only
+# the spread over the samples, so the gains are read from the run folders. A
+# row that the gain bench misses (gain_typ at the top codes) does not stop the
+# record. SIM_FLAGS=--schematic takes the core's schematic, at two thirds of
+# the time.
+CORNER  ?= tt
+SAMPLES ?= 20
+
 trim-mismatch: $(VENV)/stamp build
 	mkdir -p runs
-	signoff sim $(CONFIG) gain --corner tt --at code=$(CODES) --at vdd=1.8 --at temp=27 \
-	    --samples 5 -j $(JOBS) $(SIM_FLAGS) --out build/trim_mismatch > build/trim_mismatch_tt.log; \
-	status=0; { echo "# gain bench at tt, 1.8 V, 27 C: signoff sim $(CONFIG) gain --samples 5 $(SIM_FLAGS)"; \
-	    $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/spec/gain; } \
-	    > runs/trim_mismatch_tt.txt || status=1; \
-	cat runs/trim_mismatch_tt.txt; exit $$status
+	signoff sim $(CONFIG) gain --corner $(CORNER) --at code=$(CODES) --at vdd=1.8 --at temp=27 \
+	    --samples $(SAMPLES) -j $(JOBS) $(SIM_FLAGS) --out build/trim_mismatch/$(CORNER) \
+	    > build/trim_mismatch_$(CORNER).log; \
+	status=0; { echo "# gain bench at $(CORNER), 1.8 V, 27 C: signoff sim $(CONFIG) gain --corner $(CORNER)" \
+	    "--samples $(SAMPLES) $(SIM_FLAGS)"; \
+	    $(PYTHON) -m easmix.sweep --samples --runs build/trim_mismatch/$(CORNER)/spec/gain; } \
+	    > runs/trim_mismatch_$(CORNER).txt || status=1; \
+	cat runs/trim_mismatch_$(CORNER).txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Model

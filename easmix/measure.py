@@ -149,27 +149,19 @@ def phase_margin(frequency, loop_gain, sign_frequency=100.0, need_crossing=True)
     phase -= 360.0 * round(phase[0] / 360.0)
 
     below = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
-    if at_sign <= 0 and (magnitude[0] < 1.0 or below.size == 0):
-        # A latched loop sits at a rail with almost no gain: its sign still
-        # decides, and it has no crossing to report.
-        return {
-            "pm_deg": 0.0,
-            "dc_gain_db": 20.0 * math.log10(magnitude[0]),
-            "ugf_hz": 0.0,
-            "negative_feedback": False,
-        }
-    if magnitude[0] < 1.0 and not np.any(magnitude >= 1.0):
-        # A loop that never reaches unity holds nothing: latched at a rail,
-        # it keeps a trace of gain whose sign says nothing. Beside a stronger
-        # loop (need_crossing false) it has no margin to judge.
-        return {
-            "pm_deg": 0.0 if need_crossing else None,
-            "dc_gain_db": 20.0 * math.log10(magnitude[0]),
-            "ugf_hz": 0.0,
-            "negative_feedback": bool(at_sign > 0),
-        }
     if magnitude[0] < 1.0 or below.size == 0:
-        raise MeasureError("loop gain never crosses unity inside the sweep")
+        # A loop latched at a rail keeps a trace of gain whose sign still
+        # decides. One that never reaches unity holds nothing, and beside a
+        # stronger loop (need_crossing false) it has no margin to judge.
+        latched = at_sign <= 0
+        if not latched and np.any(magnitude >= 1.0):
+            raise MeasureError("loop gain never crosses unity inside the sweep")
+        return {
+            "pm_deg": 0.0 if latched or need_crossing else None,
+            "dc_gain_db": 20.0 * math.log10(magnitude[0]),
+            "ugf_hz": 0.0,
+            "negative_feedback": not latched,
+        }
     k = below[0]
     weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     log_f = math.log(frequency[k]) + weight * (math.log(frequency[k + 1]) - math.log(frequency[k]))

@@ -31,11 +31,11 @@ def gain_figures(folder):
     return {"gain_db": gain}
 
 
-def loop_figures(folder, name="loop.dat"):
+def loop_figures(folder, name="loop.dat", need_crossing=True):
     frequency, (v_return, v_forward, i_probe) = measure.read_complex(
         os.path.join(folder, name), 3)
     loop_gain = measure.tian_loop_gain(v_return, v_forward, i_probe)
-    margin = measure.phase_margin(frequency, loop_gain)
+    margin = measure.phase_margin(frequency, loop_gain, need_crossing=need_crossing)
     return {
         "pm_deg": margin["pm_deg"],
         "dc_gain_db": margin["dc_gain_db"],
@@ -53,10 +53,7 @@ def buffer_figures(folder):
     run has no crossing to judge and prints only its dc gain.
     """
     alone = loop_figures(folder, "loop_alone.dat")
-    frequency, (v_return, v_forward, i_probe) = measure.read_complex(
-        os.path.join(folder, "loop.dat"), 3)
-    beside = measure.phase_margin(frequency, measure.tian_loop_gain(v_return, v_forward, i_probe),
-                                  need_crossing=False)
+    beside = loop_figures(folder, "loop.dat", need_crossing=False)
     figures = {
         "pm_deg": alone["pm_deg"],
         "pm_alone_deg": alone["pm_deg"],

@@ -21,9 +21,6 @@ import sys
 
 
 def open_loop(text):
-    header = re.search(r"^\.subckt\s+easmix\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if header is None:
-        raise ValueError("no .subckt easmix line")
     amplifier = re.search(r"^(xerramp\s.*?)\bTG(\s+easmix_erramp\s*)$", text, re.MULTILINE)
     if amplifier is None:
         raise ValueError("no xerramp line ending in TG easmix_erramp")
@@ -31,8 +28,7 @@ def open_loop(text):
         raise ValueError("net TGA exists already")
 
     text = text[:amplifier.start()] + amplifier.group(1) + "TGA" + amplifier.group(2) + text[amplifier.end():]
-    text = text.replace(header.group(0), f".subckt easmix_open {header.group(1).rstrip()} TGA TG", 1)
-    return re.sub(r"^\.ends\s+easmix\s*$", ".ends easmix_open", text, flags=re.MULTILINE)
+    return rename_subckt(text, "easmix", "easmix_open", "TGA TG")
 
 
 def rename_subckt(text, old, new, ports):
