@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare \
+.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
         plots datasheet-table layout logic flow clean
 
 all: build
@@ -126,6 +126,23 @@ trim-compare: $(VENV)/stamp build
 	    && echo && echo "# the runs behind the table" \
 	    && grep -hv "^Not a sign-off" build/trim_compare/ss_cold.log build/trim_compare/ff_hot.log; } \
 	    > runs/trim_compare.txt; status=$$?; cat runs/trim_compare.txt; exit $$status
+
+# Intercept and 1 dB compression on transistors at tt, code 8, 1.8 V and
+# 27 C, recorded in runs/ with the core's netlist as the run took it. One
+# ngspice run of thirteen transients, about 15 minutes.
+TWO_TONE := signoff sim extra/easmix_extra.toml two_tone --corner tt --at code=8 --at vdd=1.8 \
+            --at temp=27 --samples 0
+
+two-tone: $(VENV)/stamp build
+	mkdir -p runs
+	rm -rf build/two_tone
+	$(TWO_TONE) --out build/two_tone > build/two_tone.log 2>&1; status=$$?; \
+	run=build/two_tone/spec/two_tone/tt_code_8.0_temp_27.0_vdd_1.8; \
+	{ echo "# two tones and one tone at rising levels on transistors at tt, code 8, 1.8 V, 27 C"; \
+	  echo "# $(TWO_TONE)"; \
+	  grep -h "^\* easmix_core" $$run/cells.spice | sed "s/^\*/# core:/" \
+	    && $(PYTHON) -m easmix.two_tone --dir $$run; } > runs/two_tone_tt.txt || status=1; \
+	cat runs/two_tone_tt.txt build/two_tone.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

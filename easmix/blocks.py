@@ -9,7 +9,7 @@ import subprocess
 
 import numpy as np
 
-from easmix import measure, noise
+from easmix import measure, noise, two_tone
 from easmix.measure import MeasureError
 
 CODES = 16
@@ -234,7 +234,8 @@ alter @vlon[acphase] = 180
 ac lin 1 {f_rf} {f_rf}
 let rf_ratio = mag(v(xdut.rfgp) - v(xdut.rfgn)) / mag(v(rfp) - v(rfn))
 let lo_ratio = mag(v(xdut.logp) - v(xdut.logn))
-echo "rf_{code} = $&rf_ratio $&lo_ratio"
+let emf_ratio = mag(v(xdut.rfgp) - v(xdut.rfgn)) / mag(v(rf_sp) - v(rf_sn))
+echo "rf_{code} = $&rf_ratio $&lo_ratio $&emf_ratio"
 alter @vrfp[acmag] = 0
 alter @vrfn[acmag] = 0
 alter @vlop[acmag] = 0
@@ -281,7 +282,7 @@ def loop_deck(root, header, netlist, params, vdd):
 
 def loop_blocks(folder, lines):
     ops = echoed_all(lines, "op", LOOP_CODES, 3)
-    rfs = echoed_all(lines, "rf", LOOP_CODES, 2)
+    rfs = echoed_all(lines, "rf", LOOP_CODES, 3)
     ifs = echoed_all(lines, "if", LOOP_CODES, 2)
     points = {}
     for code in LOOP_CODES:
@@ -290,7 +291,8 @@ def loop_blocks(folder, lines):
             os.path.join(folder, f"loop_{code}.dat"), 3)
         point = {
             "tg": tg, "cm_error": cm_error, "supply_current": supply_current,
-            "rf_ratio": rfs[code][0], "lo_ratio": rfs[code][1], "y_if": ifs[code],
+            "rf_ratio": rfs[code][0], "lo_ratio": rfs[code][1], "emf_ratio": rfs[code][2],
+            "y_if": ifs[code],
             "loop_frequency": frequency.tolist(),
             "stage_sense": [[value.real, value.imag] for value in sense],
             "stage_amp": [[value.real, value.imag] for value in amp],
@@ -436,7 +438,7 @@ btg     tg     0      v=max(0,min({vdd:g},v(tgfix)+v(servo)*{servo_gain:g}*(i(vi
 
 xinput  rfp rfn lop lon rfgp rfgn logp logn vbrf vblo 0 easmix_input
 xcore   vdd vssc rfgp rfgn logp logn ifp ifn cms tg easmix_core
-
+{extra}
 .control
 set num_threads=1
 set wr_singlescale
@@ -489,7 +491,7 @@ def switching_deck(root, header, netlist, params, vdd, biases):
             code=code, servo=SERVO, cm=bias["vref"], vb_lo=bias["vb_lo"], vb_rf=bias["vb_rf"],
             phases=phases))
     return SWITCHING_DECK.format(header=header, netlist=netlist, root=root, params=params,
-                                 servo_gain=SERVO_GAIN, vdd=vdd, tg_start=vdd / 2,
+                                 servo_gain=SERVO_GAIN, vdd=vdd, tg_start=vdd / 2, extra="",
                                  runs="\n".join(runs))
 
 
@@ -532,6 +534,61 @@ def switching_blocks(folder, lines, vdd, loads):
             raise MeasureError(f"no RF at the pins in the switching run of code {code}")
         found[code] = math.hypot(in_phase - base, quadrature - base) / ((rf_cos + rf_sin) / 2)
     return found
+
+
+# ----------------------------------------------------------------------------
+# Two tones into the core behind its input network
+# ----------------------------------------------------------------------------
+
+# The switching block's circuit and servo at the intercept's code, with two
+# RF tones in place of one. The pair's cubic from a dc sweep misses the
+# quad's own odd-order terms, so this run sets the intercept's dynamic factor.
+TWO_TONE_DBM = -30.0               # a tone, available from the 100 ohm source
+
+SECOND_TONE = """
+* Second tone, each side's 50 ohm source in Norton form across the first's
+vtonep  tone_sp 0      dc 0 sin(0 0 {f_second:g} 0 0 0)
+vtonen  tone_sn 0      dc 0 sin(0 0 {f_second:g} 0 0 180)
+gtonep  0       rfp    tone_sp 0 20m
+gtonen  0       rfn    tone_sn 0 20m
+.options klu
+"""
+
+TWO_TONE_TRAN = """\
+save v(ifp) v(ifn) v(rf_sp) v(rf_sn) v(tone_sp) v(tone_sn)
+alter @vrfp[sin] = [ 0 {side:g} {f_first:g} 0 0 0 ]
+alter @vrfn[sin] = [ 0 {side:g} {f_first:g} 0 0 180 ]
+alter @vtonep[sin] = [ 0 {side:g} {f_second:g} 0 0 0 ]
+alter @vtonen[sin] = [ 0 {side:g} {f_second:g} 0 0 180 ]
+tran {step:g} {stop:g} 0 {step:g}
+let if_pins = v(ifp) - v(ifn)
+let first_emf = v(rf_sp) - v(rf_sn)
+let second_emf = v(tone_sp) - v(tone_sn)
+wrdata two_tone_{code}.dat if_pins first_emf second_emf
+"""
+
+
+def two_tone_deck(root, header, netlist, params, vdd, biases):
+    bias = biases[IIP3_CODE]
+    first, second = two_tone.TONES
+    side = measure.emf_for_dbm(TWO_TONE_DBM, two_tone.SOURCE_OHMS) / 2
+    tran = TWO_TONE_TRAN.format(side=side, f_first=first, f_second=second, step=two_tone.STEP,
+                                stop=two_tone.WINDOW[1], code=IIP3_CODE)
+    run = SWITCHING_RUN.format(code=IIP3_CODE, servo=SERVO, cm=bias["vref"],
+                               vb_lo=bias["vb_lo"], vb_rf=bias["vb_rf"], phases=tran)
+    return SWITCHING_DECK.format(header=header, netlist=netlist, root=root, params=params,
+                                 servo_gain=SERVO_GAIN, vdd=vdd, tg_start=vdd / 2,
+                                 extra=SECOND_TONE.format(f_second=second), runs=run)
+
+
+def two_tone_block(folder, lines, vdd, load):
+    """Tone level, fundamentals and products of the two-tone run."""
+    held = echoed_all(lines, "held", [IIP3_CODE], 3)[IIP3_CODE]
+    check_servo(IIP3_CODE, held[0], held[1], load, vdd)
+    path = os.path.join(folder, f"two_tone_{IIP3_CODE}.dat")
+    run = two_tone.read_run(path)
+    return {"code": IIP3_CODE, "level_dbm": two_tone.pair_level(run, path),
+            "fundamentals": run["fundamentals"], "products": run["products"]}
 
 
 def core_deck(header, netlist, vdd, biases, lo_amp):
@@ -577,30 +634,21 @@ def core_blocks(folder, lines, vdd):
     return points
 
 
-def lo_peaks(vdd, lo_amp, biases, loop_points):
-    """LO amplitude at the quad gates, each code, interpolated in Vd between the loop codes."""
-    drops = [vdd - biases[code]["vref"] for code in LOOP_CODES]
-    ratios = [loop_points[code]["lo_ratio"] for code in LOOP_CODES]
-    order = np.argsort(drops)
-    return {code: lo_amp * float(np.interp(vdd - biases[code]["vref"], np.array(drops)[order],
-                                           np.array(ratios)[order]))
-            for code in range(CODES)}
-
-
 # ----------------------------------------------------------------------------
 # All blocks, in order
 # ----------------------------------------------------------------------------
 
 def simulate(root, folder, header, netlist, vdd):
     """Run every block; returns the model's parameter set. Once the biases
-    are known, the loop, switching and core runs go side by side, one
-    thread each."""
+    are known, the loop, switching, two-tone and core runs go side by side,
+    one thread each."""
     params, lo_amp = gain_bench_params(root)
     biases = bias_blocks(run_ngspice(folder, "model_bias.sp",
                                      bias_deck(root, header, netlist, params, vdd)))
     decks = {
         "model_loop.sp": loop_deck(root, header, netlist, params, vdd),
         "model_switching.sp": switching_deck(root, header, netlist, params, vdd, biases),
+        "model_two_tone.sp": two_tone_deck(root, header, netlist, params, vdd, biases),
         "model_core.sp": core_deck(header, netlist, vdd, biases, lo_amp),
     }
     started = {name: start_ngspice(folder, name, text) for name, text in decks.items()}
@@ -618,7 +666,8 @@ def simulate(root, folder, header, netlist, vdd):
     loads = {code: core_points[code]["load_current"] for code in DYNAMIC_CODES}
     for code, gain in switching_blocks(folder, lines["model_switching.sp"], vdd, loads).items():
         core_points[code]["dynamic_gain"] = gain
-    peaks = lo_peaks(vdd, lo_amp, biases, loop_points)
+    tones = two_tone_block(folder, lines["model_two_tone.sp"], vdd,
+                           core_points[IIP3_CODE]["load_current"])
     return {
         "vdd": vdd,
         "lo_amp": lo_amp,
@@ -626,6 +675,6 @@ def simulate(root, folder, header, netlist, vdd):
         "loop_codes": list(LOOP_CODES),
         "loop": [loop_points[code] for code in LOOP_CODES],
         "dynamic_codes": list(DYNAMIC_CODES),
-        "codes": [dict(biases[code], code=code, lo_peak=peaks[code], **core_points[code])
-                  for code in range(CODES)],
+        "two_tone": tones,
+        "codes": [dict(biases[code], code=code, **core_points[code]) for code in range(CODES)],
     }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# measure.py  Tone amplitude, loop margin and settling measurements
+# measure.py  Tone amplitude, intercept, loop margin and settling
 # ----------------------------------------------------------------------------
 
 import math
@@ -102,6 +102,87 @@ def average(time, signal, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     y = np.interp(t, time, signal)
     return float(np.trapezoid(y, t) / (stop - start))
+
+
+# ----------------------------------------------------------------------------
+# Intercept and compression
+# ----------------------------------------------------------------------------
+
+def available_dbm(emf, source_ohms):
+    """Power available from a source of peak EMF `emf` behind `source_ohms`."""
+    if not (math.isfinite(emf) and emf > 0) or not (math.isfinite(source_ohms) and source_ohms > 0):
+        raise MeasureError(f"no available power from {emf:g} V behind {source_ohms:g} ohm")
+    return 10.0 * math.log10(emf ** 2 / (8.0 * source_ohms) / 1e-3)
+
+
+def emf_for_dbm(power_dbm, source_ohms):
+    """Peak EMF that makes `power_dbm` available behind `source_ohms`."""
+    if not math.isfinite(power_dbm) or not (math.isfinite(source_ohms) and source_ohms > 0):
+        raise MeasureError(f"no EMF for {power_dbm:g} dBm behind {source_ohms:g} ohm")
+    return math.sqrt(8.0 * source_ohms * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+def intercept_dbm(input_dbm, fundamental, product):
+    """Input intercept of one third-order product against its fundamental.
+
+    `input_dbm` is the level of each tone, `fundamental` and `product` are
+    amplitudes at the output. The product rises 3 dB per dB against the
+    fundamental's 1 dB, so the lines meet half their gap above the input.
+    """
+    values = (input_dbm, fundamental, product)
+    if not all(math.isfinite(value) for value in values) or fundamental <= 0 or product <= 0:
+        raise MeasureError(f"no intercept from {fundamental:g} and {product:g} at {input_dbm:g} dBm")
+    if product >= fundamental:
+        raise MeasureError(f"product {product:g} is not below its fundamental {fundamental:g}")
+    return input_dbm + 10.0 * math.log10(fundamental / product)
+
+
+def two_tone_intercept_dbm(input_dbm, fundamentals, products):
+    """Lower of the intercepts of the lower and upper products, each against
+    the fundamental beside it: (f1, f2) and (2 f1 - f2, 2 f2 - f1)."""
+    if len(fundamentals) != 2 or len(products) != 2:
+        raise MeasureError("two fundamentals and two products are needed")
+    return min(intercept_dbm(input_dbm, fundamental, product)
+               for fundamental, product in zip(fundamentals, products))
+
+
+def product_slope(levels_dbm, products):
+    """dB of a product per dB of input between two input levels."""
+    if len(levels_dbm) != 2 or len(products) != 2:
+        raise MeasureError("a slope needs two levels and two products")
+    (low, high), (low_product, high_product) = levels_dbm, products
+    if not all(math.isfinite(value) for value in (low, high, low_product, high_product)):
+        raise MeasureError("a level or product is not finite")
+    if min(low_product, high_product) <= 0 or abs(high - low) < 1e-3:
+        raise MeasureError(f"no slope from {products} at {levels_dbm} dBm")
+    return 20.0 * math.log10(high_product / low_product) / (high - low)
+
+
+def compression_point_dbm(levels_dbm, outputs, drop_db=1.0):
+    """Input level where the gain has fallen `drop_db` below the gain at the
+    lowest level, interpolated between the two levels that bracket it.
+
+    `outputs` are output amplitudes at rising input levels. A sweep that
+    never falls that far fails, since it says nothing of the point.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if levels.size < 2 or levels.size != outputs.size:
+        raise MeasureError("a compression sweep needs two levels or more, each with its output")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(outputs))) or np.any(outputs <= 0):
+        raise MeasureError("a compression sweep holds an output that is not a positive number")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("compression sweep levels do not rise")
+
+    gain = 20.0 * np.log10(outputs) - levels
+    fall = gain[0] - gain
+    beyond = np.nonzero(fall >= drop_db)[0]
+    if beyond.size == 0:
+        raise MeasureError(f"the gain falls only {fall.max():.3f} dB up to {levels[-1]:g} dBm, "
+                           f"short of {drop_db:g} dB")
+    k = beyond[0]
+    weight = (drop_db - fall[k - 1]) / (fall[k] - fall[k - 1])
+    return float(levels[k - 1] + weight * (levels[k] - levels[k - 1]))
 
 
 # ----------------------------------------------------------------------------

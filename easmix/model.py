@@ -27,6 +27,8 @@ class Model:
             self.loop = parameters["loop"]
             self.loop_codes = parameters["loop_codes"]
             self.dynamic_codes = parameters["dynamic_codes"]
+            self.two_tone = parameters["two_tone"]
+            self.two_tone_code = int(self.two_tone["code"])
         except (KeyError, TypeError, ValueError) as error:
             raise MeasureError(f"model parameters lack {error}") from error
         if len(self.codes) != 16 or [point["code"] for point in self.codes] != list(range(16)):
@@ -82,9 +84,13 @@ class Model:
     def rf_ratio(self, code):
         return float(self.between(code, [point["rf_ratio"] for point in self.loop]))
 
+    def emf_ratio(self, code):
+        """RF at the pair's gates per volt of source EMF, differential."""
+        return float(self.between(code, [point["emf_ratio"] for point in self.loop]))
+
     def lo_peak(self, code):
         """Differential LO amplitude at the quad gates."""
-        return self.codes[code]["lo_peak"]
+        return self.lo_amp * float(self.between(code, [point["lo_ratio"] for point in self.loop]))
 
     # ------------------------------------------------------------------------
     # Switching, quasi-static over one LO cycle
@@ -186,30 +192,50 @@ class Model:
 
     def pair_cubic(self):
         """a1 and a3 of the pair's odd transfer i = a1 v + a3 v^3 (+ a5 v^5)."""
-        point = self.codes[8]
+        point = self.codes[self.two_tone_code]
         voltage = np.array(point["pair_voltage"])
         current = np.array(point["pair_current"])
         if voltage[-1] < IIP3_FIT_SPAN:
-            raise MeasureError("the pair sweep at code 8 is too narrow for the intercept")
+            raise MeasureError(f"the pair sweep at code {self.two_tone_code} is too narrow "
+                               "for the intercept")
         inside = np.abs(voltage) <= IIP3_FIT_SPAN + 1e-9
         v = voltage[inside]
         odd = (current[inside] - np.interp(-v, voltage, current)) / 2
         matrix = np.stack([v, v ** 3, v ** 5], axis=1)
         (a1, a3, _), *_ = np.linalg.lstsq(matrix, odd, rcond=None)
-        return a1, a3
-
-    def iip3_dbm(self):
-        """Input intercept, differential pin amplitude in the 100 ohm source's dBm."""
-        a1, a3 = self.pair_cubic()
         if a3 == 0:
             raise MeasureError("the pair shows no third-order term")
+        return a1, a3
+
+    def cubic_iip3_dbm(self):
+        """Intercept of the pair's dc cubic alone, as power available from the source."""
+        a1, a3 = self.pair_cubic()
         gate = math.sqrt(4 / 3 * abs(a1 / a3))
-        pins = gate / self.rf_ratio(8)
-        return 10 * math.log10(pins ** 2 / (2 * SOURCE_OHMS) / 1e-3)
+        return measure.available_dbm(gate / self.emf_ratio(self.two_tone_code), SOURCE_OHMS)
+
+    def two_tone_iip3_dbm(self):
+        tone = self.two_tone
+        try:
+            return measure.two_tone_intercept_dbm(float(tone["level_dbm"]), tone["fundamentals"],
+                                                  tone["products"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasureError(f"the two-tone run lacks {error}") from error
+
+    def intercept_factor(self):
+        """The two-tone run's intercept against the dc cubic's, as a power
+        ratio. It holds the quad's odd-order terms, which no dc sweep of the
+        pair shows."""
+        return 10 ** ((self.two_tone_iip3_dbm() - self.cubic_iip3_dbm()) / 10)
+
+    def iip3_dbm(self):
+        """Input intercept, available power from the 100 ohm source."""
+        return self.cubic_iip3_dbm() + 10 * math.log10(self.intercept_factor())
 
     def if_amplitude(self, code, rf_amplitude):
-        """IF amplitude for an RF tone at the pins, with the pair's compression."""
+        """IF amplitude for an RF tone at the pins, with the pair's
+        compression scaled to the intercept."""
         a1, a3 = self.pair_cubic()
+        a3 /= self.intercept_factor()
         gate = self.rf_ratio(code) * rf_amplitude
         return self.gain(code) * rf_amplitude * (1 + 0.75 * a3 / a1 * gate ** 2)
 

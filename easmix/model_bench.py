@@ -8,7 +8,7 @@ import math
 import os
 import sys
 
-from easmix import blocks, measure, trim
+from easmix import blocks, measure, signoff_run, trim
 from easmix.measure import MeasureError
 from easmix.model import Model
 from easmix.post import F_IF, F_RF, GAIN_WINDOW
@@ -64,6 +64,8 @@ def figures(model, transistor_db, rf_amplitude):
         "span_down_db": gains[CHECK_CODE] - gains[0],
         "span_up_db": gains[15] - gains[CHECK_CODE],
         "iip3_dbm": model.iip3_dbm(),
+        "iip3_cubic_dbm": model.cubic_iip3_dbm(),
+        "iip3_factor_db": 10 * math.log10(model.intercept_factor()),
         "trim_code": code,
         "trim_gain_db": gain,
         "ksw": model.ksw(CHECK_CODE),
@@ -82,29 +84,24 @@ def figures(model, transistor_db, rf_amplitude):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m easmix.model_bench")
     parser.parse_args(argv)
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model: {error} is not set", file=sys.stderr)
+    run = signoff_run("model")
+    if run is None:
         return 2
 
     root = os.getcwd()
     try:
         # The transistor run goes alongside the block runs, one thread each
-        check = blocks.start_ngspice(folder, "gain_check.sp", check_deck(root, header, netlist))
+        check = blocks.start_ngspice(run.folder, "gain_check.sp",
+                                     check_deck(root, run.header, run.netlist))
         try:
-            parameters = blocks.simulate(root, folder, header, netlist, vdd)
+            parameters = blocks.simulate(root, run.folder, run.header, run.netlist, run.vdd)
         finally:
-            blocks.finish_ngspice(folder, "gain_check.sp", *check, minutes=30)
+            blocks.finish_ngspice(run.folder, "gain_check.sp", *check, minutes=30)
         parameters["generator"] = ("written by python3 -m easmix.model_bench from the model "
-                                   f"bench's block runs at {os.environ.get('SIGNOFF_CORNER', '?')}, "
-                                   f"{vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C")
-        with open(os.path.join(folder, "model.json"), "w") as handle:
+                                   f"bench's block runs at {run.corner}, {run.vdd:g} V, {run.temp} C")
+        with open(os.path.join(run.folder, "model.json"), "w") as handle:
             json.dump(parameters, handle)
-        result = figures(Model(parameters), transistor_gain_db(folder), rf_tone(root))
+        result = figures(Model(parameters), transistor_gain_db(run.folder), rf_tone(root))
     except (MeasureError, trim.TrimError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import subprocess
 import sys
 import threading
 
-from easmix import measure
+from easmix import measure, signoff_run
 from easmix.post import F_IF, F_RF, GAIN_WINDOW
 
 TARGET_DB = 11.0
@@ -213,16 +213,13 @@ def transistor_trim(root, folder, header, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m easmix.trim")
     parser.parse_args(argv)
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"trim: {missing.args[0]} is not set", file=sys.stderr)
+    run = signoff_run("trim")
+    if run is None:
         return 2
 
     try:
-        code, gain, span_down, span_up = transistor_trim(os.getcwd(), folder, header, netlist)
+        code, gain, span_down, span_up = transistor_trim(os.getcwd(), run.folder, run.header,
+                                                         run.netlist)
         print(f"code = {code}")
         print(f"gain_db = {gain:.4f}")
         print(f"span_down_db = {span_down:.4f}")

@@ -58,6 +58,91 @@ def test_average_of_a_ramp():
 
 
 # ----------------------------------------------------------------------------
+# Available power, intercept and compression
+# ----------------------------------------------------------------------------
+
+def test_available_power_of_a_known_emf():
+    # 1 V peak behind 100 ohm makes 1/800 W available, 0.97 dBm
+    assert measure.available_dbm(1.0, 100.0) == pytest.approx(10 * math.log10(1.25), abs=1e-9)
+    assert measure.available_dbm(0.5, 100.0) == pytest.approx(10 * math.log10(1.25) - 6.0206, abs=1e-4)
+    assert measure.emf_for_dbm(-30.0, 100.0) == pytest.approx(math.sqrt(8e-4), rel=1e-9)
+    assert measure.available_dbm(measure.emf_for_dbm(-12.5, 100.0), 100.0) == pytest.approx(-12.5)
+
+
+def test_available_power_of_no_emf_fails():
+    for emf, ohms in ((0.0, 100.0), (-0.1, 100.0), (0.1, 0.0), (float("nan"), 100.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.available_dbm(emf, ohms)
+    with pytest.raises(measure.MeasureError):
+        measure.emf_for_dbm(float("nan"), 100.0)
+
+
+def test_intercept_of_known_products():
+    # 40 dB between fundamental and product at -30 dBm: -10 dBm
+    assert measure.intercept_dbm(-30.0, 0.1, 1e-3) == pytest.approx(-10.0)
+    assert measure.intercept_dbm(-40.0, 0.05, 5e-5) == pytest.approx(-10.0)
+
+
+def test_two_tone_intercept_takes_the_worse_product_either_way():
+    assert measure.two_tone_intercept_dbm(-30.0, [0.1, 0.1], [1e-3, 2e-3]) \
+        == pytest.approx(-10.0 - 10 * math.log10(2))
+    assert measure.two_tone_intercept_dbm(-30.0, [0.1, 0.1], [2e-3, 1e-3]) \
+        == pytest.approx(-10.0 - 10 * math.log10(2))
+
+
+def test_intercept_of_missing_or_garbled_levels_fails():
+    for fundamental, product in ((0.1, 0.0), (0.0, 1e-3), (1e-3, 0.1), (0.1, float("nan"))):
+        with pytest.raises(measure.MeasureError):
+            measure.intercept_dbm(-30.0, fundamental, product)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_intercept_dbm(-30.0, [0.1], [1e-3])
+
+
+def test_product_slope_of_a_cubic_either_way():
+    # 30 dB of product over 10 dB of input
+    assert measure.product_slope([-40.0, -30.0], [1e-6, 10 ** 1.5 * 1e-6]) == pytest.approx(3.0)
+    assert measure.product_slope([-30.0, -40.0], [10 ** 1.5 * 1e-6, 1e-6]) == pytest.approx(3.0)
+    assert measure.product_slope([-40.0, -30.0], [10 ** 1.5 * 1e-6, 1e-6]) == pytest.approx(-3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.product_slope([-30.0, -30.0], [1e-6, 1e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.product_slope([-40.0, -30.0], [0.0, 1e-3])
+
+
+def cubic_outputs(levels, knee_dbm):
+    """A cubic's fundamental, a1 e (1 - e^2 / E^2) in volts of EMF e, with
+    the 1 dB point where e^2 / E^2 = 1 - 10^(-1/20)."""
+    emf = np.array([measure.emf_for_dbm(level, 100.0) for level in levels])
+    scale = measure.emf_for_dbm(knee_dbm, 100.0) ** 2 / (1 - 10 ** (-1 / 20))
+    return 5.0 * emf * (1 - emf ** 2 / scale)
+
+
+def test_compression_point_of_a_cubic():
+    levels = np.arange(-40.0, -10.0, 0.5)
+    found = measure.compression_point_dbm(levels, cubic_outputs(levels, -18.0))
+    assert found == pytest.approx(-18.0, abs=0.05)
+    coarse = [-40.0, -30.0, -27.0, -24.0, -21.0, -18.5, -15.0, -12.0]
+    assert measure.compression_point_dbm(coarse, cubic_outputs(coarse, -18.0)) \
+        == pytest.approx(-18.0, abs=0.3)
+
+
+def test_compression_sweep_short_of_the_point_or_garbled_fails():
+    levels = [-40.0, -30.0, -25.0]
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point_dbm(levels, cubic_outputs(levels, -10.0))
+    rising = [-40.0, -30.0, -20.0, -10.0]
+    outputs = cubic_outputs(rising, -18.0)
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point_dbm(rising[::-1], outputs[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point_dbm(rising, outputs[:3])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point_dbm(rising, [0.1, 0.2, float("nan"), 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point_dbm(rising[:1], outputs[:1])
+
+
+# ----------------------------------------------------------------------------
 # Loop margin
 # ----------------------------------------------------------------------------
 

@@ -19,6 +19,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 GM = 0.0128
 LOAD = 1 / 600.0                   # core conductance, one side, S
 RF_RATIO = 0.86
+EMF_RATIO = 0.8                    # gates per volt of source EMF
 VDD = 1.8
 TAIL_GM = 2.0 / 345.0              # gm_tail RL / 2 of 2, as the plant below
 
@@ -32,8 +33,7 @@ def ideal_parameters():
         vref = 1.4 - 0.03 * code
         static = 2 / math.pi * GM
         codes.append({
-            "code": code, "vref": vref, "vb_rf": 1.1, "vb_lo": 1.2, "tgp": 0.8,
-            "lo_peak": 0.58, "tg": 0.8,
+            "code": code, "vref": vref, "vb_rf": 1.1, "vb_lo": 1.2, "tgp": 0.8, "tg": 0.8,
             "load_current": 2 * (VDD - vref) / 690.0, "tail_current": 2 * (VDD - vref) / 690.0,
             "pin_current": 0.0,
             "tail_gate": [0.795, 0.8, 0.805],
@@ -54,7 +54,7 @@ def ideal_parameters():
         sense = plant * follower
         loop.append({
             "tg": 0.8, "cm_error": 0.0, "supply_current": 0.003,
-            "rf_ratio": RF_RATIO, "lo_ratio": 1.16, "y_if": [LOAD, 0.0],
+            "rf_ratio": RF_RATIO, "lo_ratio": 1.16, "emf_ratio": EMF_RATIO, "y_if": [LOAD, 0.0],
             "loop_frequency": frequency.tolist(),
             "stage_sense": [[value.real, value.imag] for value in sense],
             "stage_amp": [[value.real, value.imag] for value in sense * amplifier],
@@ -66,8 +66,11 @@ def ideal_parameters():
                                                   "erramp": 2e-6}},
             },
         })
+    # products 20 dB below the fundamentals at -30 dBm a tone: -10 dBm
+    two_tone = {"code": 8, "level_dbm": -30.0, "fundamentals": [0.1, 0.1],
+                "products": [1e-3, 1e-3]}
     return {"vdd": VDD, "lo_amp": 0.5, "f_if": 30e6, "loop_codes": [0, 15], "loop": loop,
-            "dynamic_codes": [0, 8, 15], "codes": codes}
+            "dynamic_codes": [0, 8, 15], "two_tone": two_tone, "codes": codes}
 
 
 # ----------------------------------------------------------------------------
@@ -122,9 +125,18 @@ def test_missing_or_short_parameters_fail():
         Model.load(os.path.join(CASES, "no_such_model.json"))
 
 
+def test_lo_peak_from_the_loop_codes():
+    parameters = ideal_parameters()
+    parameters["loop"][1]["lo_ratio"] = 1.0
+    model = Model(parameters)
+    assert model.lo_peak(0) == pytest.approx(0.5 * 1.16)
+    assert model.lo_peak(15) == pytest.approx(0.5 * 1.0)
+    assert model.lo_peak(5) == pytest.approx(0.5 * (1.16 - 0.16 * 5 / 15))
+
+
 def test_lo_past_the_sweep_fails():
     parameters = ideal_parameters()
-    parameters["codes"][4]["lo_peak"] = 2.0
+    parameters["lo_amp"] = 2.0
     with pytest.raises(MeasureError):
         Model(parameters).gain(4)
 
@@ -133,28 +145,62 @@ def test_lo_past_the_sweep_fails():
 # Intercept
 # ----------------------------------------------------------------------------
 
-def test_iip3_of_a_known_cubic():
+def cubic_parameters(a3=-0.1):
     parameters = ideal_parameters()
-    a1, a3 = 0.0128, -0.1
     voltage = np.round(np.arange(-0.3, 0.3001, 0.005), 6)
     parameters["codes"][8]["pair_voltage"] = voltage.tolist()
-    parameters["codes"][8]["pair_current"] = (a1 * voltage + a3 * voltage ** 3).tolist()
-    gate = math.sqrt(4 / 3 * a1 / -a3)
-    pins = gate / RF_RATIO
-    expected = 10 * math.log10(pins ** 2 / 200 / 1e-3)
-    assert Model(parameters).iip3_dbm() == pytest.approx(expected, abs=0.01)
+    parameters["codes"][8]["pair_current"] = (GM * voltage + a3 * voltage ** 3).tolist()
+    return parameters
+
+
+def test_iip3_of_a_known_cubic_in_available_power():
+    model = Model(cubic_parameters())
+    emf = math.sqrt(4 / 3 * GM / 0.1) / EMF_RATIO
+    cubic = 10 * math.log10(emf ** 2 / 800 / 1e-3)
+    assert model.cubic_iip3_dbm() == pytest.approx(cubic, abs=0.01)
+    assert 10 * math.log10(model.intercept_factor()) == pytest.approx(-10 - cubic, abs=0.01)
+    assert model.iip3_dbm() == pytest.approx(-10.0, abs=1e-6)
+
+
+def test_iip3_follows_the_worse_product():
+    for products in ([2e-3, 1e-3], [1e-3, 2e-3]):
+        parameters = cubic_parameters()
+        parameters["two_tone"]["products"] = products
+        assert Model(parameters).iip3_dbm() == pytest.approx(-10 - 10 * math.log10(2), abs=1e-6)
+
+
+def test_iip3_without_a_two_tone_run_fails():
+    parameters = cubic_parameters()
+    del parameters["two_tone"]["products"]
+    with pytest.raises(MeasureError):
+        Model(parameters).iip3_dbm()
+    parameters = cubic_parameters()
+    parameters["two_tone"]["products"] = [0.2, 1e-3]
+    with pytest.raises(MeasureError):
+        Model(parameters).iip3_dbm()
+    parameters = cubic_parameters()
+    del parameters["two_tone"]
+    with pytest.raises(MeasureError):
+        Model(parameters)
 
 
 def test_tone_compresses():
-    parameters = ideal_parameters()
-    voltage = np.round(np.arange(-0.3, 0.3001, 0.005), 6)
-    parameters["codes"][8]["pair_voltage"] = voltage.tolist()
-    parameters["codes"][8]["pair_current"] = (GM * voltage - 0.1 * voltage ** 3).tolist()
-    model = Model(parameters)
+    model = Model(cubic_parameters())
     small = model.if_amplitude(8, 1e-3) / 1e-3
     large = model.if_amplitude(8, 0.2) / 0.2
     assert small == pytest.approx(model.gain(8), rel=1e-4)
     assert large < small
+
+
+def test_lower_intercept_compresses_more():
+    parameters = cubic_parameters()
+    parameters["two_tone"]["products"] = [4e-3, 4e-3]
+    lower = Model(parameters)
+    higher = Model(cubic_parameters())
+    assert lower.iip3_dbm() == pytest.approx(higher.iip3_dbm() - 10 * math.log10(4), abs=1e-6)
+    lost_lower = 1 - lower.if_amplitude(8, 0.05) / 0.05 / lower.gain(8)
+    lost_higher = 1 - higher.if_amplitude(8, 0.05) / 0.05 / higher.gain(8)
+    assert lost_lower == pytest.approx(4 * lost_higher, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
