@@ -127,9 +127,25 @@ and from the routed gates of the flow.
 
 The noise figures are estimates from .noise with the LO held at balance,
 because ngspice has no periodic noise analysis. IIP3 is a stretch row and
-gates nothing. It is the model's intercept of the RF pair's third-order
-term, referred to the pins and stated as V^2/(2 x 100 ohm) of the
-differential peak there.
+gates nothing. It is the model's intercept (section 7), stated as the power
+available from the 100 ohm differential source.
+
+The intercept and the 1 dB compression point of the whole mixer on
+transistors are recorded by ``make two-tone`` in ``runs/two_tone_tt.txt``,
+with the extracted core at tt, code 8, 1.8 V and 27 C. The intercept comes
+from two tones at 2.43 and 2.44 GHz at -40 and -30 dBm each, the compression
+point from one tone at eleven levels from -40 to -3 dBm. Every tone is read
+by a DFT over 100 ns after 60 ns of settling, and every level is the power
+available from the source. The table below gives the worse of the two
+third-order products at each figure.
+
+=========================  ==========  ======
+Figure                     Value       Unit
+=========================  ==========  ======
+IIP3                       -8.7        dBm
+Third-order slope          2.94        dB/dB
+Input 1 dB compression     -17.7       dBm
+=========================  ==========  ======
 
 The plots below show the main curves. Each one is made by a committed
 script from a named run (``make plots``), and every run simulates the
@@ -241,9 +257,13 @@ Core alone, 16 codes      RL, the tail and RF pair gm at the code's
 Core behind its input     Conversion at 2.4 GHz into its own IF load, with
 network                   the gates driven from 50 ohm through the coupling
                           networks, at codes 0, 8, 12, 14 and 15
-Loop opened at TG,        RF and LO dividers, IF admittance, the loop's
-codes 0 and 15            stages from TG to the amplifier output, and the
-                          open-loop noise of every device at 10 kHz
+Core behind its input     The IF fundamentals and third-order products of
+network, two tones        two tones at 2.43 and 2.44 GHz, -30 dBm each, at
+                          code 8
+Loop opened at TG,        RF and LO dividers from the pins and from the
+codes 0 and 15            source EMF, IF admittance, the loop's stages from
+                          TG to the amplifier output, and the open-loop
+                          noise of every device at 10 kHz
 ========================  ==================================================
 
 The tail gate of the core runs is set by a servo that draws no current at
@@ -258,8 +278,16 @@ The loop gain is the product of the measured stages, T = -(plant)
 of its pole list T0/prod(1 + jf/fi), with T0 = gm_tail (RL/2) a_f A_ea. The
 flicker budget divides the plant's own noise by 1 + T and refers each loop
 path's noise to the amplifier input, from where it reaches the output one for
-one over the follower gain. IIP3 comes from the odd part of the RF pair's
-large-signal curve.
+one over the follower gain.
+
+IIP3 is stated as the power available from the 100 ohm differential source.
+It starts from the odd part of the RF pair's large-signal curve at code 8,
+referred to the source EMF through the RF divider. The quad's switching adds
+odd-order terms that this dc curve misses, so the intercept takes a dynamic
+factor from the two-tone run, the run's intercept against the cubic's. At the
+corner of the run the model's intercept is therefore the core's own two-tone
+intercept. The trim search on the model scales the pair's compression by the
+same factor.
 
 The model's figures at 1.8 V and 27 C in each process corner are compared
 below with the transistors. They come from the runs of ``make
@@ -281,7 +309,8 @@ Span down, transistors         2.093      2.129      2.088
 Span up, model (dB)            2.020      1.848      2.018
 Span up, transistors           2.012      1.861      2.002
 Trim code on the model         10         9          11
-IIP3, model (dBm)              -2.2       -2.6       -1.6
+IIP3, model (dBm)              -8.4       -8.7       -8.2
+IIP3, transistors (dBm)        -8.7
 =============================  =========  =========  =========
 
 The model follows the transistors within 0.05 dB at every code at tt. Its

@@ -293,3 +293,21 @@ it. One cycle holds whole cycles of the RF, the LO and their products, and at
 tt it reads 10.534 dB against 10.535 dB over three. The transients use KLU,
 which gives the same gain in six sevenths of the time, and the trim bench
 runs codes 0 and 15 in a second ngspice session beside its search.
+
+17. Intercept from a dc sweep of the pair
+=========================================
+
+The model's IIP3 was the power of the pin amplitude into 100 ohm, from a dc
+cubic of the RF pair at code 8. It read -2.2 dBm at tt, which is 5.4 dB above
+the power that the 100 ohm source makes available for the same amplitude,
+and the cubic alone still read 0.8 dB high against a two-tone transient of
+the core. The quad's switching adds odd-order terms that no dc sweep of the
+pair shows. The model now states the power available from the source, and
+takes the intercept's dynamic factor from a two-tone transient of the core
+behind its input network at -30 dBm a tone (160 ns, KLU), which runs beside
+the other block runs. At tt the cubic alone gives -7.6 dBm, the factor
+-0.82 dB and the model -8.4 dBm, against -8.7 dBm from the recorded
+two-tone run of the whole mixer. The two-tone run takes about 23 s and ends
+before the model bench's gain run at code 8, so the bench's wall time at tt
+stayed near 50 s (49 s before, 46 to 52 s after) for about 30 s more CPU
+time.

@@ -116,6 +116,9 @@ schematic) the largest step is 0.299 dB. The wake run with the LO running at
 tt (`make wake-lo`) settles in 0.79 us at code 0 and 0.84 us at code 15 once
 the LO ripple is averaged over five LO periods. `make trim-compare` records
 the trim on the model beside the trim on transistors (`runs/trim_compare.txt`).
+`make two-tone` records IIP3 and the 1 dB compression point on transistors at
+tt, code 8 (`runs/two_tone_tt.txt`, extracted core): -8.7 dBm and -17.7 dBm
+as power available from the 100 ohm source, with a third-order slope of 2.94.
 
 ![Gain against code](doc/gain_vs_code.png)
 
@@ -157,6 +160,7 @@ CI:
 | `make crossings` | the short benches at the crossings of the ranges (`extra/easmix_extra.toml`) |
 | `make wake-lo` | the wake bench with the LO running at tt, codes 0 and 15 |
 | `make trim-compare` | the trim search on the model and on transistors at ss_cold and ff_hot |
+| `make two-tone` | IIP3 and the 1 dB compression point at tt, code 8, from two tones and one tone at eleven levels |
 
 These targets write files that are committed:
 
