@@ -293,3 +293,48 @@ it. One cycle holds whole cycles of the RF, the LO and their products, and at
 tt it reads 10.534 dB against 10.535 dB over three. The transients use KLU,
 which gives the same gain in six sevenths of the time, and the trim bench
 runs codes 0 and 15 in a second ngspice session beside its search.
+
+17. Phase margin of the loop with the 64-finger tail
+====================================================
+
+With the tail at 64 fingers of 10 um the tail's gm/Id rose, and the loop's
+crossing at code 15 and -40 C moved from about 8 to 17 MHz (loop bench, every
+corner, codes 0 and 15, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, core
+schematic). The margin fell to 32.6 degrees at tt, code 15, -40 C, 1.98 V.
+The stage gains read from the probe's ac run put three poles between 25 and
+40 MHz: the mirror diode, the sense node CMS with its follower, and VSP
+loaded by the input pair's gate. The table below gives the worst margin
+over the same 54 runs for each compensation that was tried.
+
+========================== ============ =================
+Compensation               Worst margin Crossing, MHz
+========================== ============ =================
+120 units, no resistor     32.6 deg     16.6
+120 units, 10 ohm (ideal)  43.6 deg     17.6
+120 units, 25 ohm (ideal)  52.7 deg     20.0
+120 units, 40 ohm (ideal)  42.3 deg     27.3
+120 units, 70 ohm (ideal)  11.9 deg     39.7
+112 units behind 30 ohm,   49.5 deg     21.1
+8 units on TG
+135 units, 25 ohm (ideal)  61.4 deg     18.0
+150 units, 25 ohm (ideal)  68.1 deg     16.2
+========================== ============ =================
+
+Above the zero the amplifier sees only the resistor, so the crossing rises
+with it, and one zero cannot cancel three poles. The resistor was set near
+its optimum at 120 units. It is made of eight res_high_po columns of
+220 ohm, one behind each group of 15 plates, 27 ohm in all, and gives a
+worst margin of 52.3 degrees. Shortening the mirror to 75/0.5 added only
+1.8 degrees, for four times its flicker noise, and was not kept. The plan's
+60 degrees needs about 135 units with the same resistor.
+
+18. Tail-gate preset above the tail gate
+========================================
+
+The TGP replica was still two 5 um fingers at 50 uA each, the share of the
+32-finger tail. Against the 64-finger tail, which carries 25 uA in each
+10 um finger at code 8, TGP sat 31 to 53 mV above the closed-loop tail gate
+(buffer bench and loop bench at code 8, each corner at its own temperature).
+The replica is now four 10 um fingers at the same 100 uA, and the amplifier
+tail and standing sink at the replica gate were widened four times to keep
+their currents. TGP now lies within 7 mV of the tail gate at code 8.

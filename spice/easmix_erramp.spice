@@ -45,129 +45,139 @@ XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 216 pF for the dominant pole, 120 units of 30 x 30 um. The pair's gm
-* grew about fivefold, so C_TG did too, to hold the unity-gain frequency
-* near 8 MHz.
-XC0    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC1    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC2    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC3    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC4    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC5    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC6    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC7    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC8    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC9    TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC10   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC11   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC12   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC13   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC14   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC15   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC16   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC17   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC18   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC19   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC20   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC21   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC22   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC23   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC24   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC25   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC26   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC27   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC28   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC29   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC30   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC31   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC32   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC33   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC34   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC35   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC36   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC37   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC38   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC39   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC40   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC41   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC42   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC43   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC44   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC45   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC46   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC47   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC48   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC49   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC50   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC51   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC52   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC53   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC54   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC55   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC56   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC57   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC58   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC59   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC60   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC61   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC62   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC63   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC64   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC65   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC66   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC67   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC68   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC69   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC70   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC71   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC72   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC73   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC74   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC75   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC76   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC77   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC78   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC79   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC80   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC81   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC82   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC83   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC84   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC85   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC86   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC87   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC88   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC89   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC90   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC91   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC92   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC93   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC94   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC95   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC96   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC97   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC98   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC99   TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC100  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC101  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC102  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC103  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC104  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC105  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC106  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC107  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC108  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC109  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC110  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC111  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC112  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC113  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC114  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC115  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC116  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC117  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC118  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC119  TG    VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+* 216 pF for the dominant pole, 120 units of 30 x 30 um in eight columns of
+* 15 plates. Each column sits behind its own 220 ohm, 27 ohm in all, for a
+* zero near 27 MHz. The 64-finger tail doubled the loop's crossing to 17 MHz
+* at code 15 and -40 C, next to the mirror, follower and sense poles at 25
+* to 40 MHz. 20 or 30 ohm cost about a degree there, 40 ohm ten.
+XRZ0   TG    CZ0   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ1   TG    CZ1   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ2   TG    CZ2   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ3   TG    CZ3   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ4   TG    CZ4   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ5   TG    CZ5   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ6   TG    CZ6   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XRZ7   TG    CZ7   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+XC0    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC1    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC2    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC3    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC4    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC5    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC6    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC7    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC8    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC9    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC10   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC11   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC12   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC13   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC14   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC15   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC16   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC17   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC18   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC19   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC20   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC21   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC22   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC23   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC24   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC25   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC26   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC27   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC28   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC29   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC30   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC31   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC32   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC33   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC34   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC35   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC36   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC37   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC38   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC39   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC40   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC41   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC42   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC43   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC44   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC45   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC46   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC47   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC48   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC49   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC50   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC51   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC52   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC53   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC54   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC55   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC56   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC57   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC58   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC59   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC60   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC61   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC62   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC63   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC64   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC65   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC66   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC67   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC68   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC69   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC70   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC71   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC72   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC73   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC74   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC75   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC76   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC77   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC78   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC79   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC80   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC81   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC82   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC83   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC84   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC85   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC86   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC87   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC88   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC89   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC90   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC91   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC92   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC93   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC94   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC95   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC96   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC97   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC98   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC99   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC100  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC101  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC102  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC103  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC104  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC105  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC106  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC107  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC108  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC109  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC110  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC111  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC112  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC113  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC114  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC115  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC116  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC117  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC118  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC119  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
