@@ -338,3 +338,31 @@ The TGP replica was still two 5 um fingers at 50 uA each, the share of the
 The replica is now four 10 um fingers at the same 100 uA, and the amplifier
 tail and standing sink at the replica gate were widened four times to keep
 their currents. TGP now lies within 7 mV of the tail gate at code 8.
+
+19. Common-mode noise ratio at code 0 with the 64-finger tail
+=============================================================
+
+The wider tail has four times the gate area, so its flicker noise, which
+sets the held noise, fell. At code 0, 85 C and 1.62 V the held noise fell
+from 137 to 105 nV/rtHz, while the closed loop stayed at 12.3 nV/rtHz, and
+row cm_noise fell from 20.96 to 18.65 dB (noise bench, ss, same case with
+the 32-finger and the 64-finger tail). The row misses at code 0 and 85 C at
+every process corner, 18.65 dB at 1.62 V, 19.45 dB at 1.8 V and 20.16 dB at
+1.98 V. Code 15 now keeps 22.7 dB at its worst, since the output device is
+back in saturation.
+
+The closed-loop noise at the worst case is made of the sense resistors
+(6.8 nV/rtHz), the amplifier (7.0), the followers and sinks (5.9), the string
+and tap switch (4.1) and the bias (1.8). Without the amplifier the other
+paths alone give 10.1 nV/rtHz, against 10.5 nV/rtHz that 20 dB allows. Two
+amplifier changes were run at that case and at code 15.
+
+* Mirror degeneration at about 2.8 kohm: 18.71 dB at code 0, but the
+  sense-side input device leaves saturation at code 15 (ss, 1.62 V, 85 C),
+  which falls to 12.3 dB.
+* Input pair 1.5 times wider: 18.87 dB at code 0, for about 50% more VSP
+  load on the loop's margin.
+
+Neither was kept. The row needs less noise from the followers, the sinks or
+the string, which the 1.2 mA loop budget does not allow today, and it is
+pending with these figures.

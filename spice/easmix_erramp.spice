@@ -16,9 +16,9 @@ XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=400  l=2    nf=80
 * ----------------------------------------------------------------------------
 * 100 uA a side, because the pair's channel noise sets the loop's floor at
 * code 0. Vsg places TAIL between two limits, the tail's Vsd at code 0 (ss,
-* -40 C) and the output-side device's Vsd at code 15 (ss, 85 C), where that
-* device's gds sets the loop gain. W/L 560 at l 3.75 leaves the tail 0.22 V
-* and the loop 37 dB at 10 kHz.
+* -40 C) and the output-side device's Vsd at code 15 (ff, 1.62 V, 85 C),
+* where that device's gds sets the loop gain. W/L 560 at l 3.75 leaves the
+* tail 0.22 V, the output device 0.21 V and the loop 47 dB at 10 kHz.
 * The wells go to VDD, not to TAIL, because the body effect then shrinks
 * the tail node's travel over the codes by a fifth, which the tail's
 * headroom at code 0 needs.
