@@ -311,3 +311,76 @@ two-tone run of the whole mixer. The two-tone run takes about 23 s and ends
 before the model bench's gain run at code 8, so the bench's wall time at tt
 stayed near 50 s (49 s before, 46 to 52 s after) for about 30 s more CPU
 time.
+
+18. Phase margin of the loop with the 64-finger tail
+====================================================
+
+With the tail at 64 fingers of 10 um the tail's gm/Id rose, and the loop's
+crossing at code 15 and -40 C moved from about 8 to 17 MHz (loop bench, every
+corner, codes 0 and 15, -40, 27 and 85 C, 1.62, 1.8 and 1.98 V, core
+schematic). The margin fell to 32.6 degrees at tt, code 15, -40 C, 1.98 V.
+The stage gains read from the probe's ac run put three poles between 25 and
+40 MHz: the mirror diode, the sense node CMS with its follower, and VSP
+loaded by the input pair's gate. The table below gives the worst margin
+over the same 54 runs for each compensation that was tried.
+
+========================== ============ =================
+Compensation               Worst margin Crossing, MHz
+========================== ============ =================
+120 units, no resistor     32.6 deg     16.6
+120 units, 10 ohm (ideal)  43.6 deg     17.6
+120 units, 25 ohm (ideal)  52.7 deg     20.0
+120 units, 40 ohm (ideal)  42.3 deg     27.3
+120 units, 70 ohm (ideal)  11.9 deg     39.7
+112 units behind 30 ohm,   49.5 deg     21.1
+8 units on TG
+135 units, 25 ohm (ideal)  61.4 deg     18.0
+150 units, 25 ohm (ideal)  68.1 deg     16.2
+========================== ============ =================
+
+Above the zero the amplifier sees only the resistor, so the crossing rises
+with it, and one zero cannot cancel three poles. The resistor was set near
+its optimum at 120 units. It is made of eight res_high_po columns of
+220 ohm, one behind each group of 15 plates, 27 ohm in all, and gives a
+worst margin of 52.3 degrees. Shortening the mirror to 75/0.5 added only
+1.8 degrees, for four times its flicker noise, and was not kept. The plan's
+60 degrees needs about 135 units with the same resistor.
+
+19. Tail-gate preset above the tail gate
+========================================
+
+The TGP replica was still two 5 um fingers at 50 uA each, the share of the
+32-finger tail. Against the 64-finger tail, which carries 25 uA in each
+10 um finger at code 8, TGP sat 31 to 53 mV above the closed-loop tail gate
+(buffer bench and loop bench at code 8, each corner at its own temperature).
+The replica is now four 10 um fingers at the same 100 uA, and the amplifier
+tail and standing sink at the replica gate were widened four times to keep
+their currents. TGP now lies within 7 mV of the tail gate at code 8.
+
+20. Common-mode noise ratio at code 0 with the 64-finger tail
+=============================================================
+
+The wider tail has four times the gate area, so its flicker noise, which
+sets the held noise, fell. At code 0, 85 C and 1.62 V the held noise fell
+from 137 to 105 nV/rtHz, while the closed loop stayed at 12.3 nV/rtHz, and
+row cm_noise fell from 20.96 to 18.65 dB (noise bench, ss, same case with
+the 32-finger and the 64-finger tail). The row misses at code 0 and 85 C at
+every process corner, 18.65 dB at 1.62 V, 19.45 dB at 1.8 V and 20.16 dB at
+1.98 V. Code 15 now keeps 22.7 dB at its worst, since the output device is
+back in saturation.
+
+The closed-loop noise at the worst case is made of the sense resistors
+(6.8 nV/rtHz), the amplifier (7.0), the followers and sinks (5.9), the string
+and tap switch (4.1) and the bias (1.8). Without the amplifier the other
+paths alone give 10.1 nV/rtHz, against 10.5 nV/rtHz that 20 dB allows. Two
+amplifier changes were run at that case and at code 15.
+
+* Mirror degeneration at about 2.8 kohm: 18.71 dB at code 0, but the
+  sense-side input device leaves saturation at code 15 (ss, 1.62 V, 85 C),
+  which falls to 12.3 dB.
+* Input pair 1.5 times wider: 18.87 dB at code 0, for about 50% more VSP
+  load on the loop's margin.
+
+Neither was kept. The row needs less noise from the followers, the sinks or
+the string, which the 1.2 mA loop budget does not allow today, and it is
+pending with these figures.
