@@ -8,9 +8,9 @@
 
 # Total width, length and fingers as in spice/easmix_core.spice. The unit
 # sizes set how the pair and the quad are split for matching.
-set tail_w      160
+set tail_w      640
 set tail_l      0.5
-set tail_nf     32
+set tail_nf     64
 
 set rf_w        200
 set rf_l        0.3
@@ -48,7 +48,6 @@ set w_rfg         1.0
 set w_tg          1.0
 
 set y_ring_bot    2.0
-set y_tail        10.0
 
 set output      build/gds/easmix_core.gds
 
@@ -255,6 +254,10 @@ set tail_left    [column_x 0 $tail_nf $tail_l 0]
 set tail_right   [column_x 0 $tail_nf $tail_l $tail_nf]
 set tail_half    [expr {$tail_fw / 2.0}]
 
+# The tail sits 5.5 um above the ring and 5 um below the RF pair, whatever
+# its finger width
+set y_tail       [expr {$y_ring_bot + $tail_half + 5.5}]
+
 # Channel lines outside the widest row, P side at negative x
 set array_edge [expr {max($rf_dummy_x + [unit_width $dummy_nf $rf_l] / 2.0,
                           $sw_dummy_x + [unit_width $dummy_nf $sw_l] / 2.0, $tail_right)}]
@@ -301,7 +304,7 @@ via2 [expr {-$w_tg / 2.0}] [expr {$w_tg / 2.0}] [lindex $tg 0] [lindex $tg 1]
 # RF pair, interdigitated in two rows
 # ----------------------------------------------------------------------------
 
-set y_rf1 [expr {$y_tail + $block_gap}]
+set y_rf1 [expr {$y_tail + $tail_half + $rf_fw / 2.0 + $block_gap / 2.0}]
 set y_rf2 [expr {$y_rf1 + $row_pitch}]
 
 foreach y [list $y_rf1 $y_rf2] row {0 1} {
@@ -491,7 +494,7 @@ foreach side {-1 1} {
 }
 
 # Tap strips across the core keep every n-diffusion within 15 um of a tap
-foreach y [list [expr {($y_tail + $y_rf1) / 2.0}] [expr {($y_rf2 + $y_q1) / 2.0}] \
+foreach y [list [expr {($y_tail + $tail_half + $y_rf1 - $rf_fw / 2.0) / 2.0}] [expr {($y_rf2 + $y_q1) / 2.0}] \
                 [expr {$y_q2 + $row_pitch / 2.0 + 1.0}]] {
     ring_side [expr {-$x_ring}] [expr {$y - $ring_half}] $x_ring [expr {$y + $ring_half}]
 }
