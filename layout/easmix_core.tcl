@@ -12,9 +12,9 @@ set tail_w      640
 set tail_l      0.5
 set tail_nf     64
 
-set rf_w        200
-set rf_l        0.3
-set rf_nf       40
+set rf_w        300
+set rf_l        0.2
+set rf_nf       60
 set rf_unit_nf  4
 
 set sw_w        80
@@ -307,12 +307,15 @@ via2 [expr {-$w_tg / 2.0}] [expr {$w_tg / 2.0}] [lindex $tg 0] [lindex $tg 1]
 set y_rf1 [expr {$y_tail + $tail_half + $rf_fw / 2.0 + $block_gap / 2.0}]
 set y_rf2 [expr {$y_rf1 + $row_pitch}]
 
+# Gates under 0.26 um get contacts at both ends, since the generator
+# alternates them there
 foreach y [list $y_rf1 $y_rf2] row {0 1} {
     lassign [straps $y $rf_fw] xn0 xn1 sr0 sr1 xp0 xp1
     for {set u 0} {$u < $rf_row_units} {incr u} {
         set x [expr {-$rf_span + ($u + 0.5) * $rf_pitch}]
         set side [expr {($u + $row) % 2 == 0 ? 1 : -1}]
-        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf [expr {-$side}] odd $side
+        set rf_gate_side [expr {$rf_l < 0.26 ? 0 : $side}]
+        fet sky130_fd_pr__nfet_01v8 $x $y $rf_fw $rf_l $rf_unit_nf [expr {-$side}] odd $rf_gate_side
         strap_columns $x $rf_unit_nf $rf_l [even_columns $rf_unit_nf] $sr0 $sr1
         if {$side > 0} {
             strap_columns $x $rf_unit_nf $rf_l [odd_columns $rf_unit_nf] $xp0 $xp1

@@ -42,11 +42,11 @@ xndsw    NBIAS  WAKE   ndw    VSS  sky130_fd_pr__nfet_01v8      w=20    l=0.15  
 xrffeed  VB_RF  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=40    l=2     nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
 xlofeed  VB_LO  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=40    l=2     nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
 * replicas, 20 uA in 2.5 um of l 0.15 (RF pair 0.8 mA in 100 um)
-xrfrep   VB_RF  VB_RF  srf    VSS  sky130_fd_pr__nfet_01v8      w=2.5   l=0.15        ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrfrep   VB_RF  VB_RF  srf    VSS  sky130_fd_pr__nfet_01v8      w=7.5   l=0.2         ad=2.175 as=2.175 pd=15.58 ps=15.58
 xlorep   VB_LO  VB_LO  slo    VSS  sky130_fd_pr__nfet_01v8      w=2.5   l=0.15        ad=0.725 as=0.725 pd=5.58 ps=5.58
 * IR drops, 20 kohm for VB_RF and 24 kohm for VB_LO
-xrrf     srf    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=35.7
-xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=44.6
+xrrf     srf    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=30
+xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=36.1
 
 * ----------------------------------------------------------------------------
 * Gate bias boost during wake
@@ -65,12 +65,12 @@ xwoff    pwk    WAKE   VDD    VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15  
 xrfbst   VB_RF  pwk    VDD    VDD  sky130_fd_pr__pfet_01v8      w=45    l=0.5   nf=9  ad=7.25 as=7.25 pd=52.9 ps=52.9
 xlobst   VB_LO  pwk    VDD    VDD  sky130_fd_pr__pfet_01v8      w=45    l=0.5   nf=9  ad=7.25 as=7.25 pd=52.9 ps=52.9
 * nine replica fingers each
-xrfrep9  VB_RF  VB_RF  srfw   VSS  sky130_fd_pr__nfet_01v8      w=22.5  l=0.15  nf=9  ad=3.625 as=3.625 pd=27.9 ps=27.9
+xrfrep9  VB_RF  VB_RF  srfw   VSS  sky130_fd_pr__nfet_01v8      w=67.5  l=0.2   nf=9  ad=10.875 as=10.875 pd=77.9 ps=77.9
 xlorep9  VB_LO  VB_LO  slow   VSS  sky130_fd_pr__nfet_01v8      w=22.5  l=0.15  nf=9  ad=3.625 as=3.625 pd=27.9 ps=27.9
 * about one ninth of the IR resistors, set so that each line moves by
 * less than 20 mV when WAKE falls
-xrrfw    srfw   drfw   VSS  sky130_fd_pr__res_high_po_0p69 l=3.05
-xrlow    slow   dlow   VSS  sky130_fd_pr__res_high_po_0p69 l=4.65
+xrrfw    srfw   drfw   VSS  sky130_fd_pr__res_high_po_0p69 l=2.45
+xrlow    slow   dlow   VSS  sky130_fd_pr__res_high_po_0p69 l=3.4
 * switches, about 80 ohm
 xrfwsw   drfw   WAKE   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
 xlowsw   dlow   WAKE   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16

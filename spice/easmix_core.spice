@@ -17,12 +17,13 @@ XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=640 l=0.5   nf=64
 * ----------------------------------------------------------------------------
 * RF transconductance pair
 * ----------------------------------------------------------------------------
-* gm/Id 16 at 0.8 mA so gm keeps rising toward code 15, L 0.3 for ro
-* against the switch source impedance
-XRFP   XP   RFGP  S    VSS  sky130_fd_pr__nfet_01v8      w=200 l=0.3   nf=40
-+      ad=29     as=30.45  pd=211.6   ps=222.18
-XRFN   XN   RFGN  S    VSS  sky130_fd_pr__nfet_01v8      w=200 l=0.3   nf=40
-+      ad=29     as=30.45  pd=211.6   ps=222.18
+* Moderate inversion (gm/Id 19 at 0.8 mA, tt), so gm/Id falls little as
+* the current rises toward code 15 and the upper span varies less between
+* corners. L 0.2 and w 300 hold the gate area of the former 200/0.3.
+XRFP   XP   RFGP  S    VSS  sky130_fd_pr__nfet_01v8      w=300 l=0.2   nf=60
++      ad=43.5   as=44.95  pd=317.4   ps=327.98
+XRFN   XN   RFGN  S    VSS  sky130_fd_pr__nfet_01v8      w=300 l=0.2   nf=60
++      ad=43.5   as=44.95  pd=317.4   ps=327.98
 
 * ----------------------------------------------------------------------------
 * LO switching quad
