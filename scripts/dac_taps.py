@@ -27,7 +27,7 @@ import sys
 import numpy as np
 
 BETA_MID = 0.3056          # Vd / VDD at code 8
-STEP_UP_DB = 0.295         # codes 9 to 15, steepest corner
+STEP_UP_DB = 0.290         # codes 9 to 15, steepest corner
 STEP_DOWN_DB = 0.275       # codes 0 to 7, steepest corner
 
 BEGIN = "* begin string, typed out by scripts/dac_taps.py"

@@ -36,15 +36,20 @@ xndsw    NBIAS  WAKE   ndw    VSS  sky130_fd_pr__nfet_01v8      w=20    l=0.15  
 * ----------------------------------------------------------------------------
 * RF and LO gate biases
 * ----------------------------------------------------------------------------
-* Each bias is the Vgs of an RF-pair replica at 8 uA/um plus the drop of
-* 20 uA in a 0p69 resistor, 9.4 mV per um of l. Change the l to move it.
+* Each bias is the Vgs of a replica plus the drop of 20 uA in a 0p69
+* resistor, about 10 mV per um of l. Change the l to move it.
 * 20 uA feeds, same size as the PBIAS diode
 xrffeed  VB_RF  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=40    l=2     nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
 xlofeed  VB_LO  PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=40    l=2     nf=8  ad=5.8 as=7.25 pd=42.32 ps=52.9
-* replicas, 20 uA in 2.5 um of l 0.15 (RF pair 0.8 mA in 100 um)
+* RF replica at the pair's length and density (0.8 mA in 300/0.2), so
+* VB_RF follows the pair's Vgs over the corners. LO replica at 8 uA/um.
 xrfrep   VB_RF  VB_RF  srf    VSS  sky130_fd_pr__nfet_01v8      w=7.5   l=0.2         ad=2.175 as=2.175 pd=15.58 ps=15.58
 xlorep   VB_LO  VB_LO  slo    VSS  sky130_fd_pr__nfet_01v8      w=2.5   l=0.15        ad=0.725 as=0.725 pd=5.58 ps=5.58
-* IR drops, 20 kohm for VB_RF and 24 kohm for VB_LO
+* IR drops, 17 kohm for VB_RF and 19.6 kohm for VB_LO. Both lines sit
+* 80 mV under their first values, which moves the quad source down by as
+* much and leaves the switches 200 mV at the LO peak at code 15, ss. The
+* tail gives up that Vds and keeps 200 mV over its Vdsat at ss, 1.62 V,
+* -40 C.
 xrrf     srf    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=30
 xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=36.1
 
