@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * res_high_po_5p73 pieces of 5 to 7 um keep the head share near 0.14 in
 * every segment, so the tap ratios hold across corners. Each step segment
-* is three to nine such pieces in parallel, which puts its mismatch near
+* is five to twelve such pieces in parallel, which puts its mismatch near
 * 0.2% (1 sigma), against 0.5 to 0.9% for the earlier 2p85 pieces of 2 um.
 * Segment values come from scripts/dac_taps.py. The bottom segment is short
 * by the foot switch's 19 ohm.
