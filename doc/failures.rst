@@ -293,3 +293,86 @@ it. One cycle holds whole cycles of the RF, the LO and their products, and at
 tt it reads 10.534 dB against 10.535 dB over three. The transients use KLU,
 which gives the same gain in six sevenths of the time, and the trim bench
 runs codes 0 and 15 in a second ngspice session beside its search.
+
+17. Upper trim span, fourth attempt
+===================================
+
+This is the fourth attempt on row trim_span_up, after entries 2, 6, 10 and
+12. The model's factors from code 8 to code 15 at 1.8 V and 27 C showed that
+the shortfall at ss came from the switches (factor ksw), which kept 137 mV
+of Vds at the LO peak at code 15. Three changes were made, all on the
+extracted core:
+
+* The tail went to 640/0.5 in 64 fingers, which lowers its Vdsat to about
+  80 mV at ss, 1.62 V, -40 C, code 15.
+* VB_RF and VB_LO were lowered by 80 mV (IR resistors 35.7 to 30 um and
+  44.6 to 36.1 um, with the RF replica resized below). The quad source falls
+  by as much, and the tail gives up the Vds. The wake replicas' resistors
+  went to 2.45 and 3.4 um, so that each line moves by less than 14 mV when
+  WAKE falls (bias block alone, op with WAKE held high and low, at the three
+  corners and at 1.62 V, -40 C and 1.98 V, 85 C).
+* The RF pair went from 200/0.3 to 300/0.2 at the same gate area, in
+  moderate inversion (gm/Id 18.6 at code 8, tt, against 16.1). Its replica
+  in easmix_bias now has the pair's length and density, so VB_RF follows the
+  pair's Vgs. The core was redrawn to match.
+
+The string was then retapered from a 16-code sweep of the new core, with
+the steepest corner moving by 0.290 dB a step above code 8 (make
+trim-sweep, then scripts/dac_taps.py). The code-15 tap fell from
+Vd = 0.456 VDD to 0.420 VDD, since the new pair needs less Vd for 2 dB.
+
+The factors from code 8 to code 15 are given below, from the model bench at
+1.8 V and 27 C, before (the former core and string, as stored in the unit
+test cases) and after. In the stack figures the switch Vds is the least
+over the gain window, at the LO peak, and the tail Vds the least as well
+(vds_sw_min_mv and vds_tail_min_mv). Before is the new tail with the
+former biases, pair and string.
+
+======== ========= ========= ========= ========= ========= =========
+Corner   Vd        Vd        gm/Id     gm/Id     ksw       ksw
+         before    after     before    after     before    after
+======== ========= ========= ========= ========= ========= =========
+tt       1.493     1.374     0.883     0.946     0.957     0.968
+ss_cold  1.493     1.374     0.888     0.946     0.933     0.971
+ff_hot   1.493     1.374     0.878     0.945     0.962     0.964
+======== ========= ========= ========= ========= ========= =========
+
+The code-15 stack on the gain bench is given below in mV.
+
+======== ============ ============ ============ ============
+Corner   Switch Vds   Switch Vds   Tail Vds     Tail Vds
+         before       after        before       after
+======== ============ ============ ============ ============
+tt       180          306          311          250
+ss_cold  137          271          374          291
+ff_hot   231          345          242          205
+======== ============ ============ ============ ============
+
+At code 8 the switches keep 495, 463 and 530 mV and the tail 268, 308 and
+223 mV (tt, ss_cold, ff_hot). The RF pair keeps 191 to 214 mV of Vds at
+codes 8 and 15. At ss, 1.62 V, -40 C, code 15 (schematic core) the tail has
+281 mV of Vds against 82 mV of Vdsat, and the pair 181 mV against a Vov of
+20 mV.
+
+The last sweep (runs/) gives the results below.
+
+======== ============== ============ ============ ==============
+Corner   Steps above 8  Span up, dB  Span down    Largest step
+======== ============== ============ ============ ==============
+tt       0.282 to 0.292 1.996        2.155        0.292
+ss_cold  0.288 to 0.292 2.033        2.200        0.292
+ff_hot   0.274 to 0.286 1.940        2.089        0.286
+======== ============== ============ ============ ==============
+
+The switches now have room at every corner, and the gm/Id factor is the
+same within 0.2% at the three corners. The upper span still misses at tt
+(1.996 dB) and at ff_hot (1.940 dB). The rest of ksw sets the spread. Its
+switching part varies by 0.15% and its RF coupling part by 0.03%, but its
+IF load part falls from code 8 to code 15 by 2.9% at ss, 3.3% at tt and
+3.7% at ff. The core's output conductance rises with current, and at ff
+the low RL lets the branch current reach 1.27 mA at code 15, against
+0.97 mA at ss. Since 0.077 dB separates the ss and ff spans, one string
+cannot give every corner 2 dB with every step under 0.292 dB. A core with
+less output conductance at the top codes (longer switches, or a higher
+RS) is the change left to try. The gain at code 8 at tt rose from 10.60 to
+11.63 dB, above the plan's 11.3 dB.

@@ -11,13 +11,14 @@ easmix_core layout
 
 easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
 device generators, and ``make layout`` writes it to
-``build/gds/easmix_core.gds``. The cell is 78.0 um wide and 89.9 um tall. The
+``build/gds/easmix_core.gds``. The cell is 89.9 um wide and 94.9 um tall. The
 tail lies at the bottom. Above it are the two rows of the RF pair, the two
 rows of the LO quad, the sense strips RS and the load strips RL, and the VDD
 rail runs along the top edge. Every device size is set in one block at the
 head of the script, so a new schematic size is one edit there.
 
-All fingers run vertically, 5 um long. Metal 2 straps run along each row
+All fingers run vertically, 10 um long in the tail (one row of 64) and 5 um
+long in the RF pair and the quad. Metal 2 straps run along each row
 over the fingers, and vertical metal 3 lines join the rows beside the arrays.
 The nets of the P side (IFP, XP, LOGP, RFGP) leave every row to the left, and
 those of the N side to the right, on lines placed as mirror images about the
@@ -53,7 +54,7 @@ Upper  B A A B D C C D
 Lower  A B B A C D D C
 =====  ==========================
 
-The RF pair is split into units of four fingers, ten a device, and
+The RF pair is split into units of four fingers, fifteen a device, and
 interdigitated: XRFP and XRFN alternate along each row, and the upper row
 starts with XRFN. RL and RS are four strips each, drawn by one generator call
 at the schematic's width and length (2.85 um by 4.8 um and 1.41 um by
@@ -62,15 +63,20 @@ and the quad ends in a two-finger dummy at each side. Dummies have gate,
 source and drain shorted to VSS, so LVS drops them.
 
 The capacitance of the RF-pair drains XP and XN costs conversion gain at
-2.4 GHz, about 0.0035 dB a femtofarad at ff_hot. Three measures hold it to
-57 fF a node in the extraction, against 115 fF in the first drawing:
+2.4 GHz, about 0.0035 dB a femtofarad at ff_hot. Two measures hold it down:
 
 * each drain has metal 1 only under its own strap, at one end of its fingers,
   and each source only in the middle
 * the quad's units take their drains (the IF nodes) on the outer columns, so
   no unit end adds junction to XP or XN
-* the RF pair's gates are contacted at one end and their drains strapped at
-  the other
+
+The extraction gives 74 fF of wiring a node. The first drawing had 115 fF,
+and the pair at 200/0.3 had 57 fF with its gates contacted only at the end
+away from the drain strap. At l=0.2 the kit's generator alternates the gate
+contacts between the two ends, so each unit now has a gate bar at its drain
+end as well (8 fF from XP to RFGP in the extraction), and the pair's
+300 um add drain junction. The gain that the lower inversion gives
+outweighs both.
 
 3. Ports
 ========
@@ -83,12 +89,12 @@ Port  Layer    Width   Place
 ====  =======  ======  ===============================================
 VDD   metal 2  3 um    rail along the top edge
 VSS   metal 2  3 um    rail along the bottom edge, over the guard ring
-IFP   metal 3  2.4 um  line 30.3 um left, top edge
-IFN   metal 3  2.4 um  line 30.3 um right, top edge
-LOGP  metal 3  1 um    line 33 um left, bottom edge
-LOGN  metal 3  1 um    line 33 um right, bottom edge
-RFGP  metal 3  1 um    line 35 um left, bottom edge
-RFGN  metal 3  1 um    line 35 um right, bottom edge
+IFP   metal 3  2.4 um  line 36.2 um left, top edge
+IFN   metal 3  2.4 um  line 36.2 um right, top edge
+LOGP  metal 3  1 um    line 38.9 um left, bottom edge
+LOGN  metal 3  1 um    line 38.9 um right, bottom edge
+RFGP  metal 3  1 um    line 40.9 um left, bottom edge
+RFGN  metal 3  1 um    line 40.9 um right, bottom edge
 TG    metal 3  1 um    centre line, bottom edge
 CMS   metal 2  1.1 um  left edge, level with the bottom of RS
 ====  =======  ======  ===============================================
@@ -105,25 +111,29 @@ The bench ``benches/core.sp`` feeds the core through the schematic of
 easmix_input, with VB_RF and VB_LO from the schematic of easmix_bias, the LO
 and RF sources and IF loads of ``benches/drive.spice``, the tail set to
 1.6 mA by a diode copy of the tail, and CMS loaded by easmix_shift. The gain
-is taken by ``easmix.post`` as for the gain bench. The results of that run
-are given below, with the schematic of the core in the same bench for
-comparison.
+is taken by ``easmix.post`` as for the gain bench.
+
+The bench's diode copy is still the former tail (160/0.5 in 32 fingers), a
+quarter of the tail now drawn, so the tail carries 6.4 mA in that run and
+core_gain fails (-40.5 dB at ss_cold). The gains below were taken from the
+same run folders with the copy set to the tail's size (640/0.5 in 64
+fingers) and everything else unchanged, and the schematic of the core in
+the same bench is given for comparison.
 
 ==========================  ========  ========  ========
 Check                       tt        ss_cold   ff_hot
 ==========================  ========  ========  ========
 DRC (Magic and KLayout)     no error
 LVS (netgen)                match
-Gain, extracted, >= 8 dB    10.19 dB  12.23 dB  8.09 dB
-Gain, schematic             10.56 dB  12.64 dB  8.44 dB
+Gain, extracted, >= 8 dB    11.08 dB  13.24 dB  8.72 dB
+Gain, schematic             11.49 dB  13.67 dB  9.12 dB
 ==========================  ========  ========  ========
 
 The bench holds the tail at 1.6 mA in every corner, so at ff_hot the low RL
-leaves Vd at 0.45 V instead of the 0.6 V that the loop would set. The
-schematic itself then gives only 8.44 dB, and the drawn core meets the row
-by 0.09 dB. The capacitance at XP and XN takes about 0.2 dB of the 0.35 dB
-lost there. The rest comes from the other wiring and from simulating the
-fingers one by one, which cost 0.1 dB in the first drawing.
+leaves Vd at 0.45 V instead of the 0.6 V that the loop would set. The RF
+pair in moderate inversion gives 0.7 dB more there than the former pair
+at 200/0.3 (8.05 dB on the same bench). The extraction costs 0.4 dB at
+ff_hot, most of it the capacitance at XP and XN.
 
 The planted fault ``tests/faults/crossed_quad_drain.patch`` straps the drains
 of one XSWA unit to IFN. LVS then finds an extra switch between LOGP, XP and
