@@ -23,7 +23,7 @@ venb    enb  0  0
 
 * Diode copy of the tail at the code 8 current
 itail   vbench tg  1.6m
-xmirror tg   tg   0    0    sky130_fd_pr__nfet_01v8  w=160 l=0.5 nf=32
+xmirror tg   tg   0    0    sky130_fd_pr__nfet_01v8  w=400 l=0.5 nf=40
 +       ad=23.2 as=24.65 pd=169.3 ps=179.9
 
 * CMS drives a follower gate, the reference side held at the IF common mode

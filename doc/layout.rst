@@ -11,13 +11,13 @@ easmix_core layout
 
 easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
 device generators, and ``make layout`` writes it to
-``build/gds/easmix_core.gds``. The cell is 89.9 um wide and 94.9 um tall. The
+``build/gds/easmix_core.gds``. The cell is 89.9 um wide and 88.8 um tall. The
 tail lies at the bottom. Above it are the two rows of the RF pair, the two
 rows of the LO quad, the sense strips RS and the load strips RL, and the VDD
 rail runs along the top edge. Every device size is set in one block at the
 head of the script, so a new schematic size is one edit there.
 
-All fingers run vertically, 10 um long in the tail (one row of 64) and 5 um
+All fingers run vertically, 10 um long in the tail (one row of 40) and 5 um
 long in the RF pair and the quad. Metal 2 straps run along each row
 over the fingers, and vertical metal 3 lines join the rows beside the arrays.
 The nets of the P side (IFP, XP, LOGP, RFGP) leave every row to the left, and
@@ -58,7 +58,7 @@ The RF pair is split into units of four fingers, fifteen a device, and
 interdigitated: XRFP and XRFN alternate along each row, and the upper row
 starts with XRFN. RL and RS are four strips each, drawn by one generator call
 at the schematic's width and length (2.85 um by 4.8 um and 1.41 um by
-16.2 um), with the outer two strips as dummies. Every row of the RF pair
+10.1 um), with the outer two strips as dummies. Every row of the RF pair
 and the quad ends in a two-finger dummy at each side. Dummies have gate,
 source and drain shorted to VSS, so LVS drops them.
 

@@ -8,9 +8,9 @@
 
 # Total width, length and fingers as in spice/easmix_core.spice. The unit
 # sizes set how the pair and the quad are split for matching.
-set tail_w      640
+set tail_w      400
 set tail_l      0.5
-set tail_nf     64
+set tail_nf     40
 
 set rf_w        300
 set rf_l        0.2
@@ -25,7 +25,7 @@ set sw_unit_nf  4
 set rl_w        2.85
 set rl_l        4.8
 set rs_w        1.41
-set rs_l        16.2
+set rs_l        10.1
 
 set dummy_nf    2
 

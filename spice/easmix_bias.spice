@@ -83,15 +83,15 @@ xlowsw   dlow   WAKE   VSS    VSS  sky130_fd_pr__nfet_01v8      w=10    l=0.15  
 * ----------------------------------------------------------------------------
 * Tail replica and TGP driver
 * ----------------------------------------------------------------------------
-* The replica is four tail fingers at the code 8 share of 100 uA. A current
+* The replica is a tail slice at the code 8 density, 100 uA in 25 um. A current
 * mirror amplifier copies its gate to TGP through a x12 PMOS output, which
 * sources up to 1 mA. Everything here is off while WAKE is low.
 * 100 uA feed, five fingers of the wake reference
 xtfeed   vr     pwk    VDD    VDD  sky130_fd_pr__pfet_01v8      w=25    l=0.5   nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
-* four 10 um tail fingers, 25 uA each as in the tail at code 8
-xtrep    vr     vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=40    l=0.5   nf=4  ad=5.8 as=8.7 pd=41.16 ps=61.74
-* amplifier tail, two fingers at the replica gate, about 85 uA in triode
-xatail   atail  vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=20    l=0.5   nf=2  ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 25 um of tail width, 4 uA/um as in the tail at code 8
+xtrep    vr     vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=25    l=0.5   nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
+* amplifier tail at the replica gate, about 85 uA in triode
+xatail   atail  vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=12.5  l=0.5         ad=3.625 as=3.625 pd=25.58 ps=25.58
 * input pair, lvt for headroom under a 1.05 V input at ss, 1.62 V
 xain     amir   vr     atail  VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.5   nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 xafb     afb    TGP    atail  VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.5   nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -105,9 +105,9 @@ xamir    amir   amir   vdda   VDD  sky130_fd_pr__pfet_01v8_lvt  w=10    l=1     
 xafbld   afb    afb    vdda   VDD  sky130_fd_pr__pfet_01v8_lvt  w=10    l=1     nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
 * x12 output, l 1 for its ratio at ff
 xaout    TGP    amir   vdda   VDD  sky130_fd_pr__pfet_01v8_lvt  w=120   l=1     nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-* standing sink, ten fingers at the replica gate, so the output stage
+* standing sink, 62.5 um at the replica gate, so the output stage
 * settles with the pair near balance (12 x 42 uA)
-xasink   TGP    vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=100   l=0.5   nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xasink   TGP    vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=62.5  l=0.5   nf=5  ad=10.875 as=10.875 pd=76.74 ps=76.74
 * off state, minimum size
 xvroff   vr     wakeb  VSS    VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmiroff  amir   WAKE   vdda   VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.15        ad=0.29 as=0.29 pd=2.58 ps=2.58

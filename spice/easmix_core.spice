@@ -7,12 +7,13 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* L 0.5 for ro and leakage. 64 fingers of 10 um hold TG near 0.69 V at
+* L 0.5 for ro and leakage. 40 fingers of 10 um hold TG near 0.73 V at
 * code 15 (ff, 1.62 V, 85 C), which leaves the amplifier's output device
-* 0.2 V, and lower the tail's Vdsat for the switches' room. One finger's
-* share is matched by the TGP replica.
-XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=640 l=0.5   nf=64
-+      ad=92.8 as=95.7 pd=658.56 ps=679.14
+* 0.22 V. Wider lowers TG further, but its lower flicker noise sets the
+* held reference of the noise ratio, which at code 0 and 85 C keeps only
+* 0.15 dB at this width. The TGP replica is a slice at the same density.
+XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=400 l=0.5   nf=40
++      ad=58 as=60.9 pd=411.6 ps=432.18
 
 * ----------------------------------------------------------------------------
 * RF transconductance pair
@@ -45,8 +46,9 @@ XSWD   IFP  LOGN  XN   VSS  sky130_fd_pr__nfet_01v8_lvt  w=80  l=0.15  nf=16
 * 690 ohm, 0.55 V drop at 0.8 mA
 XRLP   VDD  IFP   VSS  sky130_fd_pr__res_high_po_2p85  l=4.8
 XRLN   VDD  IFN   VSS  sky130_fd_pr__res_high_po_2p85  l=4.8
-* 4 kohm each, 2 kohm seen from CMS
-XRSP   IFP  CMS   VSS  sky130_fd_pr__res_high_po_1p41  l=16.2
-XRSN   IFN  CMS   VSS  sky130_fd_pr__res_high_po_1p41  l=16.2
+* 2.5 kohm each, 1.25 kohm seen from CMS. Their thermal noise reaches the
+* output common mode one for one and was the loop's largest share at 4 kohm.
+XRSP   IFP  CMS   VSS  sky130_fd_pr__res_high_po_1p41  l=10.1
+XRSN   IFN  CMS   VSS  sky130_fd_pr__res_high_po_1p41  l=10.1
 
 .ends easmix_core

@@ -15,161 +15,159 @@
 * by the foot switch's 19 ohm.
 
 * begin string, typed out by scripts/dac_taps.py
-* VDD to tap 0, 906.0 ohm
-xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_5p73 l=6.71
-xrtop_1     top_1     tap0      VSS  sky130_fd_pr__res_high_po_5p73 l=6.71
-* tap 0 to 1, 33.3 ohm
-xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_3   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_7   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_8   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_9   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_10  tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-xrstep0_11  tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.78
-* tap 1 to 2, 35.0 ohm
-xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_7   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_8   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_9   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_10  tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep1_11  tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-* tap 2 to 3, 36.5 ohm
-xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_7   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_8   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_9   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep2_10  tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-* tap 3 to 4, 38.3 ohm
-xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_7   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_8   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_9   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-xrstep3_10  tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.16
-* tap 4 to 5, 40.2 ohm
-xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_6   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_7   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_8   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-xrstep4_9   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
-* tap 5 to 6, 42.1 ohm
-xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_6   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_7   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_8   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-xrstep5_9   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.15
-* tap 6 to 7, 44.3 ohm
-xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_6   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_7   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-xrstep6_8   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.75
-* tap 7 to 8, 46.7 ohm
-xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_5   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_6   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_7   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep7_8   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-* tap 8 to 9, 52.5 ohm
-xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_5   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_6   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-xrstep8_7   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.13
-* tap 9 to 10, 55.5 ohm
-xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-xrstep9_4   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-xrstep9_5   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-xrstep9_6   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.57
-* tap 10 to 11, 59.1 ohm
-xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-xrstep10_4  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-xrstep10_5  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-xrstep10_6  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.01
-* tap 11 to 12, 63.5 ohm
-xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-xrstep11_4  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-xrstep11_5  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-xrstep11_6  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=6.56
-* tap 12 to 13, 68.6 ohm
-xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=5.99
-xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=5.99
-xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=5.99
-xrstep12_3  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=5.99
-xrstep12_4  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=5.99
-xrstep12_5  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=5.99
-* tap 13 to 14, 74.3 ohm
-xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=6.59
-xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=6.59
-xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=6.59
-xrstep13_3  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=6.59
-xrstep13_4  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=6.59
-xrstep13_5  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=6.59
-* tap 14 to 15, 83.9 ohm
-xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep14_2  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep14_3  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-xrstep14_4  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.12
-* tap 15 to foot, 2301.3 ohm
-xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_5p73 l=5.49
-xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_5p73 l=5.49
-xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_5p73 l=5.49
-xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_5p73 l=5.49
-xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_5p73 l=5.49
-xrbottom_5  bottom_5  foot      VSS  sky130_fd_pr__res_high_po_5p73 l=5.49
+* VDD to tap 0, 902.6 ohm
+xrtop_0     VDD       top_1     VSS  sky130_fd_pr__res_high_po_5p73 l=6.68
+xrtop_1     top_1     tap0      VSS  sky130_fd_pr__res_high_po_5p73 l=6.68
+* tap 0 to 1, 33.7 ohm
+xrstep0_0   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_1   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_2   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_3   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_4   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_5   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_6   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_7   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_8   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_9   tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_10  tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+xrstep0_11  tap0      tap1      VSS  sky130_fd_pr__res_high_po_5p73 l=5.86
+* tap 1 to 2, 35.2 ohm
+xrstep1_0   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_1   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_2   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_3   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_4   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_5   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_6   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_7   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_8   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_9   tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_10  tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep1_11  tap1      tap2      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+* tap 2 to 3, 36.9 ohm
+xrstep2_0   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_1   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_2   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_3   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_4   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_5   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_6   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_7   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_8   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_9   tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+xrstep2_10  tap2      tap3      VSS  sky130_fd_pr__res_high_po_5p73 l=5.88
+* tap 3 to 4, 38.4 ohm
+xrstep3_0   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_1   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_2   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_3   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_4   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_5   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_6   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_7   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_8   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_9   tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep3_10  tap3      tap4      VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+* tap 4 to 5, 40.6 ohm
+xrstep4_0   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_1   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_2   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_3   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_4   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_5   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_6   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_7   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_8   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+xrstep4_9   tap4      tap5      VSS  sky130_fd_pr__res_high_po_5p73 l=5.89
+* tap 5 to 6, 42.9 ohm
+xrstep5_0   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_1   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_2   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_3   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_4   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_5   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_6   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_7   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_8   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+xrstep5_9   tap5      tap6      VSS  sky130_fd_pr__res_high_po_5p73 l=6.29
+* tap 6 to 7, 44.6 ohm
+xrstep6_0   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_1   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_2   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_3   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_4   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_5   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_6   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_7   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+xrstep6_8   tap6      tap7      VSS  sky130_fd_pr__res_high_po_5p73 l=5.81
+* tap 7 to 8, 47.4 ohm
+xrstep7_0   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_1   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_2   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_3   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_4   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_5   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_6   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_7   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+xrstep7_8   tap7      tap8      VSS  sky130_fd_pr__res_high_po_5p73 l=6.24
+* tap 8 to 9, 52.9 ohm
+xrstep8_0   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_1   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_2   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_3   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_4   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_5   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_6   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+xrstep8_7   tap8      tap9      VSS  sky130_fd_pr__res_high_po_5p73 l=6.19
+* tap 9 to 10, 56.2 ohm
+xrstep9_0   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+xrstep9_1   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+xrstep9_2   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+xrstep9_3   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+xrstep9_4   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+xrstep9_5   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+xrstep9_6   tap9      tap10     VSS  sky130_fd_pr__res_high_po_5p73 l=5.66
+* tap 10 to 11, 60.4 ohm
+xrstep10_0  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep10_1  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep10_2  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep10_3  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep10_4  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep10_5  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+xrstep10_6  tap10     tap11     VSS  sky130_fd_pr__res_high_po_5p73 l=6.17
+* tap 11 to 12, 64.4 ohm
+xrstep11_0  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.53
+xrstep11_1  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.53
+xrstep11_2  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.53
+xrstep11_3  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.53
+xrstep11_4  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.53
+xrstep11_5  tap11     tap12     VSS  sky130_fd_pr__res_high_po_5p73 l=5.53
+* tap 12 to 13, 69.6 ohm
+xrstep12_0  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.08
+xrstep12_1  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.08
+xrstep12_2  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.08
+xrstep12_3  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.08
+xrstep12_4  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.08
+xrstep12_5  tap12     tap13     VSS  sky130_fd_pr__res_high_po_5p73 l=6.08
+* tap 13 to 14, 75.9 ohm
+xrstep13_0  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.42
+xrstep13_1  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.42
+xrstep13_2  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.42
+xrstep13_3  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.42
+xrstep13_4  tap13     tap14     VSS  sky130_fd_pr__res_high_po_5p73 l=5.42
+* tap 14 to 15, 83.5 ohm
+xrstep14_0  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.09
+xrstep14_1  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.09
+xrstep14_2  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.09
+xrstep14_3  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.09
+xrstep14_4  tap14     tap15     VSS  sky130_fd_pr__res_high_po_5p73 l=6.09
+* tap 15 to foot, 2295.8 ohm
+xrbottom_0  tap15     bottom_1  VSS  sky130_fd_pr__res_high_po_5p73 l=5.47
+xrbottom_1  bottom_1  bottom_2  VSS  sky130_fd_pr__res_high_po_5p73 l=5.47
+xrbottom_2  bottom_2  bottom_3  VSS  sky130_fd_pr__res_high_po_5p73 l=5.47
+xrbottom_3  bottom_3  bottom_4  VSS  sky130_fd_pr__res_high_po_5p73 l=5.47
+xrbottom_4  bottom_4  bottom_5  VSS  sky130_fd_pr__res_high_po_5p73 l=5.47
+xrbottom_5  bottom_5  foot      VSS  sky130_fd_pr__res_high_po_5p73 l=5.47
 * end string
 
 * ----------------------------------------------------------------------------

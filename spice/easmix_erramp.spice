@@ -7,18 +7,18 @@
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-* 200 uA, ten times the PBIAS diode, off when PBIAS is at VDD
-XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=400  l=2    nf=80
-+      ad=58       as=59.45    pd=423.2     ps=433.78
+* 250 uA, 12.5 times the PBIAS diode, off when PBIAS is at VDD
+XTAIL  TAIL  PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=500  l=2    nf=100
++      ad=72.5     as=73.95    pd=529       ps=539.58
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 100 uA a side, because the pair's channel noise sets the loop's floor at
+* 125 uA a side, because the pair's channel noise sets the loop's floor at
 * code 0. Vsg places TAIL between two limits, the tail's Vsd at code 0 (ss,
 * -40 C) and the output-side device's Vsd at code 15 (ff, 1.62 V, 85 C),
 * where that device's gds sets the loop gain. W/L 560 at l 3.75 leaves the
-* tail 0.22 V, the output device 0.21 V and the loop 47 dB at 10 kHz.
+* tail 0.23 V, the output device 0.23 V and the loop 46 dB at 10 kHz.
 * The wells go to VDD, not to TAIL, because the body effect then shrinks
 * the tail node's travel over the codes by a fifth, which the tail's
 * headroom at code 0 needs.
@@ -30,7 +30,7 @@ XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2100 l=3.75 nf=420
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* 2 kohm of degeneration (0.19 V at tt) for low mirror noise. More drop
+* 1.7 kohm of degeneration (0.2 V at tt) for low mirror noise. More drop
 * puts XPS in triode at code 15 (ss, 1.62 V, 85 C), and the unbalanced pair
 * then passes the tail's and PBIAS's noise to TG. l 1, because the diode's
 * gate load over its degenerated gm sets the mirror pole, which at l 2 cost
@@ -39,17 +39,17 @@ XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=150  l=1    nf=30
 +      ad=21.75    as=23.2     pd=158.7     ps=169.28
 XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=150  l=1    nf=30
 +      ad=21.75    as=23.2     pd=158.7     ps=169.28
-XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
-XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=3
+XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=2.5
+XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=2.5
 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
 * 216 pF for the dominant pole, 120 units of 30 x 30 um in eight columns of
 * 15 plates. Each column sits behind its own 220 ohm, 27 ohm in all, for a
-* zero near 27 MHz. The 64-finger tail doubled the loop's crossing to 17 MHz
-* at code 15 and -40 C, next to the mirror, follower and sense poles at 25
-* to 40 MHz. 20 or 30 ohm cost about a degree there, 40 ohm ten.
+* zero near 27 MHz. The wider tail and pair current took the loop's crossing
+* to about 20 MHz at code 15 and -40 C, next to the mirror, follower and
+* sense poles at 25 to 40 MHz. 40 ohm cost about ten degrees there.
 XRZ0   TG    CZ0   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ1   TG    CZ1   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ2   TG    CZ2   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
