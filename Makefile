@@ -147,7 +147,7 @@ two-tone: $(VENV)/stamp build
 	{ echo "# two tones and one tone at rising levels on transistors at tt, code 8, 1.8 V, 27 C"; \
 	  echo "# $(TWO_TONE)"; \
 	  grep -h "^\* easmix_core" $$run/cells.spice | sed "s/^\*/# core:/" \
-	    && $(PYTHON) -m easmix.two_tone --dir $$run; } > runs/two_tone_tt.txt || status=1; \
+	    && $(PYTHON) -m easmix.post two_tone --dir $$run; } > runs/two_tone_tt.txt || status=1; \
 	cat runs/two_tone_tt.txt build/two_tone.log; exit $$status
 
 # ----------------------------------------------------------------------------

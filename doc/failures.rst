@@ -388,8 +388,8 @@ pending with these figures.
 21. Upper trim span, fourth attempt
 ===================================
 
-This is the fourth attempt on row trim_span_up, after entries 2, 6, 10 and
-12. The model's factors from code 8 to code 15 at 1.8 V and 27 C showed that
+This is the fourth attempt on row trim_span_up, after entries 2, 6, 10
+and 12. The model's factors from code 8 to code 15 at 1.8 V and 27 C showed that
 the shortfall at ss came from the switches (factor ksw), which kept 137 mV
 of Vds at the LO peak at code 15. Three changes were made, all on the
 extracted core:

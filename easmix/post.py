@@ -7,7 +7,7 @@ import math
 import os
 import sys
 
-from easmix import measure, noise
+from easmix import measure, noise, two_tone
 
 # ----------------------------------------------------------------------------
 # Bench constants
@@ -98,7 +98,7 @@ def read_scalar(path):
 
 
 FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
-           "wake": wake_figures, "wake_lo": wake_lo_figures}
+           "two_tone": two_tone.bench_figures, "wake": wake_figures, "wake_lo": wake_lo_figures}
 
 
 def main(argv=None):

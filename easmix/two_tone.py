@@ -2,11 +2,9 @@
 # two_tone.py  Intercept and compression from tone runs
 # ----------------------------------------------------------------------------
 
-import argparse
 import glob
 import math
 import os
-import sys
 
 from easmix import measure
 
@@ -116,25 +114,3 @@ def bench_figures(folder):
         "p1db_dbm": compression(sweep),
         "compression_levels": len(sweep),
     }
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m easmix.two_tone")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-
-    try:
-        figures = bench_figures(args.dir)
-    except measure.MeasureError as error:
-        print(f"two_tone: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"two_tone: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -8,7 +8,7 @@ import os
 import numpy as np
 import pytest
 
-from easmix import blocks, measure, model_bench, trim, two_tone
+from easmix import blocks, measure, model_bench, post, trim, two_tone
 from easmix.measure import MeasureError
 
 TIME = np.linspace(0, 160e-9, 16001)
@@ -105,7 +105,7 @@ def figures_printed(text):
 
 def test_bench_figures(tmp_path, capsys):
     write_bench(tmp_path)
-    assert two_tone.main(["--dir", str(tmp_path)]) == 0
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 0
     figures = figures_printed(capsys.readouterr().out)
     assert figures["iip3_dbm"] == pytest.approx(-8.5, abs=0.05)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
@@ -116,12 +116,12 @@ def test_bench_figures(tmp_path, capsys):
 def test_bench_slope_and_intercept_take_the_worse_side(tmp_path, capsys):
     write_bench(tmp_path)
     write_pair(tmp_path / "two_tone_-30.dat", -30.0, -8.5, 0.0, 4.0)
-    assert two_tone.main(["--dir", str(tmp_path)]) == 0
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 0
     figures = figures_printed(capsys.readouterr().out)
     assert figures["iip3_dbm"] == pytest.approx(-10.5, abs=0.05)
     assert figures["im3_slope"] == pytest.approx(3.4, abs=0.01)
     write_pair(tmp_path / "two_tone_-30.dat", -30.0, -8.5, 4.0, 0.0)
-    assert two_tone.main(["--dir", str(tmp_path)]) == 0
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 0
     figures = figures_printed(capsys.readouterr().out)
     assert figures["iip3_dbm"] == pytest.approx(-10.5, abs=0.05)
     assert figures["im3_slope"] == pytest.approx(3.4, abs=0.01)
@@ -129,18 +129,18 @@ def test_bench_slope_and_intercept_take_the_worse_side(tmp_path, capsys):
 
 def test_bench_short_of_compression_or_missing_runs_fails(tmp_path, capsys):
     write_bench(tmp_path, levels=(-40, -30, -27))
-    assert two_tone.main(["--dir", str(tmp_path)]) == 1
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 1
     assert "short of 1 dB" in capsys.readouterr().err
     write_bench(tmp_path)
     os.remove(tmp_path / "two_tone_-40.dat")
-    assert two_tone.main(["--dir", str(tmp_path)]) == 1
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 1
     write_bench(tmp_path)
     with open(tmp_path / "compression_-21.dat", "a") as handle:
         handle.write("1.6e-07 0.1 garbled\n")
-    assert two_tone.main(["--dir", str(tmp_path)]) == 1
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 1
     write_bench(tmp_path)
     write_pair(tmp_path / "compression_-18.dat", -18.0, -8.5)
-    assert two_tone.main(["--dir", str(tmp_path)]) == 1
+    assert post.main(["two_tone", "--dir", str(tmp_path)]) == 1
 
 
 # ----------------------------------------------------------------------------
