@@ -31,14 +31,15 @@ XPR    TG    VRP   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2100 l=3.75 nf=420
 * Mirror load
 * ----------------------------------------------------------------------------
 * 1.7 kohm of degeneration (0.2 V at tt) for low mirror noise. More drop
-* puts XPS in triode at code 15 (ss, 1.62 V, 85 C), and the unbalanced pair
-* then passes the tail's and PBIAS's noise to TG. l 1, because the diode's
+* puts XPS in triode at code 15 (ff, 1.62 V, 85 C, resistors high), and the
+* unbalanced pair then passes the tail's and PBIAS's noise to TG. W 450
+* lowers the diode's Vgs for the same reason, and l 1, because the diode's
 * gate load over its degenerated gm sets the mirror pole, which at l 2 cost
 * about 3 degrees of margin.
-XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=150  l=1    nf=30
-+      ad=21.75    as=23.2     pd=158.7     ps=169.28
-XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=150  l=1    nf=30
-+      ad=21.75    as=23.2     pd=158.7     ps=169.28
+XMD    MD    MD    SD    VSS  sky130_fd_pr__nfet_01v8_lvt w=450  l=1    nf=90
++      ad=65.25    as=66.7     pd=476.1     ps=486.68
+XMO    TG    MD    SO    VSS  sky130_fd_pr__nfet_01v8_lvt w=450  l=1    nf=90
++      ad=65.25    as=66.7     pd=476.1     ps=486.68
 XRD    SD    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=2.5
 XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=2.5
 
