@@ -168,14 +168,15 @@ extracted core.
 .. figure:: loop_gain.png
    :width: 80%
 
-   Loop gain and phase of the common-mode loop at its worst corner of the
-   sign-off run (tt, code 15, -40 C), from the loop bench's Tian probe.
+   Loop gain and phase of the common-mode loop at its worst case of the
+   sign-off run (ff_hot, 1.98 V, code 15, -40 C), from the loop bench's
+   Tian probe (``make plots``).
 
 .. figure:: wake.png
    :width: 80%
 
-   Wake-up from EN rising at ss_cold, code 15 (the slowest), and at tt,
-   code 0, from the wake bench.
+   Wake-up from EN rising at ss_cold, 1.8 V, code 15 (the slowest), and at
+   tt, 1.8 V, code 0, from the wake bench (``make plots``).
 
 5. Power-down and wake-up
 =========================

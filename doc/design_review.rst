@@ -166,3 +166,71 @@ Number  Failing case                              Severity  Fix                 
         settle at a false point (151 V at                   code's gate and run twice; a run whose pins carry   current fails).
         ff_hot, code 14)                                    more than 0.1% of the load current fails
 ======  ========================================  ========  ==================================================  ==========================================================
+
+7. Review of the landed design
+==============================
+
+The landed design was run again from a clean clone, the crossings record and
+the model's stored parameters were read, every analog netlist was read
+device by device, and a two-tone transient was run on transistors at tt,
+code 8. Six findings followed. The locked rows cm_noise, loop_pm, buffer_pm,
+wake and gain_mid now also run at 1.62, 1.8 and 1.98 V at every corner. The
+table below gives each finding with the test or run that covers it.
+
+======  ========================================  ========  ==================================================  ==========================================================
+Number  Failing case                              Severity  Fix                                                 Test or run
+======  ========================================  ========  ==================================================  ==========================================================
+18      The amplifier's output-side device has    serious   Tail widened at L 0.5 to lower TG, the amplifier    Rows cm_noise and loop_pm at 1.62, 1.8 and 1.98 V at
+        94 mV of Vsd at ff, 1.62 V, 85 C, code              at 250 uA, RS at 2.5 kohm against the lower held    every corner; the loop bench's out_vsd_v, bounded at
+        15, and the loop gain falls to 22.5 dB              noise of the wider tail, and a nulling resistor     0.2 V by the design's own row erramp_headroom. Failure
+                                                            in series with C_TG                                 notes 18 to 20 and 22.
+19      The upper span's shortfall at ss is       serious   Tail Vds given to the switches by 80 mV lower gate  Fourth recorded attempt (failure notes 21 and 22),
+        switching loss at code 15 (137 mV of                biases, RF pair at 300/0.2 in moderate inversion,   make trim-sweep, row trim_span_up.
+        switch Vds at the LO peak)                          string retapered to 0.290 dB steps
+20      The largest trim step keeps 0.001 dB      serious   String aimed at 0.290 dB at the steepest corner;    Row trim_step; make trim-mismatch at tt and ff_hot over
+        under 0.3 dB at ff_hot                              20 mismatch samples at tt and at ff_hot             20 samples, recorded in runs/.
+21      C_TG is most of the macro's device area   serious   Not in this change. The nulling resistor now sets   Rows loop_pm and wake. The compensation is reworked with
+                                                            the margin with the same 120 units                  the quadrature macro.
+22      The model's IIP3 is the pin amplitude's   moderate  IIP3 stated as power available from the 100 ohm     Row iip3 (stretch); make two-tone, recorded in
+        power, 5.4 dB above the available power,            source, with a dynamic factor from a two-tone run   runs/two_tone_tt.txt; tests/test_two_tone.py. Failure
+        and 0.8 dB high against a two-tone run              of the core among the model's block runs            note 17.
+23      The core's own row keeps 0.09 dB at       moderate  RF pair at lower inversion for more gm per          Row core_gain. The plan's 8.3 dB is not met (see
+        ff_hot                                              milliampere                                         section 8).
+======  ========================================  ========  ==================================================  ==========================================================
+
+8. Results against the third review
+===================================
+
+The figures below come from the runs on the extracted core named with them,
+at the commit that the README names for its results.
+
+* Finding 18. The tail is 400/0.5 in 40 fingers, the amplifier runs at
+  250 uA, its mirror at 450/1, and RS is 2.5 kohm. The output-side device
+  keeps 0.226 V at ff_hot, code 15, 85 C, 1.62 V, where the loop gain at
+  10 kHz is 46 dB. A wider tail lowers TG further, but its lower flicker
+  noise lowers the held noise that the ratio is taken against (failure note
+  22), so the width is set where both rows hold. The noise ratio is
+  20.26 dB at worst (ff_hot, code 0, 85 C, 1.62 V) and the margin 59.7
+  degrees at worst (ff_hot, code 15, -40 C, 1.98 V). The crossings record
+  (make crossings) meets every short-bench row.
+* Finding 19. The switches keep at least 270 mV of Vds at the LO peak at
+  code 15 at every corner, and the gm/Id factor from code 8 to 15 is the
+  same within 0.1% at tt, ss and ff. The switching factor no longer limits
+  the span. The upper span is 2.002, 2.028 and 1.974 dB at tt, ss_cold and
+  ff_hot (make trim-sweep), and the row stays pending at ff_hot after its
+  fourth attempt. The IF load factor still falls 0.5% more from code 8 to
+  15 at ff than at ss.
+* Finding 20. The model's largest step is 0.290, 0.291 and 0.289 dB at tt,
+  ss_cold and ff_hot, under the plan's 0.292 dB, which the design's own row
+  trim_step_budget now holds. Over 20 fixed-seed samples on the core
+  schematic (make trim-mismatch) the largest step is 0.301 dB at tt and
+  0.290 dB at ff_hot. Three samples at tt reach 0.3 dB at the top step,
+  where the schematic core steps 0.297 dB without mismatch and the
+  extracted core 0.291 dB, and they are on the pending list.
+* Finding 21. Not addressed here. The compensation keeps its 120 units.
+* Finding 22. The model gives -9.3 dBm at tt as power available from the
+  100 ohm source, against -9.4 dBm from the recorded two-tone run (IM3 slope
+  2.95, P1dB -18.5 dBm).
+* Finding 23. core_gain is 8.08 dB at ff_hot. The RF pair at 300/0.2 adds
+  about 0.7 dB there, but RS at 2.5 kohm loads the core alone by about as
+  much, so the plan's 8.3 dB is not met and is on the pending list.

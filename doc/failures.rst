@@ -467,3 +467,103 @@ cannot give every corner 2 dB with every step under 0.292 dB. A core with
 less output conductance at the top codes (longer switches, or a higher
 RS) is the change left to try. The gain at code 8 at tt rose from 10.60 to
 11.63 dB, above the plan's 11.3 dB.
+
+22. Noise ratio against the amplifier's headroom in the tail width
+==================================================================
+
+With the 64-finger tail the output device kept 0.207 V, but the noise ratio
+at code 0 fell to 18.65 dB (entry 20). The tail width was therefore swept on
+the core schematic with the former RF pair and string, reading the output
+device's Vsd at ff_hot, code 15, 85 C, 1.62 V (loop bench) and the worst
+noise ratio at code 0, 85 C, 1.62 V over the three corners (noise bench).
+
+=============== ============ ============
+Tail            Vsd, V       Ratio, dB
+=============== ============ ============
+160/0.5         0.076        20.51
+320/0.5         0.146        19.80
+480/0.5         0.183        19.18
+640/0.5         0.207        18.65
+=============== ============ ============
+
+An lvt tail at 160/0.5 gave 0.175 V, but its held noise fell to 49 nV/rtHz
+and the ratio to 12.0 dB, so it was not kept. The held noise is the tail's
+flicker, and every change that lowers TG at a given L also lowers it. The
+loop's own floor was cut instead, in three steps on the core schematic with
+the new RF pair and string (entry 21), at the same cases:
+
+* tail at 320/0.5: 0.191 V and 19.86 dB
+* amplifier tail at 250 uA (125 uA a side, W/L kept), with the mirror
+  degeneration cut to 1.7 kohm for the same drop: 0.205 V and 20.06 dB
+* RS at 2.5 kohm in place of 4 kohm, since the sense resistors were the
+  loop's largest share: 20.47 dB, with the gain at code 8 down by 0.25 dB
+
+The tail then went to 400/0.5 in 40 fingers, for 0.227 V and 20.15 dB. The
+amplifier at 300 uA added only 0.1 dB and left 53 degrees of margin at
+ss_cold, code 15, -40 C, 1.98 V, and a larger nulling resistor (36 ohm)
+left 45 degrees there. Neither was kept. The TGP replica became 25 um at
+100 uA, the tail's density at code 8. The string was retapered twice to
+the new core at 0.290 dB above code 8 (make trim-sweep).
+
+The crossings of the ranges (make crossings) then found the noise ratio at
+18.74 dB at ff, 1.62 V, 85 C, resistors high, code 15. The bias path gave
+18.2 nV/rtHz there, nearly all of it the flicker of the IREF diode and the
+PBIAS sink, which reaches TG through the amplifier's tail once the
+sense-side input device leaves saturation. The high resistor corner lifts
+the mirror diode's source, so that device's Vsd falls at code 15. Three
+changes were run on the core schematic at that case and at code 0, 85 C,
+1.62 V.
+
+* Degeneration cut to 1.33 kohm: 22.45 dB at the crossing, but 20.03 dB at
+  code 0, since the mirror's thermal noise rose.
+* IREF diode and PBIAS sink at four times the gate area: 20.65 dB at the
+  crossing, but 19.99 dB at code 0, because the bias noise also reaches the
+  held circuit, whose noise fell with it.
+* Mirror at 450/1 in place of 150/1, which lowers the diode's Vgs and its
+  flicker: 23.05 dB at the crossing and 20.27 dB at code 0, for 1 degree of
+  margin at ss_cold, code 15, -40 C, 1.98 V.
+
+The wider mirror was kept. On the extracted core the loop, noise, buffer,
+wake and power-down benches at every corner, codes 0 and 15, -40, 27 and
+85 C and 1.62, 1.8 and 1.98 V then give at worst 20.26 dB of noise ratio
+(ff_hot, code 0, 85 C, 1.62 V), 0.226 V on the output device (ff_hot,
+code 15, 85 C, 1.62 V), 59.7 degrees of margin (ff_hot, code 15, -40 C,
+1.98 V) and 0.74 us of wake time. The common mode now dips up to 39 mV
+below its final value at ss_cold, code 15, as the faster loop takes over
+from the preset (plan budget 50 mV), where the former loop dipped under
+5 mV. The loop and bias draw about 1.22 mA, 20 uA over the plan's 1.2 mA.
+
+The core alone at 1.6 mA (row core_gain) reads 8.08 dB at ff_hot, short of
+the plan's 8.3 dB, because RS at 2.5 kohm loads its outputs. The 64-finger
+core with RS at 4 kohm gave 8.72 dB, but that RS misses the noise row.
+
+The string was retapered twice to this core (make trim-sweep, then
+scripts/dac_taps.py), each time with the steepest corner at 0.290 dB a step
+above code 8. The factors from code 8 to code 15 of the model bench at
+1.8 V and 27 C are given below for this core, beside those of entry 21.
+
+======== ========= ========= ========= ========= ========= =========
+Corner   Vd        Vd        gm/Id     gm/Id     ksw       ksw
+         entry 21  now       entry 21  now       entry 21  now
+======== ========= ========= ========= ========= ========= =========
+tt       1.374     1.379     0.946     0.945     0.968     0.966
+ss_cold  1.374     1.379     0.946     0.946     0.971     0.968
+ff_hot   1.374     1.379     0.945     0.945     0.964     0.963
+======== ========= ========= ========= ========= ========= =========
+
+The last sweep (runs/) gives the results below. This is the best figure of
+the fourth attempt on row trim_span_up.
+
+======== ============== ============ ============ ==============
+Corner   Steps above 8  Span up, dB  Span down    Largest step
+======== ============== ============ ============ ==============
+tt       0.283 to 0.291 2.002        2.150        0.291
+ss_cold  0.288 to 0.291 2.028        2.202        0.291
+ff_hot   0.276 to 0.290 1.974        2.090        0.290
+======== ============== ============ ============ ==============
+
+The lower RS narrowed the spread of the IF load factor between the
+corners, and ss and ff now differ by 2.7% in span, against 4.6% in entry
+21. With steps of at most 0.292 dB at the steepest corner, ff_hot reaches
+1.98 dB. 2 dB there needs about 0.294 dB a step at ss_cold, which the row
+trim_step allows but the mismatch margin of the plan does not.

@@ -113,27 +113,22 @@ and RF sources and IF loads of ``benches/drive.spice``, the tail set to
 1.6 mA by a diode copy of the tail, and CMS loaded by easmix_shift. The gain
 is taken by ``easmix.post`` as for the gain bench.
 
-The bench's diode copy is still the former tail (160/0.5 in 32 fingers), a
-quarter of the tail now drawn, so the tail carries 6.4 mA in that run and
-core_gain fails (-40.5 dB at ss_cold). The gains below were taken from the
-same run folders with the copy set to the tail's size (640/0.5 in 64
-fingers) and everything else unchanged, and the schematic of the core in
-the same bench is given for comparison.
+The table below gives the results of that run.
 
 ==========================  ========  ========  ========
 Check                       tt        ss_cold   ff_hot
 ==========================  ========  ========  ========
 DRC (Magic and KLayout)     no error
 LVS (netgen)                match
-Gain, extracted, >= 8 dB    11.08 dB  13.24 dB  8.72 dB
-Gain, schematic             11.49 dB  13.67 dB  9.12 dB
+Gain, extracted, >= 8 dB    10.47 dB  12.66 dB  8.08 dB
 ==========================  ========  ========  ========
 
 The bench holds the tail at 1.6 mA in every corner, so at ff_hot the low RL
-leaves Vd at 0.45 V instead of the 0.6 V that the loop would set. The RF
-pair in moderate inversion gives 0.7 dB more there than the former pair
-at 200/0.3 (8.05 dB on the same bench). The extraction costs 0.4 dB at
-ff_hot, most of it the capacitance at XP and XN.
+leaves Vd at about 0.45 V instead of the 0.6 V that the loop would set. The
+RF pair in moderate inversion adds about 0.7 dB there against the former
+pair at 200/0.3, and RS at 2.5 kohm, which the loop's noise needs, takes
+about as much back by loading the outputs. The row keeps 0.08 dB at ff_hot,
+short of the plan's 8.3 dB.
 
 The planted fault ``tests/faults/crossed_quad_drain.patch`` straps the drains
 of one XSWA unit to IFN. LVS then finds an extra switch between LOGP, XP and

@@ -41,7 +41,7 @@ simulates as transistors.
 | easmix_input | MIM coupling capacitors and bias resistors for RF and LO |
 | easmix_bias | IREF mirror with series switch, NBIAS, PBIAS, VB_RF, VB_LO, TGP preset driver, WAKE pulse |
 | easmix_shift | Matched NMOS source followers for the sensed and reference levels |
-| easmix_erramp | PMOS-input five-transistor amplifier, compensation, TG clamp and preset switch |
+| easmix_erramp | PMOS-input five-transistor amplifier, compensation with its nulling resistor, TG clamp and preset switch |
 | easmix_dac | Tapered res_high_po string, foot switch, low-threshold tap switches |
 | easmix_trim | One-hot decoder and enable buffers (SystemVerilog) |
 
@@ -156,7 +156,7 @@ CI:
 | Target | Run |
 |---|---|
 | `make trim-sweep` | all 16 codes at 1.8 V and 27 C in each process corner |
-| `make trim-mismatch` | all 16 codes at tt over five fixed-seed mismatch samples |
+| `make trim-mismatch CORNER=tt` | all 16 codes over 20 fixed-seed mismatch samples at CORNER (tt or ff_hot), 1.8 V and 27 C |
 | `make crossings` | the short benches at the crossings of the ranges (`extra/easmix_extra.toml`) |
 | `make wake-lo` | the wake bench with the LO running at tt, codes 0 and 15 |
 | `make trim-compare` | the trim search on the model and on transistors at ss_cold and ff_hot |
