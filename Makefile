@@ -178,6 +178,7 @@ plots: $(VENV)/stamp build
 datasheet-table: $(VENV)/stamp
 	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" \
 	    --config signoff/easmix.limits.toml build/signoff/easmix/spec/values.csv \
+	    --config signoff/easmix.toml build/signoff/easmix/spec/values.csv \
 	    --config signoff/easmix_core.limits.toml build/signoff/easmix_core/spec/values.csv \
 	    --pending signoff/pending doc/characteristics.rst
 

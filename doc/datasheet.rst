@@ -53,8 +53,8 @@ easmix_bias    IREF mirror with series switch, gate biases, TGP preset
                driver, WAKE pulse
 easmix_shift   Matched NMOS source followers for the sensed and reference
                levels
-easmix_erramp  PMOS-input five-transistor amplifier, compensation, TG clamp
-               and preset switch
+easmix_erramp  PMOS-input five-transistor amplifier, compensation with its
+               nulling resistor, TG clamp and preset switch
 easmix_dac     Tapered res_high_po string, foot switch, low-threshold tap
                switches
 easmix_trim    One-hot decoder and enable buffers
@@ -92,7 +92,8 @@ Supply                 1.62 to 1.98 V
 Temperature            -40 to 85 C
 Process corners        tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
                        resistors and capacitors high), ff_hot (ff, 1.98 V,
-                       85 C, low)
+                       85 C, low); the loop, noise, wake, TGP driver and
+                       gain rows also run at 1.62, 1.8 and 1.98 V in each
 LO                     2.4 GHz sine, 0.5 V peak a side from 50 ohm a side
 RF                     2.43 GHz, 100 ohm differential source, 10.8 mV peak
                        differential at the pins in gain runs
@@ -107,12 +108,14 @@ EN, TRIM               through sky130_fd_sc_hd__buf_2 cells, 100 ps edges
 The table below lists every row of the specification with its limit, its
 worst value over every corner, temperature, code and sample that the row
 names, and where that worst value occurs. Every figure comes from the CI
-sign-off run of commit 417483a on a clean clone (``signoff run`` of
+sign-off run of commit d5f9456 on a clean clone (``signoff run`` of
 ``signoff/easmix.toml`` and ``signoff/easmix_core.toml``), which
 ``doc/characteristics.rst`` names and ``make datasheet-table`` writes from that
 run's values. The mixer's sign-off reads SIGNOFF OPEN, because the upper trim
-span at ss_cold is short and stays on the pending list. The core's own
-configuration reads SIGNOFF PASS.
+span at ff_hot is 0.03 dB short and stays on the pending list. The core's own
+configuration reads SIGNOFF PASS. The last two mixer rows of the table are
+the design's own, beside the specification's: the headroom of the error
+amplifier's output device and the string's step budget.
 
 Rows marked at 1.8 V and 27 C run each process corner there. The source
 column says where a figure comes from. "Extracted core" means a transistor
@@ -142,9 +145,9 @@ third-order products at each figure.
 =========================  ==========  ======
 Figure                     Value       Unit
 =========================  ==========  ======
-IIP3                       -8.7        dBm
-Third-order slope          2.94        dB/dB
-Input 1 dB compression     -17.7       dBm
+IIP3                       -9.4        dBm
+Third-order slope          2.95        dB/dB
+Input 1 dB compression     -18.5       dBm
 =========================  ==========  ======
 
 The plots below show the main curves. Each one is made by a committed
@@ -196,7 +199,7 @@ same time, so that the followers are biased before WAKE ends. The wake time
 is counted from EN to the IF common mode staying within 10 mV of its final
 value. The wake bench holds the LO at balance to keep its time step long. A
 recorded run with the LO running at tt (``make wake-lo``, ``runs/``) settles
-in 0.79 us at code 0 and 0.84 us at code 15 once the LO ripple is averaged
+in 0.65 us at code 0 and 0.66 us at code 15 once the LO ripple is averaged
 over five LO periods.
 
 6. Trim procedure
@@ -222,13 +225,12 @@ that record.
 =========  ==========  =========  ===============  ==============
 Corner     Model code  Model dB   Transistor code  Transistor dB
 =========  ==========  =========  ===============  ==============
-ss_cold    9           11.101     8                10.866
-ff_hot     11          10.981     11               10.963
+ss_cold    7           10.994     7                11.014
+ff_hot     9           10.938     9                10.927
 =========  ==========  =========  ===============  ==============
 
-At ss_cold the transistors put codes 8 and 9 at 10.866 and 11.143 dB, 0.134
-and 0.143 dB from 11 dB, and the model puts them at 10.836 and 11.101 dB, so
-the two searches land one code apart. Both codes lie inside 10 to 12 dB.
+The model and the transistors land on the same code at both corners, and
+their gains there differ by at most 0.02 dB.
 
 7. Model
 ========
@@ -301,38 +303,37 @@ core.
 =============================  =========  =========  =========
 Figure                         tt         ss_cold    ff_hot
 =============================  =========  =========  =========
-Gain at code 8, model (dB)     10.526     10.836     10.134
-Gain at code 8, transistors    10.534     10.864     10.116
-Largest step, model (dB)       0.297      0.281      0.299
-Largest step, transistors      0.297      0.278      0.297
-Span down, model (dB)          2.100      2.128      2.104
-Span down, transistors         2.093      2.129      2.088
-Span up, model (dB)            2.020      1.848      2.018
-Span up, transistors           2.012      1.861      2.002
-Trim code on the model         10         9          11
-IIP3, model (dBm)              -8.4       -8.7       -8.2
-IIP3, transistors (dBm)        -8.7
+Gain at code 8, model (dB)     11.019     11.281     10.674
+Gain at code 8, transistors    11.011     11.289     10.650
+Largest step, model (dB)       0.290      0.291      0.289
+Largest step, transistors      0.291      0.291      0.290
+Span down, model (dB)          2.146      2.198      2.087
+Span down, transistors         2.150      2.202      2.090
+Span up, model (dB)            1.998      2.021      1.973
+Span up, transistors           2.002      2.028      1.974
+Trim code on the model         8          7          9
+IIP3, model (dBm)              -9.3       -9.4       -9.0
+IIP3, transistors (dBm)        -9.4
 =============================  =========  =========  =========
 
-The model follows the transistors within 0.05 dB at every code at tt. Its
-largest step lies within 0.002 dB of the recorded sweeps, which is also the
-margin that the top step keeps under 0.3 dB at tt and ff_hot, so the row
-trim_step is met with almost nothing to spare. No taper can add margin there
-without shortening the upper span, which is already short at ss_cold.
+The model follows the transistors within 0.03 dB in gain at code 8 and
+within 0.007 dB in every span. Its largest step lies within 0.001 dB of the
+recorded sweeps and under the string's budget of 0.292 dB at every corner,
+which leaves 0.008 dB to the row trim_step for the mismatch of the string.
 
 At tt, 1.8 V and 27 C the model's loop and flicker budget agree with the
 loop and noise benches of the sign-off run, as the table below shows. The
-model's pole list alone reads the margin about 9 degrees high, because it
+model's pole list alone reads the margin 4 to 6 degrees high, because it
 has no pole beyond the amplifier's output, follower and plant poles.
 
 =====================================  ==========  ==========
 Figure at tt, 1.8 V, 27 C              Code 0      Code 15
 =====================================  ==========  ==========
-Loop phase margin, model (deg)         74.4        67.7
-Loop phase margin, pole list (deg)     83.2        80.1
-Loop phase margin, loop bench (deg)    74.5        67.9
-Noise reduction, model (dB)            23.3        27.6
-Noise reduction, noise bench (dB)      23.2        27.3
+Loop phase margin, model (deg)         75.0        67.1
+Loop phase margin, pole list (deg)     78.7        73.2
+Loop phase margin, loop bench (deg)    75.1        67.2
+Noise reduction, model (dB)            23.1        27.0
+Noise reduction, noise bench (dB)      23.0        26.7
 =====================================  ==========  ==========
 
 8. Trim logic
@@ -347,7 +348,7 @@ transistors in every bench of the mixer.
 =========
 
 easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
-device generators, 78.0 um by 89.9 um, with the quad in common centroid and
+device generators, 89.9 um by 88.8 um, with the quad in common centroid and
 the RF pair interdigitated with dummies. It passes DRC and netgen LVS in the
 core's own analog configuration (``signoff/easmix_core.toml``), and every
 bench of the mixer simulates its extracted netlist. The document easmix_core

@@ -189,8 +189,8 @@ Number  Failing case                              Severity  Fix                 
         switch Vds at the LO peak)                          string retapered to 0.290 dB steps
 20      The largest trim step keeps 0.001 dB      serious   String aimed at 0.290 dB at the steepest corner;    Row trim_step; make trim-mismatch at tt and ff_hot over
         under 0.3 dB at ff_hot                              20 mismatch samples at tt and at ff_hot             20 samples, recorded in runs/.
-21      C_TG is most of the macro's device area   serious   Not in this change. The nulling resistor now sets   Rows loop_pm and wake. The compensation is reworked with
-                                                            the margin with the same 120 units                  the quadrature macro.
+21      C_TG is most of the macro's device area   serious   Open. A nulling resistor now sets the margin with   Rows loop_pm and wake. The denser capacitor is not built
+                                                            the same 120 units                                  yet.
 22      The model's IIP3 is the pin amplitude's   moderate  IIP3 stated as power available from the 100 ohm     Row iip3 (stretch); make two-tone, recorded in
         power, 5.4 dB above the available power,            source, with a dynamic factor from a two-tone run   runs/two_tone_tt.txt; tests/test_two_tone.py. Failure
         and 0.8 dB high against a two-tone run              of the core among the model's block runs            note 17.
@@ -227,7 +227,8 @@ at the commit that the README names for its results.
   0.290 dB at ff_hot. Three samples at tt reach 0.3 dB at the top step,
   where the schematic core steps 0.297 dB without mismatch and the
   extracted core 0.291 dB, and they are on the pending list.
-* Finding 21. Not addressed here. The compensation keeps its 120 units.
+* Finding 21. Open. The compensation keeps its 120 units (216 pF), now
+  behind a 27 ohm nulling resistor.
 * Finding 22. The model gives -9.3 dBm at tt as power available from the
   100 ohm source, against -9.4 dBm from the recorded two-tone run (IM3 slope
   2.95, P1dB -18.5 dBm).

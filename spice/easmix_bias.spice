@@ -48,8 +48,7 @@ xlorep   VB_LO  VB_LO  slo    VSS  sky130_fd_pr__nfet_01v8      w=2.5   l=0.15  
 * IR drops, 17 kohm for VB_RF and 19.6 kohm for VB_LO. Both lines sit
 * 80 mV under their first values, which moves the quad source down by as
 * much and leaves the switches 200 mV at the LO peak at code 15, ss. The
-* tail gives up that Vds and keeps 200 mV over its Vdsat at ss, 1.62 V,
-* -40 C.
+* tail gives up that Vds and keeps 0.28 V at code 15, ss, 1.62 V, -40 C.
 xrrf     srf    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=30
 xrlo     slo    VSS    VSS  sky130_fd_pr__res_high_po_0p69 l=36.1
 

@@ -11,7 +11,7 @@
 * code 15 (ff, 1.62 V, 85 C), which leaves the amplifier's output device
 * 0.22 V. Wider lowers TG further, but its lower flicker noise sets the
 * held reference of the noise ratio, which at code 0 and 85 C keeps only
-* 0.15 dB at this width. The TGP replica is a slice at the same density.
+* 0.26 dB at this width. The TGP replica is a slice at the same density.
 XTAIL  S    TG    VSS  VSS  sky130_fd_pr__nfet_01v8      w=400 l=0.5   nf=40
 +      ad=58 as=60.9 pd=411.6 ps=432.18
 

@@ -64,69 +64,77 @@ The macro has these pins. Digital pins are 1.8 V CMOS from the same supply.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification
 with its limit, worst value, corner and source, the main curves, the
 power-down and wake-up, the trim procedure, the model and the layout. Every
-figure below comes from the CI sign-off run of commit 417483a on a clean
-clone (`signoff run` of `signoff/easmix.toml` and `signoff/easmix_core.toml`,
-empty HOME). The Gilbert core is simulated from its extracted layout (Magic,
-capacitance only) in every transistor row, and the other blocks from their
-schematics with estimated wire loads. The model rows come from the Python
-model, whose parameters come from block runs made in the same run at the same
-corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Rows
-marked at 1.8 V and 27 C run each process corner there. The table gives the
-worst value over every corner, temperature, code and sample that a row names.
+figure in the table below comes from the CI sign-off run of commit d5f9456
+on a clean clone (`signoff run` of `signoff/easmix.toml` and
+`signoff/easmix_core.toml`, empty HOME). The Gilbert core is simulated from
+its extracted layout (Magic, capacitance only) in every transistor row, and
+the other blocks from their schematics with estimated wire loads. The model
+rows come from the Python model, whose parameters come from block runs made
+in the same run at the same corner. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 85 C, low). The loop, noise, wake, TGP driver and gain rows also run
+at 1.62, 1.8 and 1.98 V in each corner, and rows marked at 1.8 V and 27 C run
+each process corner there. The table gives the worst value over every
+corner, temperature, supply, code and sample that a row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain at code 8, tt | 10 to 12 dB | 10.53 dB | tt | extracted core | met |
-| Gain at code 8, every corner, -40 to 85 C | >= 8 dB | 9.06 dB (9.06 to 11.94) | ss_cold, 85 C | extracted core | met |
-| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.47 dB | tt | extracted core | met |
-| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.86 dB (10.86 to 11.10) | ss_cold | extracted core | met |
+| Gain at code 8, tt | 10 to 12 dB | 11.01 dB | tt | extracted core | met |
+| Gain at code 8, every corner, -40 to 85 C, 1.62 to 1.98 V | >= 8 dB | 8.60 dB (8.60 to 13.38) | ff_hot, 85 C, 1.62 V | extracted core | met |
+| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.96 dB | tt | extracted core | met |
+| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.93 dB (10.93 to 11.01) | ff_hot | extracted core | met |
 | Span from code 8 down to code 0 | >= 2 dB | 2.09 dB | ff_hot | extracted core | met |
-| Span from code 8 up to code 15 | >= 2 dB | 1.86 dB (2.01 at tt) | ss_cold | extracted core | missed, pending |
-| Largest trim step, 1.8 V, 27 C | <= 0.3 dB | 0.299 dB (0.281 to 0.299) | ff_hot | model | met |
-| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 20.96 dB (20.96 to 32.54) | ss_cold, code 0, 85 C | extracted core | met |
-| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 24.84 dB | tt | extracted core | met |
-| Loop phase margin, codes 0 and 15 | >= 50 deg | 63.0 deg | tt, code 15, -40 C | extracted core | met |
-| TGP driver phase margin, WAKE held | >= 50 deg | 94.6 deg | ff_hot | extracted core | met |
-| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.90 us | ss_cold, code 15 | extracted core | met |
-| Supply power at code 8, LO running | <= 8 mW | 4.96 mW | tt | extracted core | met |
-| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0071 uA | ff_hot | extracted core | met |
-| Model against transistors, gain at code 8 | <= 0.5 dB | 0.044 dB (0.008 to 0.044) | ss_cold | model | met |
-| IIP3, tt (stretch) | >= -15 dBm | -2.2 dBm | tt | model | printed |
+| Span from code 8 up to code 15 | >= 2 dB | 1.974 dB (2.003 at tt, 2.029 at ss_cold) | ff_hot | extracted core | missed, pending |
+| Largest trim step, 1.8 V, 27 C | <= 0.3 dB | 0.291 dB (0.289 to 0.291) | ss_cold | model | met |
+| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 20.26 dB (20.26 to 30.17) | ff_hot, code 0, 85 C, 1.62 V | extracted core | met |
+| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 24.67 dB | tt | extracted core | met |
+| Loop phase margin, codes 0 and 15 | >= 50 deg | 59.7 deg | ff_hot, code 15, -40 C, 1.98 V | extracted core | met |
+| TGP driver phase margin, WAKE held | >= 50 deg | 97.3 deg | ff_hot, 1.98 V | extracted core | met |
+| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.74 us | ss_cold, code 15, 1.8 V | extracted core | met |
+| Supply power at code 8, LO running | <= 8 mW | 5.06 mW | tt | extracted core | met |
+| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0078 uA | ff_hot | extracted core | met |
+| Model against transistors, gain at code 8 | <= 0.5 dB | 0.037 dB (0.008 to 0.037) | ff_hot | model | met |
+| IIP3, tt, available from the source (stretch) | >= -15 dBm | -9.3 dBm | tt | model | printed |
 | Logic testbench, failed checks | 0 | 0 of 1280 | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL and gates | met |
 | Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 5.10 and 12.50 ns | | routed gates | met |
 | Routing and antenna violations | 0 | 0 | | routed gates | met |
-| Core alone at 1.6 mA, every corner | >= 8 dB | 8.09 dB (8.09 to 12.23) | ff_hot | extracted core | met |
+| Core alone at 1.6 mA, every corner | >= 8 dB | 8.08 dB (8.08 to 12.66) | ff_hot | extracted core | met |
+| Amplifier output device Vsd, codes 0 and 15 (design's own) | >= 0.2 V | 0.226 V | ff_hot, code 15, 85 C, 1.62 V | extracted core | met |
+| Largest trim step against the string's budget (design's own) | <= 0.292 dB | 0.291 dB | ss_cold | model | met |
 
-The mixer's sign-off reads SIGNOFF OPEN, with only the upper span on the
-pending list, and the core's reads SIGNOFF PASS. All four planted faults were
+The mixer's sign-off reads SIGNOFF OPEN, with the upper span as its only
+failing row, and the core's reads SIGNOFF PASS. All four planted faults were
 caught by their rows. The noise figures are estimates from .noise with the LO
-held at balance, because ngspice has no periodic noise analysis. The largest
-trim step on the model keeps only 0.001 dB under its limit at ff_hot, about
-the model's own error against the transistors, as the datasheet explains.
-The whole CI run, tests and both sign-offs, took 1014 s of wall time on the
-8-core development machine of this project (AMD EPYC, 23 GB).
+held at balance, because ngspice has no periodic noise analysis. The whole CI
+run, tests and both sign-offs, took 718 s of wall time on this project's
+development machine, an 8-core AMD EPYC with 23 GB of memory, on which CI
+also runs.
 
-The recorded sweeps of all 16 codes (`make trim-sweep`, extracted core,
-1.8 V and 27 C, gain then read over three IF cycles) are in `runs/` and drawn
-below. The largest step is 0.297 dB at tt, 0.278 dB at ss_cold and 0.297 dB
-at ff_hot. Over five mismatch samples at tt (`make trim-mismatch`, core
-schematic) the largest step is 0.299 dB. The wake run with the LO running at
-tt (`make wake-lo`) settles in 0.79 us at code 0 and 0.84 us at code 15 once
-the LO ripple is averaged over five LO periods. `make trim-compare` records
-the trim on the model beside the trim on transistors (`runs/trim_compare.txt`).
-`make two-tone` records IIP3 and the 1 dB compression point on transistors at
-tt, code 8 (`runs/two_tone_tt.txt`, extracted core): -8.7 dBm and -17.7 dBm
-as power available from the 100 ohm source, with a third-order slope of 2.94.
+The recorded runs below were made on the same design outside CI and are in
+`runs/`.
+
+| Run | Result |
+|---|---|
+| `make trim-sweep`, extracted core, 1.8 V, 27 C | largest step 0.291, 0.291 and 0.290 dB, span up 2.002, 2.028 and 1.974 dB at tt, ss_cold and ff_hot |
+| `make trim-mismatch CORNER=tt`, 20 samples, core schematic | largest step 0.301 dB (sample 14, code 15), samples 9 and 15 at 0.300 dB as printed |
+| `make trim-mismatch CORNER=ff_hot`, 20 samples, core schematic | largest step 0.290 dB |
+| `make two-tone`, extracted core, tt, code 8 | IIP3 -9.4 dBm, slope 2.95, P1dB -18.5 dBm, as power available from the source |
+| `make wake-lo`, extracted core, tt | 0.65 us at code 0 and 0.66 us at code 15, LO ripple averaged over five LO periods |
+| `make trim-compare`, extracted core | model and transistors land on the same code at ss_cold (7) and ff_hot (9) |
+| `make crossings`, extracted core | every short-bench row met at the four crossings of the ranges |
 
 ![Gain against code](doc/gain_vs_code.png)
 
 Every open item is listed in `signoff/pending`, which CI prints. The upper
-trim span is short at ss_cold after three recorded attempts. The design
-review and its coverage are in `doc/design_review.rst`, the failures met on
-the way in `doc/failures.rst`, the drawn core in `doc/layout.rst` and the
-trim logic in `doc/logic.rst`.
+trim span is short at ff_hot after four recorded attempts. The core schematic
+steps 0.297 dB at the top code where the extracted core steps 0.291 dB, so
+three of the 20 mismatch samples at tt reach 0.3 dB there, and the core alone
+keeps 8.08 dB at ff_hot against the plan's 8.3 dB. Both are listed there
+as items of the design's own, which no sign-off row fails. The
+design review and its coverage are in `doc/design_review.rst`, the failures
+met on the way in `doc/failures.rst`, the drawn core in `doc/layout.rst` and
+the trim logic in `doc/logic.rst`.
 
 ## 4. Set-up and use
 
