@@ -46,11 +46,15 @@ XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=2.5
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* 216 pF for the dominant pole, 120 units of 30 x 30 um in eight columns of
-* 15 plates. Each column sits behind its own 220 ohm, 27 ohm in all, for a
-* zero near 27 MHz. The wider tail and pair current took the loop's crossing
-* to about 20 MHz at code 15 and -40 C, next to the mirror, follower and
-* sense poles at 25 to 40 MHz. 40 ohm cost about ten degrees there.
+* At least 216 pF for the dominant pole, in eight columns, each behind its
+* own 220 ohm (27 ohm in all, zero near 27 MHz). The loop crosses near
+* 20 MHz at code 15 and -40 C, beside the VSP, mirror and sense poles at
+* 20 to 40 MHz, so the capacitance itself cannot shrink: at 108 pF the
+* margin there falls below 25 degrees. A column is an inverted lvt NMOS
+* gate, 12.4 pF at TG's lowest 0.73 V (ss, -40 C) and 13.9 pF at its
+* highest 0.91 V (ff), under a stacked MIM pair of 14.5 pF (m3_1 below
+* m3_2, met4 on CZ). The MIM plates also cover the pair, tail and mirror,
+* so they add no area of their own.
 XRZ0   TG    CZ0   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ1   TG    CZ1   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ2   TG    CZ2   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
@@ -59,126 +63,89 @@ XRZ4   TG    CZ4   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ5   TG    CZ5   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ6   TG    CZ6   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
 XRZ7   TG    CZ7   VSS        sky130_fd_pr__res_high_po_5p73  l=2.6
+
+XCG0   VSS   CZ0   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG1   VSS   CZ1   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG2   VSS   CZ2   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG3   VSS   CZ3   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG4   VSS   CZ4   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG5   VSS   CZ5   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG6   VSS   CZ6   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+XCG7   VSS   CZ7   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=440  l=4    nf=40
++      ad=63.8     as=66.99    pd=451.6     ps=474.18
+
 XC0    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC1    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC2    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC3    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC4    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC5    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC6    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC7    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC8    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC9    CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC10   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC11   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC12   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC13   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC14   CZ0   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC15   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC16   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC17   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC18   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC19   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC20   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC21   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC22   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC23   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC24   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC25   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC26   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC27   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC28   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC29   CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC30   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC31   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC32   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC33   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC34   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC35   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC36   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC37   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC38   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC39   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC40   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC41   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC42   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC43   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC44   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC45   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC46   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC47   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC48   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC49   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC50   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC51   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC52   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC53   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC54   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC55   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC56   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC57   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC58   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC59   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC60   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC61   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC62   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC63   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC64   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC65   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC66   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC67   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC68   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC69   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC70   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC71   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC72   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC73   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC74   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC75   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC76   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC77   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC78   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC79   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC80   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC81   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC82   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC83   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC84   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC85   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC86   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC87   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC88   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC89   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC90   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC91   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC92   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC93   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC94   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC95   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC96   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC97   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC98   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC99   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC100  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC101  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC102  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC103  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC104  CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC105  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC106  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC107  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC108  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC109  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC110  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC111  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC112  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC113  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC114  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC115  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC116  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC117  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC118  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XC119  CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC4    CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC5    CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC6    CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC7    CZ1   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC8    CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC9    CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC10   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC11   CZ2   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC12   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC13   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC14   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC15   CZ3   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC16   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC17   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC18   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC19   CZ4   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC20   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC21   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC22   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC23   CZ5   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC24   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC25   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC26   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC27   CZ6   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC28   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC29   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC30   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XC31   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+XD0    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD1    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD2    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD3    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD4    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD5    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD6    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD7    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD8    CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD9    CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD10   CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD11   CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD12   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD13   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD14   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD15   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD16   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD17   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD18   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD19   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD20   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD21   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD22   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD23   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD24   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD25   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD26   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD27   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD28   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD29   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD30   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD31   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
