@@ -45,7 +45,16 @@ build/spice/easmix_buffer.spice: spice/easmix.spice spice/easmix_bias.spice scri
 	mkdir -p build/spice
 	$(PYTHON) scripts/open_loop.py --buffer spice/easmix.spice spice/easmix_bias.spice $@
 
-build: build/spice/easmix_trim.spice build/spice/easmix_open.spice build/spice/easmix_buffer.spice layout
+build/spice/easmix_iq_open.spice: spice/easmix_iq.spice scripts/open_loop.py $(VENV)/stamp
+	mkdir -p build/spice
+	$(PYTHON) scripts/open_loop.py --iq spice/easmix_iq.spice $@
+
+build/spice/easmix_iq_buffer.spice: spice/easmix_iq.spice spice/easmix_bias_iq.spice scripts/open_loop.py $(VENV)/stamp
+	mkdir -p build/spice
+	$(PYTHON) scripts/open_loop.py --iq --buffer spice/easmix_iq.spice spice/easmix_bias_iq.spice $@
+
+build: build/spice/easmix_trim.spice build/spice/easmix_open.spice build/spice/easmix_buffer.spice \
+       build/spice/easmix_iq_open.spice build/spice/easmix_iq_buffer.spice layout
 
 # ----------------------------------------------------------------------------
 # Tests and runs

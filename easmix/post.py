@@ -83,6 +83,27 @@ def wake_lo_figures(folder):
     return wake_figures(folder, lo_running=True)
 
 
+def wake_iq_figures(folder):
+    """Each channel against its own final value; the pair wakes with the later."""
+    _, finals = measure.read_real(os.path.join(folder, "final.dat"), 2)
+    time, (enable, *common_modes) = measure.read_real(os.path.join(folder, "wake.dat"), 3)
+    supply = read_scalar(os.path.join(folder, "vdd.dat"))
+    if finals[0].size != 1:
+        raise measure.MeasureError(f"final.dat: expected one row, found {finals[0].size}")
+    start = measure.first_crossing(time, enable, supply / 2, rising=True)
+
+    figures = {}
+    for channel, final, common_mode in zip("iq", finals, common_modes):
+        final = float(final[0])
+        settle = measure.settling_time(time, common_mode, final, WAKE_BAND, start, WAKE_HOLD)
+        figures[f"wake_{channel}_us"] = settle * 1e6
+        figures[f"dip_{channel}_mv"] = measure.largest_dip(time, common_mode, final, start) * 1e3
+        figures[f"final_cm_{channel}_v"] = final
+    figures["wake_us"] = max(figures["wake_i_us"], figures["wake_q_us"])
+    figures["dip_mv"] = max(figures["dip_i_mv"], figures["dip_q_mv"])
+    return figures
+
+
 def noise_figures(folder):
     paths = noise.path_noise(noise.read_raw_point(os.path.join(folder, "noise_closed.raw")))
     top = max(paths, key=paths.get)
@@ -98,7 +119,8 @@ def read_scalar(path):
 
 
 FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
-           "two_tone": two_tone.bench_figures, "wake": wake_figures, "wake_lo": wake_lo_figures}
+           "two_tone": two_tone.bench_figures, "wake": wake_figures, "wake_lo": wake_lo_figures,
+           "wake_iq": wake_iq_figures}
 
 
 def main(argv=None):

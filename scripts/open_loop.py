@@ -14,6 +14,12 @@ driver's feedback gate on port TGPF and the wake delay node on port WDLY, so
 that a bench can hold WAKE high by holding the delay node low. The error
 amplifier's PBIAS pin moves to port PBIASE beside PBIAS, so that the bench
 can also measure the driver with the common-mode loop off.
+
+With --iq the same is done to the quadrature pair easmix_iq. Its copy
+easmix_iq_open breaks each channel's amplifier output on its own ports,
+TGAI TGI for I and TGAQ TGQ for Q, and with --buffer its bias block
+easmix_bias_iq becomes easmix_bias_iq_buffer and both amplifiers take
+PBIASE.
 """
 
 import re
@@ -21,18 +27,27 @@ import sys
 
 
 def open_loop(text):
-    amplifier = re.search(r"^(xerramp\s.*?)\bTG(\s+easmix_erramp\s*)$", text, re.MULTILINE)
-    if amplifier is None:
-        raise ValueError("no xerramp line ending in TG easmix_erramp")
-    if re.search(r"\bTGA\b", text):
-        raise ValueError("net TGA exists already")
-
-    text = text[:amplifier.start()] + amplifier.group(1) + "TGA" + amplifier.group(2) + text[amplifier.end():]
+    text = break_output(text, "xerramp", "TG", "TGA")
     return rename_subckt(text, "easmix", "easmix_open", "TGA TG")
 
 
+def open_pair(text):
+    for instance, net, driver in (("xerrampi", "TGI", "TGAI"), ("xerrampq", "TGQ", "TGAQ")):
+        text = break_output(text, instance, net, driver)
+    return rename_subckt(text, "easmix_iq", "easmix_iq_open", "TGAI TGI TGAQ TGQ")
+
+
+def break_output(text, instance, net, driver):
+    amplifier = re.search(rf"^({instance}\s.*?)\b{net}(\s+easmix_erramp\s*)$", text, re.MULTILINE)
+    if amplifier is None:
+        raise ValueError(f"no {instance} line ending in {net} easmix_erramp")
+    if re.search(rf"\b{driver}\b", text):
+        raise ValueError(f"net {driver} exists already")
+    return text[:amplifier.start()] + amplifier.group(1) + driver + amplifier.group(2) + text[amplifier.end():]
+
+
 def rename_subckt(text, old, new, ports):
-    header = re.search(rf"^\.subckt\s+{old}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    header = re.search(rf"^\.subckt\s+{old}\s+(.*(?:\n\+.*)*)$", text, re.MULTILINE | re.IGNORECASE)
     if header is None:
         raise ValueError(f"no .subckt {old} line")
     text = text.replace(header.group(0), f".subckt {new} {header.group(1).rstrip()} {ports}", 1)
@@ -42,7 +57,7 @@ def rename_subckt(text, old, new, ports):
     return text
 
 
-def open_buffer(top, bias):
+def open_buffer(top, bias, top_name="easmix", bias_name="easmix_bias"):
     feedback = re.search(r"^(xafb\s+\S+\s+)TGP(\s)", bias, re.MULTILINE)
     if feedback is None:
         raise ValueError("no xafb line with its gate on TGP")
@@ -51,39 +66,50 @@ def open_buffer(top, bias):
     if not re.search(r"^xrw3\s+\S+\s+wdly\s", bias, re.MULTILINE):
         raise ValueError("no wake delay node wdly")
     bias = bias[:feedback.start()] + feedback.group(1) + "TGPF" + feedback.group(2) + bias[feedback.end():]
-    bias = rename_subckt(bias, "easmix_bias", "easmix_bias_buffer", "TGPF WDLY")
+    bias = rename_subckt(bias, bias_name, f"{bias_name}_buffer", "TGPF WDLY")
 
-    instance = re.search(r"^(xbias\s.*?)(\s+)easmix_bias\s*$", top, re.MULTILINE)
+    instance = re.search(rf"^(xbias\s.*?)(\s+){bias_name}\s*$", top, re.MULTILINE)
     if instance is None:
-        raise ValueError("no xbias line ending in easmix_bias")
+        raise ValueError(f"no xbias line ending in {bias_name}")
     top = (top[:instance.start()] + instance.group(1) + " TGPF WDLY" + instance.group(2)
-           + "easmix_bias_buffer" + top[instance.end():])
-    amplifier = re.search(r"^(xerramp\s+VDD\s+VSS\s+\S+\s+\S+\s+)PBIAS(\s)", top, re.MULTILINE)
-    if amplifier is None:
+           + f"{bias_name}_buffer" + top[instance.end():])
+    top, count = re.subn(r"^(xerramp\w*\s+VDD\s+VSS\s+\S+\s+\S+\s+)PBIAS(\s)", r"\1PBIASE\2", top,
+                         flags=re.MULTILINE)
+    if count == 0:
         raise ValueError("no xerramp line with PBIAS as its fifth pin")
-    top = top[:amplifier.start()] + amplifier.group(1) + "PBIASE" + amplifier.group(2) + top[amplifier.end():]
-    top = rename_subckt(top, "easmix", "easmix_buffer", "TGPF TGP WDLY PBIAS PBIASE")
+    top = rename_subckt(top, top_name, f"{top_name}_buffer", "TGPF TGP WDLY PBIAS PBIASE")
     return bias + "\n" + top
 
 
 def main(argv):
-    buffer = len(argv) == 5 and argv[1] == "--buffer"
-    if len(argv) != 3 and not buffer:
+    flags = [word for word in argv[1:] if word.startswith("--")]
+    files = [word for word in argv[1:] if not word.startswith("--")]
+    buffer, pair = "--buffer" in flags, "--iq" in flags
+    if set(flags) - {"--buffer", "--iq"} or len(files) != (3 if buffer else 2):
         print("usage: open_loop.py easmix.spice easmix_open.spice\n"
-              "       open_loop.py --buffer easmix.spice easmix_bias.spice easmix_buffer.spice",
+              "       open_loop.py --buffer easmix.spice easmix_bias.spice easmix_buffer.spice\n"
+              "       open_loop.py --iq easmix_iq.spice easmix_iq_open.spice\n"
+              "       open_loop.py --iq --buffer easmix_iq.spice easmix_bias_iq.spice easmix_iq_buffer.spice",
               file=sys.stderr)
         return 2
-    sources = argv[2:4] if buffer else argv[1:2]
+    sources = files[:-1]
     texts = []
     for source in sources:
         with open(source) as handle:
             texts.append(handle.read())
     try:
-        opened = open_buffer(*texts) if buffer else open_loop(*texts)
+        if buffer and pair:
+            opened = open_buffer(*texts, top_name="easmix_iq", bias_name="easmix_bias_iq")
+        elif buffer:
+            opened = open_buffer(*texts)
+        elif pair:
+            opened = open_pair(*texts)
+        else:
+            opened = open_loop(*texts)
     except ValueError as error:
         print(f"open_loop.py: {' '.join(sources)}: {error}", file=sys.stderr)
         return 1
-    with open(argv[-1], "w") as handle:
+    with open(files[-1], "w") as handle:
         handle.write(f"* Generated by scripts/open_loop.py from {' and '.join(sources)}; do not edit.\n")
         handle.write(opened)
     return 0

@@ -11,7 +11,7 @@
 
 xtrim    VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3
 +        SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 ENA ENB easmix_trim
-xbias    VDD VSS IREF ENA ENB NBIAS PBIAS VB_RF VB_LO TGP WAKE easmix_bias
+xbias    VDD VSS IREF ENA ENB NBIAS PBIAS VB_RF VB_LO TGP WAKE easmix_bias_iq
 xdac     VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 +        ENA VREF easmix_dac
 
@@ -37,13 +37,16 @@ xerrampq VDD VSS VSPQ VRPQ PBIAS ENB WAKE TGP TGQ easmix_erramp
 * Wire loads, RF and LO
 * ----------------------------------------------------------------------------
 
-* RF pins fan out to both input networks, about twice the single route
-cw_rfp      RFP    VSS  35f
-cw_rfn      RFN    VSS  35f
+* Each RF pin reaches both input networks, one route of the single
+* mixer's length to each, so twice its load
+cw_rfp      RFP    VSS  40f
+cw_rfn      RFN    VSS  40f
+* Each channel has its own LO pins and a route like the single mixer's
 cw_loip     LOIP   VSS  20f
 cw_loin     LOIN   VSS  20f
 cw_loqp     LOQP   VSS  20f
 cw_loqn     LOQN   VSS  20f
+* Gate bias lines from the shared bias to both input networks
 cw_vb_rf    VB_RF  VSS  30f
 cw_vb_lo    VB_LO  VSS  30f
 
@@ -51,8 +54,9 @@ cw_vb_lo    VB_LO  VSS  30f
 * Wire loads, easmix_bias
 * ----------------------------------------------------------------------------
 
-* The bias block sits between the channels, so each line reaches two
-* blocks about 150 um away on either side
+* The bias block sits between the channels, so each line that serves a
+* channel block runs about 150 um to either side, twice the single route.
+* IREF comes from its pin to the bias alone, as in the single mixer.
 cw_iref     IREF   VSS  20f
 cw_nbias    NBIAS  VSS  80f
 cw_pbias    PBIAS  VSS  50f
@@ -63,6 +67,7 @@ cw_wake     WAKE   VSS  30f
 * Wire loads, easmix_shift
 * ----------------------------------------------------------------------------
 
+* Short routes from each channel's followers to its amplifier inputs
 cw_vspi     VSPI   VSS  10f
 cw_vrpi     VRPI   VSS  10f
 cw_vspq     VSPQ   VSS  10f
@@ -72,13 +77,17 @@ cw_vrpq     VRPQ   VSS  10f
 * Wire loads, easmix_dac
 * ----------------------------------------------------------------------------
 
-* Reference route from the DAC to both shifts
+* Reference route from the DAC between the channels to both shifts,
+* about 150 um each way
 cw_vref     VREF   VSS  60f
 
 * ----------------------------------------------------------------------------
 * Wire loads, easmix_trim
 * ----------------------------------------------------------------------------
 
+* The selects stay between the logic and the DAC, as in the single mixer.
+* ENA reaches the bias and the DAC alone, ENB the bias and both amplifiers'
+* clamps, so ENB gains a second amplifier route.
 cw_sel0     SEL0   VSS  10f
 cw_sel1     SEL1   VSS  10f
 cw_sel2     SEL2   VSS  10f

@@ -119,3 +119,65 @@ def test_buffer_beside_a_stronger_loop_keeps_the_driver_margin(tmp_path, capsys)
     assert "pm_with_loop_deg" not in printed
     assert float(printed.split("pm_deg =")[1].split()[0]) == pytest.approx(51.8, abs=0.6)
     assert float(printed.split("dc_gain_with_loop_db =")[1].split()[0]) == pytest.approx(-6.02, abs=0.05)
+
+
+def write_wake_iq(folder, common_modes, finals):
+    enable = np.where(WAKE_TIME < EDGE, 0.0, 1.8)
+    write(folder / "wake.dat", [WAKE_TIME, enable, *common_modes])
+    write(folder / "final.dat", [[0.0], *[[final] for final in finals]])
+    write(folder / "vdd.dat", [[0.0], [1.8]])
+
+
+def settling(final, tau, start=1.8):
+    decay = final + (start - final) * np.exp(-(WAKE_TIME - EDGE) / tau)
+    return np.where(WAKE_TIME < EDGE, start, decay)
+
+
+def wake_iq_printed(folder, capsys):
+    assert post.main(["wake_iq", "--dir", str(folder)]) == 0
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines()}
+
+
+@pytest.mark.parametrize("later", ["i", "q"])
+def test_wake_iq_takes_the_later_channel(tmp_path, capsys, later):
+    # 0.1 us from 0.55 V off and 0.2 us from 0.5 V off: 0.401 and 0.782 us
+    fast, slow = settling(1.25, 0.1e-6), settling(1.30, 0.2e-6)
+    modes, finals = ([slow, fast], [1.30, 1.25]) if later == "i" else ([fast, slow], [1.25, 1.30])
+    write_wake_iq(tmp_path, modes, finals)
+    figures = wake_iq_printed(tmp_path, capsys)
+    early = "q" if later == "i" else "i"
+    assert figures[f"wake_{later}_us"] == pytest.approx(0.2 * math.log(50), abs=0.005)
+    assert figures[f"wake_{early}_us"] == pytest.approx(0.1 * math.log(55), abs=0.005)
+    assert figures["wake_us"] == figures[f"wake_{later}_us"]
+    assert figures[f"final_cm_{later}_v"] == pytest.approx(1.30)
+
+
+def test_wake_iq_dip_is_the_larger_and_each_channel_has_its_own_final(tmp_path, capsys):
+    dip = 0.06 * np.exp(-((WAKE_TIME - 0.9e-6) / 0.05e-6) ** 2)
+    modes = [settling(1.25, 0.1e-6) - dip / 2, settling(1.30, 0.1e-6) - dip]
+    write_wake_iq(tmp_path, modes, [1.25, 1.30])
+    figures = wake_iq_printed(tmp_path, capsys)
+    assert figures["dip_q_mv"] == pytest.approx(60.0 - 500.0 * math.exp(-7.0), abs=0.1)
+    assert figures["dip_i_mv"] == pytest.approx(30.0 - 550.0 * math.exp(-7.0), abs=0.1)
+    assert figures["dip_mv"] == figures["dip_q_mv"]
+    # the 60 mV dip puts Q outside its band until about 1 us
+    assert figures["wake_q_us"] > 0.7
+
+
+def test_wake_iq_fails_when_one_channel_never_settles(tmp_path, capsys):
+    write_wake_iq(tmp_path, [settling(1.25, 0.1e-6), np.full_like(WAKE_TIME, 1.8)], [1.25, 1.25])
+    assert post.main(["wake_iq", "--dir", str(tmp_path)]) == 1
+    assert "outside the band" in capsys.readouterr().err
+
+
+def test_wake_iq_missing_or_garbled_runs_fail(tmp_path):
+    assert post.main(["wake_iq", "--dir", str(tmp_path)]) == 1
+    write_wake_iq(tmp_path, [settling(1.25, 0.1e-6), settling(1.25, 0.1e-6)], [1.25, 1.25])
+    (tmp_path / "final.dat").write_text("0 1.25\n")
+    assert post.main(["wake_iq", "--dir", str(tmp_path)]) == 1
+    write_wake_iq(tmp_path, [settling(1.25, 0.1e-6)], [1.25, 1.25])
+    assert post.main(["wake_iq", "--dir", str(tmp_path)]) == 1
+    write_wake_iq(tmp_path, [settling(1.25, 0.1e-6), settling(1.25, 0.1e-6)], [1.25, 1.25])
+    (tmp_path / "wake.dat").write_text("0 0 1.8 1.8\n1e-9 0 1.8 nan?\n")
+    assert post.main(["wake_iq", "--dir", str(tmp_path)]) == 1
