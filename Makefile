@@ -57,6 +57,14 @@ test: $(VENV)/stamp build
 gain: $(VENV)/stamp build
 	signoff sim $(CONFIG) gain --corner tt --at temp=27 --samples 0 | grep -E "^gain tt[: ]|^row (gain_typ|power)"
 
+# Both channels of the quadrature pair at tt, 27 C
+IQ_CONFIG := signoff/easmix_iq.toml
+
+.PHONY: gain-iq
+gain-iq: $(VENV)/stamp build
+	signoff sim $(IQ_CONFIG) gain_iq --corner tt --at temp=27 --samples 0 \
+	    | grep -E "^gain_iq tt[: ]|^row (gain_[iq]_typ|power)"
+
 signoff: $(VENV)/stamp build
 	signoff run $(CONFIG)
 
@@ -172,6 +180,8 @@ plots: $(VENV)/stamp build
 	    $(PLOTS)/wake_tt/spec/wake/tt_code_0.0_vdd_1.8 doc/wake.png
 	$(PYTHON) scripts/plot_sweep.py runs/trim_sweep_tt.txt runs/trim_sweep_ss_cold.txt \
 	    runs/trim_sweep_ff_hot.txt doc/gain_vs_code.png
+	signoff sim $(IQ_CONFIG) gain_iq --corner tt --at code=8 --at temp=27 --samples 0 --out $(PLOTS)/gain_iq
+	$(PYTHON) scripts/plot_iq.py $(PLOTS)/gain_iq/spec/gain_iq/tt_code_8.0_temp_27.0 doc/iq_waveforms.png
 
 # The electrical characteristics from the last sign-off run in build/signoff,
 # RUN naming that run

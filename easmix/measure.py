@@ -58,9 +58,10 @@ def read_complex(path, signals):
 # Tone amplitude
 # ----------------------------------------------------------------------------
 
-def tone_amplitude(time, signal, frequency, start, stop, points=20000):
-    """Peak amplitude of one tone over [start, stop], a whole number of its cycles.
+def tone_phasor(time, signal, frequency, start, stop, points=20000):
+    """Complex amplitude of one tone over [start, stop], a whole number of its cycles.
 
+    A cos(2 pi f t + phi) gives A exp(j phi), with the phase taken from t = 0.
     The transient's uneven time points are interpolated on a uniform grid
     before a single-bin DFT.
     """
@@ -79,8 +80,13 @@ def tone_amplitude(time, signal, frequency, start, stop, points=20000):
 
     grid = start + (stop - start) * np.arange(points) / points
     samples = np.interp(grid, time, signal)
-    phasor = np.exp(-2j * math.pi * frequency * (grid - start))
-    return 2.0 * abs(np.dot(samples, phasor)) / points
+    kernel = np.exp(-2j * math.pi * frequency * grid)
+    return complex(2.0 * np.dot(samples, kernel) / points)
+
+
+def tone_amplitude(time, signal, frequency, start, stop, points=20000):
+    """Peak amplitude of one tone over [start, stop], a whole number of its cycles."""
+    return abs(tone_phasor(time, signal, frequency, start, stop, points))
 
 
 def conversion_gain_db(time, output, source, f_if, f_rf, start, stop):
@@ -90,6 +96,44 @@ def conversion_gain_db(time, output, source, f_if, f_rf, start, stop):
     if a_rf <= 0 or a_if <= 0:
         raise MeasureError("a tone amplitude is zero")
     return 20.0 * math.log10(a_if / a_rf)
+
+
+# ----------------------------------------------------------------------------
+# Quadrature accuracy
+# ----------------------------------------------------------------------------
+
+# IF phase is RF phase less LO phase (RF above the LO), so Q's 90 degree LO lag is an IF lead
+IDEAL_Q_LEAD_DEG = 90.0
+
+
+def wrap_degrees(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    return 180.0 - (180.0 - angle) % 360.0
+
+
+def phase_error_deg(phasor_i, phasor_q, ideal=IDEAL_Q_LEAD_DEG):
+    """Phase of Q less that of I, less the ideal lead, signed.
+
+    The sign is kept until the end, so that a Q channel whose LO pins are
+    crossed reads near 180 degrees and never as a small error.
+    """
+    if not (np.isfinite(phasor_i) and np.isfinite(phasor_q)) or phasor_i == 0 or phasor_q == 0:
+        raise MeasureError(f"no phase from phasors {phasor_i:g} and {phasor_q:g}")
+    lead = math.degrees(np.angle(phasor_q) - np.angle(phasor_i))
+    return wrap_degrees(lead - ideal)
+
+
+def image_rejection_db(gain_ratio, phase_error):
+    """Image rejection of an I/Q pair with amplitude ratio `gain_ratio` and
+    `phase_error` in degrees."""
+    if not (math.isfinite(gain_ratio) and gain_ratio > 0 and math.isfinite(phase_error)):
+        raise MeasureError(f"no image rejection from gain ratio {gain_ratio:g} and phase {phase_error:g}")
+    cross = 2.0 * gain_ratio * math.cos(math.radians(phase_error))
+    wanted = 1.0 + cross + gain_ratio ** 2
+    image = 1.0 - cross + gain_ratio ** 2
+    if wanted <= 0 or image <= 0:
+        raise MeasureError(f"gain ratio {gain_ratio:g} and phase {phase_error:g} leave a zero sideband")
+    return 10.0 * math.log10(wanted / image)
 
 
 def average(time, signal, start, stop):

@@ -31,6 +31,28 @@ def gain_figures(folder):
     return {"gain_db": gain}
 
 
+def gain_iq_figures(folder):
+    time, (if_i, if_q, rf_diff) = measure.read_real(os.path.join(folder, "gain_iq.dat"), 3)
+    rf = abs(measure.tone_phasor(time, rf_diff, F_RF, *GAIN_WINDOW))
+    phasor_i = measure.tone_phasor(time, if_i, F_IF, *GAIN_WINDOW)
+    phasor_q = measure.tone_phasor(time, if_q, F_IF, *GAIN_WINDOW)
+    if min(rf, abs(phasor_i), abs(phasor_q)) <= 0:
+        raise measure.MeasureError("a tone amplitude is zero")
+
+    gain_i = 20.0 * math.log10(abs(phasor_i) / rf)
+    gain_q = 20.0 * math.log10(abs(phasor_q) / rf)
+    error = measure.phase_error_deg(phasor_i, phasor_q)
+    return {
+        "gain_i_db": gain_i,
+        "gain_q_db": gain_q,
+        "imbalance_db": abs(gain_i - gain_q),
+        "phase_error_deg": abs(error),
+        "phase_error_signed_deg": error,
+        "image_rejection_db": measure.image_rejection_db(abs(phasor_q) / abs(phasor_i), error),
+        "rf_mv": rf * 1e3,
+    }
+
+
 def loop_figures(folder, name="loop.dat", need_crossing=True):
     frequency, (v_return, v_forward, i_probe) = measure.read_complex(
         os.path.join(folder, name), 3)
@@ -99,6 +121,8 @@ def read_scalar(path):
 
 FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
            "two_tone": two_tone.bench_figures, "wake": wake_figures, "wake_lo": wake_lo_figures}
+
+FIGURES["gain_iq"] = gain_iq_figures
 
 
 def main(argv=None):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import plot_iq  # noqa: E402
 import plot_loop  # noqa: E402
 import plot_noise  # noqa: E402
 import plot_style  # noqa: E402
@@ -158,6 +159,43 @@ def test_wake_missing_or_garbled_fails(tmp_path):
     write(tmp_path / "final.dat", [[0.0, 1.0], [1.25, 1.26]])
     with pytest.raises(MeasureError, match="one value"):
         plot_wake.read_wake(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# I/Q waveforms
+# ----------------------------------------------------------------------------
+
+def write_iq(folder, lead_degrees=90.0):
+    time = np.linspace(0, 94e-9, 9401)
+    phase = 2 * math.pi * 30e6 * time
+    if_i = 0.028 * np.cos(phase)
+    if_q = 0.014 * np.cos(phase + math.radians(lead_degrees))
+    write(folder / "gain_iq.dat", [time, if_i, if_q, 0.008 * np.sin(2 * math.pi * 2.43e9 * time)])
+
+
+def test_iq_waveforms_over_one_if_cycle(tmp_path):
+    write_iq(tmp_path, lead_degrees=92.0)
+    wave = plot_iq.read_iq(str(tmp_path))
+    assert wave["time"][0] == pytest.approx(0.0, abs=1e-12)
+    assert wave["time"][-1] == pytest.approx(1 / 30e6, abs=20e-12)
+    assert np.allclose(wave["tone_i"], wave["i"], atol=1e-6)
+    assert np.allclose(wave["tone_q"], wave["q"], atol=1e-6)
+    assert wave["figures"]["gain_i_db"] - wave["figures"]["gain_q_db"] == pytest.approx(6.02, abs=0.01)
+    assert wave["figures"]["phase_error_signed_deg"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_iq_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        plot_iq.read_iq(str(tmp_path))
+    write(tmp_path / "gain_iq.dat", [np.linspace(0, 94e-9, 101), np.ones(101), np.ones(101)])
+    with pytest.raises(MeasureError, match="fields"):
+        plot_iq.read_iq(str(tmp_path))
+
+
+def test_iq_missing_data_exits_non_zero(tmp_path, capsys):
+    assert plot_iq.main([str(tmp_path / "none"), str(tmp_path / "out.png")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "out.png").exists()
 
 
 # ----------------------------------------------------------------------------
