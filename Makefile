@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 CONFIG  := signoff/easmix.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build test gain signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
+.PHONY: all build test gain gain-iq signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
         plots datasheet-table layout logic flow clean
 
 all: build
@@ -69,7 +69,6 @@ gain: $(VENV)/stamp build
 # Both channels of the quadrature pair at tt, 27 C
 IQ_CONFIG := signoff/easmix_iq.toml
 
-.PHONY: gain-iq
 gain-iq: $(VENV)/stamp build
 	signoff sim $(IQ_CONFIG) gain_iq --corner tt --at temp=27 --samples 0 \
 	    | grep -E "^gain_iq tt[: ]|^row (gain_[iq]_typ|power)"
@@ -200,6 +199,10 @@ datasheet-table: $(VENV)/stamp
 	    --config signoff/easmix.toml build/signoff/easmix/spec/values.csv \
 	    --config signoff/easmix_core.limits.toml build/signoff/easmix_core/spec/values.csv \
 	    --pending signoff/pending doc/characteristics.rst
+	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" \
+	    --config signoff/easmix_iq.limits.toml build/signoff/easmix_iq/spec/values.csv \
+	    --config signoff/easmix_iq.toml build/signoff/easmix_iq/spec/values.csv \
+	    --pending signoff/pending doc/characteristics_iq.rst
 
 # ----------------------------------------------------------------------------
 # Drawn core

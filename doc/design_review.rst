@@ -189,8 +189,9 @@ Number  Failing case                              Severity  Fix                 
         switch Vds at the LO peak)                          string retapered to 0.290 dB steps
 20      The largest trim step keeps 0.001 dB      serious   String aimed at 0.290 dB at the steepest corner;    Row trim_step; make trim-mismatch at tt and ff_hot over
         under 0.3 dB at ff_hot                              20 mismatch samples at tt and at ff_hot             20 samples, recorded in runs/.
-21      C_TG is most of the macro's device area   serious   Open. A nulling resistor now sets the margin with   Rows loop_pm and wake. The denser capacitor is not built
-                                                            the same 120 units                                  yet.
+21      C_TG is most of the macro's device area   serious   216 pF kept, since half of it leaves under 25       Rows loop_pm, buffer_pm, wake and cm_noise, the wake
+                                                            degrees; inverted lvt NMOS gates under stacked      bench's dip, scripts/device_area.py, failure notes 23
+                                                            MIM pairs, behind the 27 ohm nulling resistor       to 25. The plan's 0.03 mm2 aim is on the pending list.
 22      The model's IIP3 is the pin amplitude's   moderate  IIP3 stated as power available from the 100 ohm     Row iip3 (stretch); make two-tone, recorded in
         power, 5.4 dB above the available power,            source, with a dynamic factor from a two-tone run   runs/two_tone_tt.txt; tests/test_two_tone.py. Failure
         and 0.8 dB high against a two-tone run              of the core among the model's block runs            note 17.
@@ -227,8 +228,20 @@ at the commit that the README names for its results.
   0.290 dB at ff_hot. Three samples at tt reach 0.3 dB at the top step,
   where the schematic core steps 0.297 dB without mismatch and the
   extracted core 0.291 dB, and they are on the pending list.
-* Finding 21. Open. The compensation keeps its 120 units (216 pF), now
-  behind a 27 ohm nulling resistor.
+* Finding 21. C_TG stays at 216 pF. Halved behind a larger nulling
+  resistor it leaves 9 to 24 degrees at code 15, -40 C, 1.98 V, because the
+  VSP and mirror poles sit beside the 20 MHz crossing (failure note 23). A
+  Miller capacitor from TG to CMS met the margin with 30 pF but dipped the
+  common mode 110 to 160 mV at wake-up (failure note 24). Each of the eight
+  columns is now 440/4 of inverted lvt NMOS gate (12.4 to 13.9 pF) under a
+  stacked m3_1 and m3_2 pair (14.5 pF), whose plates also cover the
+  amplifier's pair, tail and mirror. scripts/device_area.py reads the
+  amplifier and shift as 0.139 mm2 of device area before (0.108 mm2 of it
+  MIM) and 0.045 mm2 after, with the 0.029 mm2 of each MIM layer over the
+  amplifier's own 0.032 mm2. The plan's 0.03 mm2 aim is not met, because the
+  input pair and the shift's sinks alone hold 0.027 mm2 of gate that the
+  noise ratio needs. The margin is 63.1 degrees at worst, the wake time
+  0.61 us, the dip 44 mV and the noise ratio 20.26 dB.
 * Finding 22. The model gives -9.3 dBm at tt as power available from the
   100 ohm source, against -9.4 dBm from the recorded two-tone run (IM3 slope
   2.95, P1dB -18.5 dBm).

@@ -567,3 +567,74 @@ corners, and ss and ff now differ by 2.7% in span, against 4.6% in entry
 21. With steps of at most 0.292 dB at the steepest corner, ff_hot reaches
 1.98 dB. 2 dB there needs about 0.294 dB a step at ss_cold, which the row
 trim_step allows but the mismatch margin of the plan does not.
+
+23. Compensation halved behind a larger nulling resistor
+========================================================
+
+C_TG at 108 pF, behind 27.5 ohm and behind 55 ohm, gave 9 to 24 degrees of
+margin at code 15, -40 C, 1.98 V in the three corners, and 150 pF behind
+40 ohm gave 32 to 48 degrees. These loop bench runs had an ideal capacitor in
+place of the kit's devices and were not kept. The loop crosses near 20 MHz
+there, and without the nulling resistor its phase falls by about 80 degrees
+from 10 to 30 MHz. Halving the
+input pair's length at the same W/L raised the phase at 20 MHz by 30 degrees,
+so the largest of those poles is VSP, where each follower drives 7875 um2 of
+input gate. The mirror pole lies near it. The zero of a nulling resistor
+cancels one of them, and a larger resistor lifts the loop gain above the
+zero toward unity. The pair at half its area (1485/2.65) let 150 pF reach
+60 degrees at ss_cold, but the noise ratio fell to 20.03 dB at ff_hot, code 0,
+85 C, 1.62 V. The capacitance was therefore kept at 216 pF and made denser
+(entry 25).
+
+24. Miller compensation from TG to the sense node
+=================================================
+
+A capacitor from TG to CMS uses the core's gain of about 10 from TG to the
+common mode. With 20 pF in series with 500 ohm and 10 pF from TG to VSS,
+30 pF in all, the loop bench gave 72 to 75 degrees at code 15, -40 C, 1.98 V.
+A probe in the Miller branch, with the amplifier's input held at ac ground,
+gave 78 to 83 degrees for the inner loop. These runs also had ideal
+capacitors.
+
+The wake bench failed the plan's dip budget of 50 mV. While the loop slews,
+the Miller current flows through RS/2 and lifts CMS above the IF common mode
+by up to 0.3 V, so the amplifier keeps driving TG after the common mode has
+reached its target. The common mode then dipped 110 to 160 mV below final.
+Three changes made it worse.
+
+* Without the preset, the dip was 200 to 250 mV.
+* A TGP replica at a lower density, to preset below the code 0 current, gave
+  up to 240 mV.
+* With the amplifier's tail switched off during WAKE, the dip was up to
+  400 mV, from the five-transistor amplifier's turn-on, when the output side
+  conducts before the mirror side.
+
+The capacitor to VSP in place of CMS left the common mode outside its band
+at the end of the run, because the follower can sink no more than its sink
+current. The Miller scheme was not adopted. Keeping the Miller current out
+of RS would need resistors of the same size across the IF outputs, which
+cost about 2 dB of gain.
+
+25. Gate capacitor sized against the wake dip
+=============================================
+
+C_TG is eight columns of inverted lvt NMOS gate under stacked m3_1 and m3_2
+plates. With 400/4 of gate a column (207 pF at ss_cold, 0.73 V), the common
+mode dipped 49.5 mV at ss_cold, code 15, 1.98 V, and the margin fell to
+60.5 degrees. At 440/4 a column (216 pF at ss_cold, 227 pF at ff, 0.91 V)
+the dip is 44.1 mV and the margin 63.1 degrees, and the gate width was set
+there. The gate holds little charge until TG passes its threshold, so the
+preset reaches the knee sooner and the wake time fell from 0.74 to 0.61 us.
+
+26. PBIAS of the quadrature pair settles late
+=============================================
+
+The first wake run of easmix_iq (ss_cold, code 15, 1.8 V) took 0.94 us,
+against 0.74 us for the single mixer. PBIAS carries two amplifier tails,
+about 17 pF of gate, and its 20 uA brought it down from VDD in about 0.8 us.
+When WAKE ended near 0.57 us the partly biased mirrors left VB_RF 80 mV,
+VB_LO 170 mV and NBIAS 18 mV low, and the amplifiers slewed the rest. The
+pair's bias block, easmix_bias_iq, adds a PBIAS boost during WAKE: a copy of
+the tail replica sinks 100 uA into five times the extra diode, and both
+switches sit on the PBIAS side, so the boost leaves the line when WAKE falls.
+The same case then took 0.71 us.

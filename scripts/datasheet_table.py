@@ -12,6 +12,8 @@ says which run it came from, and is included by doc/datasheet.rst.
 
 import argparse
 import csv
+import fnmatch
+import os
 import sys
 import tomllib
 
@@ -51,13 +53,25 @@ def read_values(path):
 
 
 def read_pending(path):
+    """{(configuration pattern, row)} of the NAME:spec:ROW keys."""
     keys = set()
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if fields and not line.startswith("#") and ":spec:" in fields[0]:
-                keys.add(fields[0].split(":spec:")[1])
+                name, _, row = fields[0].partition(":spec:")
+                keys.add((name, row))
     return keys
+
+
+def pending_rows(keys, config):
+    """The rows of configuration `config` that the pending keys name."""
+    return {row for name, row in keys if fnmatch.fnmatchcase(config, name)}
+
+
+def config_name(path):
+    """easmix_iq from signoff/easmix_iq.limits.toml or signoff/easmix_iq.toml."""
+    return os.path.basename(path).split(".")[0]
 
 
 def worst(spec, values):
@@ -132,7 +146,8 @@ def main(argv=None):
         pending = read_pending(args.pending)
         rows = []
         for limits, values in args.config:
-            rows += table(read_limits(limits), read_values(values), pending)
+            rows += table(read_limits(limits), read_values(values),
+                          pending_rows(pending, config_name(limits)))
     except (OSError, TableError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -42,3 +42,14 @@ def test_missing_row_or_garbled_value_fails(tmp_path):
         datasheet_table.read_values(str(garbled))
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_values(str(tmp_path / "none.csv"))
+
+
+def test_pending_keys_hold_only_their_own_configuration(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# rows\neasmix:spec:wake      reason\neasmix_*:spec:power   reason\n"
+                    "easmix_iq:faults      not a row\n")
+    keys = datasheet_table.read_pending(str(path))
+    assert datasheet_table.pending_rows(keys, "easmix") == {"wake"}
+    assert datasheet_table.pending_rows(keys, "easmix_iq") == {"power"}
+    assert datasheet_table.config_name("signoff/easmix_iq.limits.toml") == "easmix_iq"
+    assert datasheet_table.config_name("signoff/easmix.toml") == "easmix"

@@ -26,6 +26,23 @@ target, which trims the conversion gain to 11 ±1 dB. The macro wakes within
   IREF ─► easmix_bias ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE
 ```
 
+The quadrature pair easmix_iq (`spice/easmix_iq.spice`) is a second top
+level built from the same blocks. Each channel has its own input network,
+core, shift and amplifier. The trim logic, the DAC and the bias block
+(easmix_bias_iq) are shared, so one trim code sets both gains.
+
+```
+  RFP/RFN ──┬──► easmix_input ─► easmix_core ─► IFIP/IFIN    (I channel)
+            │       ▲ LOIP/LOIN    │ CMSI ▲ TGI
+            │                  easmix_shift ─► easmix_erramp
+            │                      ▲ VREF, NBIAS    ▲ PBIAS, TGP, WAKE
+            └──► easmix_input ─► easmix_core ─► IFQP/IFQN    (Q channel)
+                    ▲ LOQP/LOQN    │ CMSQ ▲ TGQ
+                               easmix_shift ─► easmix_erramp
+  EN, TRIM[3:0] ─► easmix_trim ─► easmix_dac ─► VREF to both shifts
+  IREF ─► easmix_bias_iq ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE to both channels
+```
+
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The top
 level `spice/easmix.spice` wires them and holds the estimated wire loads of
 each block that is not drawn yet. The Gilbert core is drawn in Magic by
@@ -41,9 +58,10 @@ simulates as transistors.
 | easmix_input | MIM coupling capacitors and bias resistors for RF and LO |
 | easmix_bias | IREF mirror with series switch, NBIAS, PBIAS, VB_RF, VB_LO, TGP preset driver, WAKE pulse |
 | easmix_shift | Matched NMOS source followers for the sensed and reference levels |
-| easmix_erramp | PMOS-input five-transistor amplifier, compensation with its nulling resistor, TG clamp and preset switch |
+| easmix_erramp | PMOS-input five-transistor amplifier, compensation of inverted lvt NMOS gates under stacked MIM plates behind nulling resistors, TG clamp and preset switch |
 | easmix_dac | Tapered res_high_po string, foot switch, low-threshold tap switches |
 | easmix_trim | One-hot decoder and enable buffers (SystemVerilog) |
+| easmix_bias_iq | easmix_bias with its wake boosts and TGP driver sized for two channels and a PBIAS wake boost, used by easmix_iq |
 
 ## 2. Pins
 
@@ -58,6 +76,17 @@ The macro has these pins. Digital pins are 1.8 V CMOS from the same supply.
 | IREF | input | bias reference, 10 uA into the pin |
 | EN | input | 1 operates, 0 powers down |
 | TRIM0 to TRIM3 | input | gain code, 0 lowest gain, 8 mid, 15 highest |
+
+easmix_iq has the supply, IREF, EN and TRIM pins of easmix and the signal
+pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFP, RFN | input | RF to both channels |
+| LOIP, LOIN | input | I channel LO |
+| LOQP, LOQN | input | Q channel LO, lagging the I channel's by 90 degrees |
+| IFIP, IFIN | output | I channel IF, each loaded by 0.5 pF |
+| IFQP, IFQN | output | Q channel IF, leading I by 90 degrees with RF above the LO, each loaded by 0.5 pF |
 
 ## 3. Results
 
