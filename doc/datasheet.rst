@@ -53,8 +53,9 @@ easmix_bias    IREF mirror with series switch, gate biases, TGP preset
                driver, WAKE pulse
 easmix_shift   Matched NMOS source followers for the sensed and reference
                levels
-easmix_erramp  PMOS-input five-transistor amplifier, compensation with its
-               nulling resistor, TG clamp and preset switch
+easmix_erramp  PMOS-input five-transistor amplifier, compensation of
+               inverted lvt NMOS gates under stacked MIM plates behind
+               nulling resistors, TG clamp and preset switch
 easmix_dac     Tapered res_high_po string, foot switch, low-threshold tap
                switches
 easmix_trim    One-hot decoder and enable buffers
@@ -329,9 +330,9 @@ has no pole beyond the amplifier's output, follower and plant poles.
 =====================================  ==========  ==========
 Figure at tt, 1.8 V, 27 C              Code 0      Code 15
 =====================================  ==========  ==========
-Loop phase margin, model (deg)         75.0        67.1
-Loop phase margin, pole list (deg)     78.7        73.2
-Loop phase margin, loop bench (deg)    75.1        67.2
+Loop phase margin, model (deg)         75.1        67.4
+Loop phase margin, pole list (deg)     78.7        73.4
+Loop phase margin, loop bench (deg)    75.2        67.6
 Noise reduction, model (dB)            23.1        27.0
 Noise reduction, noise bench (dB)      23.0        26.7
 =====================================  ==========  ==========
@@ -361,3 +362,54 @@ layout describes the floorplan, the matching and the checks.
 
 The other blocks are not drawn yet. They are simulated from their schematics
 with estimated wire loads.
+
+10. Quadrature pair
+===================
+
+easmix_iq is a second macro for receivers that need I and Q. It is built
+from the same blocks as easmix. Each channel has its own input network,
+core, shift and error amplifier, so each holds its own IF common mode. The
+trim logic, the DAC and the bias block are shared, so one trim code sets
+both channels and their gains track. The shared bias block, easmix_bias_iq,
+is easmix_bias with its wake boosts and TGP driver sized for the two
+channels' sink gates, coupling networks and compensation, and with a wake
+boost on PBIAS, which carries both amplifier tails. Both channels simulate
+the extracted core.
+
+The pair has the supply, IREF, EN and TRIM pins of section 2 and the signal
+pins below.
+
+=============  =========  ====================================================
+Pin            Direction  Function
+=============  =========  ====================================================
+RFP, RFN       input      RF to both channels, AC-coupled on chip
+LOIP, LOIN     input      I channel LO, differential sine
+LOQP, LOQN     input      Q channel LO, lagging the I channel's by 90 degrees
+IFIP, IFIN     output     I channel IF, each loaded by 0.5 pF
+IFQP, IFQN     output     Q channel IF, each loaded by 0.5 pF
+=============  =========  ====================================================
+
+With the RF above the LO, the Q channel's IF leads the I channel's by
+90 degrees. The I/Q bench drives both LO pairs from 50 ohm a side in exact
+quadrature and the RF through the mixer's 100 ohm source, and reads both IF
+tones at 30 MHz from one DFT window. The gain imbalance is the difference of
+the two gains, the phase error is the IF phase of Q less that of I less
+90 degrees, and the image rejection follows from both as
+10 log10((1 + 2g cos(phi) + g^2)/(1 - 2g cos(phi) + g^2)), with g the gain
+ratio and phi the phase error. Each channel's loop margin is probed in place
+while the other channel runs.
+
+The table below gives every row of the pair's own configuration
+(``signoff/easmix_iq.toml``) from the sign-off run that the README names.
+
+.. include:: characteristics_iq.rst
+
+The plot below shows both IF outputs over one IF cycle at tt. The nominal
+pair has no mismatch, so its image rejection is set by the DFT alone.
+
+.. figure:: iq_waveforms.png
+   :width: 80%
+
+   I and Q IF outputs at tt, code 8, from ``scripts/plot_iq.py`` on the
+   gain_iq run of ``make plots`` (extracted core).
+

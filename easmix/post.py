@@ -140,11 +140,9 @@ def read_scalar(path):
     return float(values[0])
 
 
-FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "loop": loop_figures, "noise": noise_figures,
-           "two_tone": two_tone.bench_figures, "wake": wake_figures, "wake_lo": wake_lo_figures,
-           "wake_iq": wake_iq_figures}
-
-FIGURES["gain_iq"] = gain_iq_figures
+FIGURES = {"buffer": buffer_figures, "gain": gain_figures, "gain_iq": gain_iq_figures, "loop": loop_figures,
+           "noise": noise_figures, "two_tone": two_tone.bench_figures, "wake": wake_figures,
+           "wake_iq": wake_iq_figures, "wake_lo": wake_lo_figures}
 
 
 def main(argv=None):
