@@ -185,10 +185,12 @@ make gain
 make test
 ```
 
-`make signoff` runs the mixer's sign-off, and `.ci/run` runs both
-configurations, the mixer (`signoff/easmix.toml`) and the drawn core alone
-(`signoff/easmix_core.toml`). These targets record runs in `runs/`, outside
-CI:
+`make gain-iq` runs the I/Q bench of the quadrature pair at the typical
+corner and prints both gains and the supply power. `make signoff` runs the
+mixer's sign-off, and `.ci/run` runs every configuration in `signoff/`: the
+mixer (`signoff/easmix.toml`), the quadrature pair (`signoff/easmix_iq.toml`)
+and the drawn core alone (`signoff/easmix_core.toml`). These targets record
+runs in `runs/`, outside CI:
 
 | Target | Run |
 |---|---|
@@ -205,7 +207,7 @@ These targets write files that are committed:
 |---|---|
 | `make model-cases` | `tests/cases/model_*.json`, the model's parameters at tt, ss_cold and ff_hot, for the unit tests |
 | `make plots` | the datasheet's plots in `doc/` from their own runs |
-| `make datasheet-table RUN="..."` | `doc/characteristics.rst` from the last sign-off run in `build/signoff` |
+| `make datasheet-table RUN="..."` | `doc/characteristics.rst` and `doc/characteristics_iq.rst` from the last sign-off runs in `build/signoff` |
 
 `make logic` and `make flow` run the trim logic's testbench and reset test
 and its OpenROAD flow alone.
