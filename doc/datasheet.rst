@@ -109,7 +109,7 @@ EN, TRIM               through sky130_fd_sc_hd__buf_2 cells, 100 ps edges
 The table below lists every row of the specification with its limit, its
 worst value over every corner, temperature, code and sample that the row
 names, and where that worst value occurs. Every figure comes from the CI
-sign-off run of commit d5f9456 on a clean clone (``signoff run`` of
+sign-off run of commit b423736 on a clean clone (``signoff run`` of
 ``signoff/easmix.toml`` and ``signoff/easmix_core.toml``), which
 ``doc/characteristics.rst`` names and ``make datasheet-table`` writes from that
 run's values. The mixer's sign-off reads SIGNOFF OPEN, because the upper trim
@@ -173,14 +173,15 @@ extracted core.
    :width: 80%
 
    Loop gain and phase of the common-mode loop at its worst case of the
-   sign-off run (ff_hot, 1.98 V, code 15, -40 C), from the loop bench's
+   sign-off run (ss_cold, 1.98 V, code 15, -40 C), from the loop bench's
    Tian probe (``make plots``).
 
 .. figure:: wake.png
    :width: 80%
 
-   Wake-up from EN rising at ss_cold, 1.8 V, code 15 (the slowest), and at
-   tt, 1.8 V, code 0, from the wake bench (``make plots``).
+   Wake-up from EN rising at ss_cold, 1.8 V, code 15, within 2 ns of the
+   slowest case, and at tt, 1.8 V, code 0, from the wake bench (``make
+   plots``).
 
 5. Power-down and wake-up
 =========================
@@ -200,7 +201,7 @@ same time, so that the followers are biased before WAKE ends. The wake time
 is counted from EN to the IF common mode staying within 10 mV of its final
 value. The wake bench holds the LO at balance to keep its time step long. A
 recorded run with the LO running at tt (``make wake-lo``, ``runs/``) settles
-in 0.65 us at code 0 and 0.66 us at code 15 once the LO ripple is averaged
+in 0.55 us at code 0 and 0.60 us at code 15 once the LO ripple is averaged
 over five LO periods.
 
 6. Trim procedure
@@ -400,7 +401,9 @@ ratio and phi the phase error. Each channel's loop margin is probed in place
 while the other channel runs.
 
 The table below gives every row of the pair's own configuration
-(``signoff/easmix_iq.toml``) from the sign-off run that the README names.
+(``signoff/easmix_iq.toml``) from the same CI run of commit b423736, where
+it reads SIGNOFF PASS. The planted fault that crosses the Q channel's LO pair
+in the top level is caught by the phase error.
 
 .. include:: characteristics_iq.rst
 

@@ -211,9 +211,10 @@ at the commit that the README names for its results.
   10 kHz is 46 dB. A wider tail lowers TG further, but its lower flicker
   noise lowers the held noise that the ratio is taken against (failure note
   22), so the width is set where both rows hold. The noise ratio is
-  20.26 dB at worst (ff_hot, code 0, 85 C, 1.62 V) and the margin 59.7
-  degrees at worst (ff_hot, code 15, -40 C, 1.98 V). The crossings record
-  (make crossings) meets every short-bench row.
+  20.26 dB at worst (ff_hot, code 0, 85 C, 1.62 V). The margin, 59.7
+  degrees at worst with the former MIM compensation, is 63.1 degrees with
+  that of finding 21 (ss_cold, code 15, -40 C, 1.98 V). The crossings
+  record (make crossings) meets every short-bench row.
 * Finding 19. The switches keep at least 270 mV of Vds at the LO peak at
   code 15 at every corner, and the gm/Id factor from code 8 to 15 is the
   same within 0.1% at tt, ss and ff. The switching factor no longer limits

@@ -113,7 +113,7 @@ and RF sources and IF loads of ``benches/drive.spice``, the tail set to
 1.6 mA by a diode copy of the tail, and CMS loaded by easmix_shift. The gain
 is taken by ``easmix.post`` as for the gain bench.
 
-The table below gives the results of the CI sign-off run of commit d5f9456
+The table below gives the results of the CI sign-off run of commit b423736
 on a clean clone.
 
 ==========================  ========  ========  ========

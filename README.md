@@ -26,23 +26,6 @@ target, which trims the conversion gain to 11 ±1 dB. The macro wakes within
   IREF ─► easmix_bias ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE
 ```
 
-The quadrature pair easmix_iq (`spice/easmix_iq.spice`) is a second top
-level built from the same blocks. Each channel has its own input network,
-core, shift and amplifier. The trim logic, the DAC and the bias block
-(easmix_bias_iq) are shared, so one trim code sets both gains.
-
-```
-  RFP/RFN ──┬──► easmix_input ─► easmix_core ─► IFIP/IFIN    (I channel)
-            │       ▲ LOIP/LOIN    │ CMSI ▲ TGI
-            │                  easmix_shift ─► easmix_erramp
-            │                      ▲ VREF, NBIAS    ▲ PBIAS, TGP, WAKE
-            └──► easmix_input ─► easmix_core ─► IFQP/IFQN    (Q channel)
-                    ▲ LOQP/LOQN    │ CMSQ ▲ TGQ
-                               easmix_shift ─► easmix_erramp
-  EN, TRIM[3:0] ─► easmix_trim ─► easmix_dac ─► VREF to both shifts
-  IREF ─► easmix_bias_iq ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE to both channels
-```
-
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The top
 level `spice/easmix.spice` wires them and holds the estimated wire loads of
 each block that is not drawn yet. The Gilbert core is drawn in Magic by
@@ -62,6 +45,27 @@ simulates as transistors.
 | easmix_dac | Tapered res_high_po string, foot switch, low-threshold tap switches |
 | easmix_trim | One-hot decoder and enable buffers (SystemVerilog) |
 | easmix_bias_iq | easmix_bias with its wake boosts and TGP driver sized for two channels and a PBIAS wake boost, used by easmix_iq |
+
+The quadrature pair easmix_iq (`spice/easmix_iq.spice`) is a second top
+level built from the same blocks. Each channel has its own input network,
+core, shift and amplifier, so each holds its own IF common mode. The trim
+logic, the DAC and the bias block (easmix_bias_iq) are shared, so one trim
+code sets both gains.
+
+```
+                 LOIP/LOIN
+                     │
+  RFP/RFN ──┬─► easmix_input ─► easmix_core ──────────────► IFIP/IFIN
+            │                    ▲ TGI      │ CMSI
+            │              easmix_erramp ◄─ easmix_shift ◄─ VREF
+            │
+            └─► easmix_input ─► easmix_core ──────────────► IFQP/IFQN
+                     │           ▲ TGQ      │ CMSQ
+                 LOQP/LOQN  easmix_erramp ◄─ easmix_shift ◄─ VREF
+
+  EN, TRIM[3:0] ─► easmix_trim ─► SEL[15:0] ─► easmix_dac ─► VREF
+  IREF ─► easmix_bias_iq ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE to both channels
+```
 
 ## 2. Pins
 
@@ -93,9 +97,9 @@ pins below.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification
 with its limit, worst value, corner and source, the main curves, the
 power-down and wake-up, the trim procedure, the model and the layout. Every
-figure in the table below comes from the CI sign-off run of commit d5f9456
-on a clean clone (`signoff run` of `signoff/easmix.toml` and
-`signoff/easmix_core.toml`, empty HOME). The Gilbert core is simulated from
+figure in the tables below comes from the CI sign-off run of commit b423736
+on a clean clone (`signoff run` of `signoff/easmix.toml`,
+`signoff/easmix_iq.toml` and `signoff/easmix_core.toml`, empty HOME). The Gilbert core is simulated from
 its extracted layout (Magic, capacitance only) in every transistor row, and
 the other blocks from their schematics with estimated wire loads. The model
 rows come from the Python model, whose parameters come from block runs made
@@ -117,9 +121,9 @@ corner, temperature, supply, code and sample that a row names.
 | Largest trim step, 1.8 V, 27 C | <= 0.3 dB | 0.291 dB (0.289 to 0.291) | ss_cold | model | met |
 | Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 20.26 dB (20.26 to 30.17) | ff_hot, code 0, 85 C, 1.62 V | extracted core | met |
 | Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 24.67 dB | tt | extracted core | met |
-| Loop phase margin, codes 0 and 15 | >= 50 deg | 59.7 deg | ff_hot, code 15, -40 C, 1.98 V | extracted core | met |
-| TGP driver phase margin, WAKE held | >= 50 deg | 97.3 deg | ff_hot, 1.98 V | extracted core | met |
-| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.74 us | ss_cold, code 15, 1.8 V | extracted core | met |
+| Loop phase margin, codes 0 and 15 | >= 50 deg | 63.1 deg | ss_cold, code 15, -40 C, 1.98 V | extracted core | met |
+| TGP driver phase margin, WAKE held | >= 50 deg | 97.5 deg | ff_hot, 1.98 V | extracted core | met |
+| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.61 us | tt, code 15, 1.62 V | extracted core | met |
 | Supply power at code 8, LO running | <= 8 mW | 5.06 mW | tt | extracted core | met |
 | Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0078 uA | ff_hot | extracted core | met |
 | Model against transistors, gain at code 8 | <= 0.5 dB | 0.037 dB (0.008 to 0.037) | ff_hot | model | met |
@@ -132,13 +136,52 @@ corner, temperature, supply, code and sample that a row names.
 | Amplifier output device Vsd, codes 0 and 15 (design's own) | >= 0.2 V | 0.226 V | ff_hot, code 15, 85 C, 1.62 V | extracted core | met |
 | Largest trim step against the string's budget (design's own) | <= 0.292 dB | 0.291 dB | ss_cold | model | met |
 
+The quadrature pair's own configuration gives the rows below, each at its
+worst over the corners, temperatures, supplies, codes, channels and samples
+that it names. The imbalance, phase error and image rejection come from
+8 mismatch samples at tt.
+
+| Row (easmix_iq) | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Gain of each channel at code 8, tt | 10 to 12 dB | 10.74 dB, both channels | tt | extracted core | met |
+| Gain of each channel at code 8, every corner, -40 to 85 C | >= 8 dB | 9.01 dB (9.01 to 12.50) | ss_cold, 85 C | extracted core | met |
+| Gain imbalance, 8 mismatch samples | <= 0.2 dB | 0.092 dB | tt, sample 7 | extracted core | met |
+| Phase error from 90 degrees, 8 mismatch samples | <= 1 deg | 0.71 deg | tt, sample 6 | extracted core | met |
+| Image rejection, 8 mismatch samples | >= 35 dB | 42.0 dB | tt, sample 6 | extracted core | met |
+| Supply power at code 8, both LOs running | <= 10 mW | 9.11 mW | tt | extracted core | met |
+| Wake-up of both channels, codes 0 and 15 | <= 2 us | 0.60 us | tt, code 15, 1.62 V | extracted core | met |
+| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.011 uA | ff_hot | extracted core | met |
+| Each channel's loop phase margin in place, codes 0 and 15 | >= 50 deg | 63.2 deg, both channels | ss_cold, code 15, -40 C, 1.98 V | extracted core | met |
+| TGP driver phase margin into both channels (design's own) | >= 50 deg | 97.5 deg | ff_hot, 1.98 V | extracted core | met |
+
 The mixer's sign-off reads SIGNOFF OPEN, with the upper span as its only
-failing row, and the core's reads SIGNOFF PASS. All four planted faults were
-caught by their rows. The noise figures are estimates from .noise with the LO
-held at balance, because ngspice has no periodic noise analysis. The whole CI
-run, tests and both sign-offs, took 718 s of wall time on this project's
-development machine, an 8-core AMD EPYC with 23 GB of memory, on which CI
-also runs.
+failing row, and the quadrature pair's and the core's read SIGNOFF PASS.
+All five planted faults were caught by their rows, the Q channel's crossed
+LO pair by the phase error. The noise figures are estimates from .noise with
+the LO held at balance, because ngspice has no periodic noise analysis. The
+whole CI run, tests and the three sign-offs side by side, took 1393 s of wall
+time on this project's development machine, an 8-core AMD EPYC with 23 GB of
+memory, on which CI also runs. A recorded run on two cores (`make wake-lo`)
+ran beside it for its first 16 minutes.
+
+The compensation capacitor C_TG is 216 pF, the same as before, but it is now
+built as inverted lvt NMOS gates with a stacked pair of MIM plates over them
+and over the amplifier's other devices, in place of 120 MIM plates side by
+side. `scripts/device_area.py` sums the device areas of the netlists (gate
+W times L, MIM plate, resistor body), and the table below gives them for the
+error amplifier with its compensation and the shift, the part of the loop
+that the plan budgets at 0.03 mm2 at best and 0.045 mm2 at most.
+
+| Loop part | Before (commit 3d88ea2) | Now |
+|---|---|---|
+| easmix_erramp, gates and resistors | 0.0178 mm2 | 0.0319 mm2 |
+| easmix_erramp, MIM plates | 0.108 mm2 beside the devices | 0.0288 mm2 a layer, two layers over the devices |
+| easmix_shift | 0.0131 mm2 | 0.0131 mm2 |
+| Device area that takes silicon | 0.139 mm2 | 0.045 mm2 |
+
+The 0.03 mm2 aim is not met and is on the pending list. The input pair and
+the shift's sinks alone hold 0.027 mm2 of the gate area that the noise ratio
+needs, and halving C_TG leaves under 25 degrees of margin (failure note 23).
 
 The recorded runs below were made on the same design outside CI and are in
 `runs/`.
@@ -149,7 +192,7 @@ The recorded runs below were made on the same design outside CI and are in
 | `make trim-mismatch CORNER=tt`, 20 samples, core schematic | largest step 0.301 dB (sample 14, code 15), samples 9 and 15 at 0.300 dB as printed |
 | `make trim-mismatch CORNER=ff_hot`, 20 samples, core schematic | largest step 0.290 dB |
 | `make two-tone`, extracted core, tt, code 8 | IIP3 -9.4 dBm, slope 2.95, P1dB -18.5 dBm, as power available from the source |
-| `make wake-lo`, extracted core, tt | 0.65 us at code 0 and 0.66 us at code 15, LO ripple averaged over five LO periods |
+| `make wake-lo`, extracted core, tt | 0.55 us at code 0 and 0.60 us at code 15, LO ripple averaged over five LO periods |
 | `make trim-compare`, extracted core | model and transistors land on the same code at ss_cold (7) and ff_hot (9) |
 | `make crossings`, extracted core | every short-bench row met at the four crossings of the ranges |
 
@@ -159,8 +202,9 @@ Every open item is listed in `signoff/pending`, which CI prints. The upper
 trim span is short at ff_hot after four recorded attempts. The core schematic
 steps 0.297 dB at the top code where the extracted core steps 0.291 dB, so
 three of the 20 mismatch samples at tt reach 0.3 dB there, and the core alone
-keeps 8.08 dB at ff_hot against the plan's 8.3 dB. Both are listed there
-as items of the design's own, which no sign-off row fails. The
+keeps 8.08 dB at ff_hot against the plan's 8.3 dB. These and the loop's
+area aim are listed there as items of the design's own, which no sign-off
+row fails. The
 design review and its coverage are in `doc/design_review.rst`, the failures
 met on the way in `doc/failures.rst`, the drawn core in `doc/layout.rst` and
 the trim logic in `doc/logic.rst`.
