@@ -397,8 +397,10 @@ tones at 30 MHz from one DFT window. The gain imbalance is the difference of
 the two gains, the phase error is the IF phase of Q less that of I less
 90 degrees, and the image rejection follows from both as
 10 log10((1 + 2g cos(phi) + g^2)/(1 - 2g cos(phi) + g^2)), with g the gain
-ratio and phi the phase error. Each channel's loop margin is probed in place
-while the other channel runs.
+ratio and phi the phase error. The gains are referred to the RF pins, which
+see 8.1 mV peak differential from the bench's source EMF, because both input
+networks load it. Each channel's loop margin is probed in place while the
+other channel runs.
 
 The table below gives every row of the pair's own configuration
 (``signoff/easmix_iq.toml``) from the same CI run of commit b423736, where
