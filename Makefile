@@ -9,6 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
 CONFIG  := signoff/easmix.toml
+IQ_CONFIG := signoff/easmix_iq.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all build test gain gain-iq signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
@@ -65,9 +66,6 @@ test: $(VENV)/stamp build
 
 gain: $(VENV)/stamp build
 	signoff sim $(CONFIG) gain --corner tt --at temp=27 --samples 0 | grep -E "^gain tt[: ]|^row (gain_typ|power)"
-
-# Both channels of the quadrature pair at tt, 27 C
-IQ_CONFIG := signoff/easmix_iq.toml
 
 gain-iq: $(VENV)/stamp build
 	signoff sim $(IQ_CONFIG) gain_iq --corner tt --at temp=27 --samples 0 \
