@@ -609,9 +609,10 @@ Three changes made it worse.
   400 mV, from the five-transistor amplifier's turn-on, when the output side
   conducts before the mirror side.
 
-The capacitor to VSP in place of CMS left the common mode outside its band
-at the end of the run, because the follower can sink no more than its sink
-current. The Miller scheme was not adopted. Keeping the Miller current out
+The capacitor to VSP in place of CMS, with 300 ohm, gave 84 degrees, but its
+wake runs left the common mode outside its band at the end of the run at
+eight of twelve points and dipped it by 0.8 to 1.4 V at the others. That
+cause was not traced further. The Miller scheme was not adopted. Keeping the Miller current out
 of RS would need resistors of the same size across the IF outputs, which
 cost about 2 dB of gain.
 
