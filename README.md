@@ -162,7 +162,9 @@ the LO held at balance, because ngspice has no periodic noise analysis. The
 whole CI run, tests and the three sign-offs side by side, took 1393 s of wall
 time on this project's development machine, an 8-core AMD EPYC with 23 GB of
 memory, on which CI also runs. A recorded run on two cores (`make wake-lo`)
-ran beside it for its first 16 minutes.
+ran beside it for its first 16 minutes. A second CI run, of commit 5e41b7d
+(the same circuits, with the Makefile and documents of this page), took
+1235 s with nothing beside it and gave the same figures.
 
 The compensation capacitor C_TG is 216 pF, the same as before, but it is now
 built as inverted lvt NMOS gates with a stacked pair of MIM plates over them
