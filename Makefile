@@ -13,7 +13,7 @@ IQ_CONFIG := signoff/easmix_iq.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all build test gain gain-iq signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
-        plots datasheet-table layout logic flow clean
+        plots datasheet-table layout logic flow clean FORCE
 
 all: build
 
@@ -203,15 +203,22 @@ datasheet-table: $(VENV)/stamp
 	    --pending signoff/pending doc/characteristics_iq.rst
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ----------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-layout:
+# Every script runs on each call, since a planted layout fault patches a
+# script in a copy whose file times are not kept.
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
+
+build/gds/%.gds: layout/%.tcl FORCE
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/easmix_core.tcl < /dev/null > build/gds/easmix_core.log 2>&1
-	grep "^easmix_core:" build/gds/easmix_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	grep "^$*:" build/gds/$*.log
+
+FORCE:
 
 # The crossings of the ranges, each with its temperature: the short benches
 # at codes 0 and 15 and the gain bench at code 8, recorded in runs/ with
