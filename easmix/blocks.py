@@ -133,7 +133,6 @@ venb    enb   0  0
 {selects}
 xbias   vdd 0 iref ena enb nbias pbias vb_rf vb_lo tgp wake easmix_bias
 xdac    vdd 0 {select_nets} ena vref easmix_dac
-cw_vref vref  0  30f
 
 * The IF loads have no dc path without the core
 rifp    ifp   0  1meg

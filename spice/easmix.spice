@@ -42,21 +42,6 @@ cw_tgp      TGP    VSS  20f
 cw_wake     WAKE   VSS  15f
 
 * ----------------------------------------------------------------------------
-* Wire loads, easmix_shift
-* ----------------------------------------------------------------------------
-
-* Short routes from the followers to the amplifier inputs
-cw_vsp      VSP    VSS  10f
-cw_vrp      VRP    VSS  10f
-
-* ----------------------------------------------------------------------------
-* Wire loads, easmix_dac
-* ----------------------------------------------------------------------------
-
-* Reference route from the DAC to the shift, about 150 um
-cw_vref     VREF   VSS  30f
-
-* ----------------------------------------------------------------------------
 * Wire loads, easmix_trim
 * ----------------------------------------------------------------------------
 

@@ -64,24 +64,6 @@ cw_tgp      TGP    VSS  40f
 cw_wake     WAKE   VSS  30f
 
 * ----------------------------------------------------------------------------
-* Wire loads, easmix_shift
-* ----------------------------------------------------------------------------
-
-* Short routes from each channel's followers to its amplifier inputs
-cw_vspi     VSPI   VSS  10f
-cw_vrpi     VRPI   VSS  10f
-cw_vspq     VSPQ   VSS  10f
-cw_vrpq     VRPQ   VSS  10f
-
-* ----------------------------------------------------------------------------
-* Wire loads, easmix_dac
-* ----------------------------------------------------------------------------
-
-* Reference route from the DAC between the channels to both shifts,
-* about 150 um each way
-cw_vref     VREF   VSS  60f
-
-* ----------------------------------------------------------------------------
 * Wire loads, easmix_trim
 * ----------------------------------------------------------------------------
 
