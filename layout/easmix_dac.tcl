@@ -1,0 +1,538 @@
+# ----------------------------------------------------------------------------
+# easmix_dac.tcl  Trim string and tap switches from the kit generators
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+
+# Total width, length and fingers as in spice/easmix_dac.spice. The string's
+# pieces are read from the schematic itself, between its string markers.
+set tgn_w       20
+set tgn_l       0.15
+set tgn_nf      4
+
+set tgp_w       80
+set tgp_l       0.35
+set tgp_nf      16
+
+set invn_w      0.5
+set invp_w      1
+set inv_l       0.15
+
+set foot_w      40
+set foot_l      0.15
+set foot_nf     8
+
+set res_w       5.73
+
+set schematic   spice/easmix_dac.spice
+set output      build/gds/easmix_dac.gds
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+# Strip pitch and contact head of the generator's 5.73 um pieces
+set res_pitch     6.21
+set head          2.08
+
+# Rows, bottom to top
+set y_ring_bot    2.0
+set y_res         9.0
+set y_ptap        16.0
+set y_vref        17.5
+set y_tgn         22.0
+set y_tgp         28.5
+set y_ntap        33.5
+set y_ring_top    35.5
+set y_top         36.5
+
+# Nwell band over the PMOS row
+set y_well0       25.6
+set y_well1       34.3
+
+# Column offsets from the boundary of the two segments that a tap joins
+set dx_tap        -0.8
+set dx_tgn        2.0
+set dx_tgp        6.0
+set dx_vref       12.5
+set dx_inv        15.0
+set dx_sel        17.0
+
+# Widths of the vertical metal 3 lines
+set w_tap         1.0
+set w_vref        1.0
+set w_sel         0.8
+
+set x_ring_left   2.0
+set x_first       6.5
+set ring_half     0.4
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set left   [grid [expr {min($x0, $x1)}]]
+    set right  [grid [expr {max($x0, $x1)}]]
+    set bottom [grid [expr {min($y0, $y1)}]]
+    set top    [grid [expr {max($y0, $y1)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc via1 {x0 y0 x1 y1} {
+    rect via1 $x0 $y0 $x1 $y1
+    rect metal1 [expr {min($x0, $x1) - 0.05}] $y0 [expr {max($x0, $x1) + 0.05}] $y1
+    rect metal2 $x0 [expr {min($y0, $y1) - 0.05}] $x1 [expr {max($y0, $y1) + 0.05}]
+}
+
+# Via from a horizontal metal 2 strap to a vertical metal 3 line, both
+# given by their edges
+proc via2 {x0 x1 y0 y1} {
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+# Metal 1 to metal 3 stack centred on a point
+proc via_stack {x y} {
+    via1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    via2 [expr {$x - 0.4}] [expr {$x + 0.4}] [expr {$y - 0.4}] [expr {$y + 0.4}]
+}
+
+proc place_label {name layer x0 y0 x1 y1 index} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# The generators draw about the origin of the edit cell, so each device is
+# drawn once in a cell of its own and placed by its centre
+set device_cells [dict create]
+
+proc place {kind parameters x y} {
+    global device_cells
+    set key [list $kind $parameters]
+    if {![dict exists $device_cells $key]} {
+        set name "easmix_dac_[llength [dict keys $device_cells]]"
+        dict set device_cells $key $name
+        load $name -silent
+        box values 0 0 0 0
+        sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
+        load easmix_dac -silent
+    }
+    box values 0 0 0 0
+    getcell [dict get $device_cells $key] child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# Finger pitch and column x of the kit generator, for fingers drawn
+# vertically about the unit centre
+proc finger_pitch {length} {
+    return [expr {max($length + 0.29, 0.48)}]
+}
+
+proc column_x {x nf length k} {
+    return [expr {$x + ($k - $nf / 2.0) * [finger_pitch $length]}]
+}
+
+proc unit_width {nf length} {
+    return [expr {$nf * [finger_pitch $length] + 0.29}]
+}
+
+# One multi-finger transistor with its gates joined by poly and metal 1
+# bars at the contacted ends. A gate side other than 0 keeps the contacts
+# on that side alone, which needs a length of 0.26 um or more, or one
+# finger (shorter gates alternate their contacts). Side 2 draws no gate
+# contact at all.
+proc fet {kind x y finger_w length nf {gate_side 0}} {
+    set ends [list 1 -1]
+    if {$gate_side == 2} {
+        set ends {}
+    } elseif {$gate_side != 0} {
+        set ends [list $gate_side]
+    }
+    set top [expr {1 in $ends}]
+    set bottom [expr {-1 in $ends}]
+    place $kind [dict create w $finger_w l $length nf $nf guard 0 topc $top botc $bottom] $x $y
+
+    set half [expr {$finger_w / 2.0}]
+    set pitch [finger_pitch $length]
+    set first [column_x $x $nf $length 0]
+    set last [column_x $x $nf $length $nf]
+    foreach side $ends {
+        rect poly [expr {$first + $pitch / 2 - 0.25}] [expr {$y + $side * ($half + 0.09)}] \
+                  [expr {$last - $pitch / 2 + 0.25}] [expr {$y + $side * ($half + 0.44)}]
+        rect metal1 $first [expr {$y + $side * ($half + 0.16)}] \
+                    $last  [expr {$y + $side * ($half + 0.39)}]
+    }
+}
+
+# Vias from the chosen source or drain columns up to a metal 2 strap
+proc strap_columns {x nf length columns y0 y1} {
+    foreach k $columns {
+        set xk [column_x $x $nf $length $k]
+        via1 [expr {$xk - 0.13}] [expr {$y0 + 0.07}] [expr {$xk + 0.13}] [expr {$y1 - 0.07}]
+    }
+}
+
+proc even_columns {nf} {
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k 2} {lappend columns $k}
+    return $columns
+}
+
+proc odd_columns {nf} {
+    set columns {}
+    for {set k 1} {$k <= $nf} {incr k 2} {lappend columns $k}
+    return $columns
+}
+
+# Gate stub from the top (side 1) or bottom (side -1) gate bar to a
+# metal 2 line 0.6 to 1.1 um beyond the fingers
+proc gate_stub {x y finger_w side} {
+    set half [expr {$finger_w / 2.0}]
+    rect metal1 [expr {$x - 0.18}] [expr {$y + $side * ($half + 0.16)}] \
+                [expr {$x + 0.18}] [expr {$y + $side * ($half + 1.1)}]
+    via1 [expr {$x - 0.13}] [expr {$y + $side * ($half + 0.66)}] \
+         [expr {$x + 0.13}] [expr {$y + $side * ($half + 1.04)}]
+}
+
+proc gate_line {x0 x1 y finger_w side} {
+    set half [expr {$finger_w / 2.0}]
+    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
+    return [lsort -real [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]]
+}
+
+# Gate stubs on every fourth finger of a unit
+proc gate_stubs {x y finger_w length nf side} {
+    for {set k 1} {$k < $nf} {incr k 4} {
+        gate_stub [expr {[column_x $x $nf $length $k] - [finger_pitch $length] / 2.0}] $y $finger_w $side
+    }
+}
+
+# Strap of a row from its span out to a channel line, with the via
+proc strap_to {x_from x_line line_w y0 y1} {
+    set x0 [expr {$x_line - $line_w / 2.0}]
+    set x1 [expr {$x_line + $line_w / 2.0}]
+    rect metal2 $x_from $y0 [expr {$x_line < $x_from ? $x0 : $x1}] $y1
+    via2 $x0 $x1 $y0 $y1
+}
+
+proc vline {x_line line_w y0 y1} {
+    rect metal3 [expr {$x_line - $line_w / 2.0}] $y0 [expr {$x_line + $line_w / 2.0}] $y1
+}
+
+# Strap rows 0.6 um wide inside a finger: top and bottom
+proc straps {y finger_w} {
+    set half [expr {$finger_w / 2.0}]
+    set width 0.6
+    set top1 [expr {$y + $half - 0.2}]
+    set top0 [expr {$top1 - $width}]
+    set bot0 [expr {$y - $half + 0.2}]
+    set bot1 [expr {$bot0 + $width}]
+    return [list $top0 $top1 $bot0 $bot1]
+}
+
+proc tap_strip {diffusion contact x0 y0 x1 y1} {
+    rect $diffusion $x0 $y0 $x1 $y1
+    set inset 0.23
+    rect $contact [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    rect locali $x0 $y0 $x1 $y1
+    rect mcon   [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+# ----------------------------------------------------------------------------
+# String from the schematic
+# ----------------------------------------------------------------------------
+
+# Groups of pieces between the same two nets, in string order: each is a
+# list of upper net, lower net, piece length and piece count
+set handle [open $schematic]
+set inside 0
+set groups {}
+foreach line [split [read $handle] "\n"] {
+    if {[string match "* begin string*" $line]} {set inside 1; continue}
+    if {[string match "* end string*" $line]} {set inside 0; continue}
+    if {!$inside || ![regexp {^xr\S+\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+l=([0-9.]+)} $line -> upper lower length]} {
+        continue
+    }
+    set last [lindex $groups end]
+    if {[llength $groups] > 0 && [lindex $last 0] eq $upper && [lindex $last 1] eq $lower} {
+        lset groups end 3 [expr {[lindex $last 3] + 1}]
+    } else {
+        lappend groups [list $upper $lower $length 1]
+    }
+}
+close $handle
+if {[llength $groups] == 0} {
+    error "easmix_dac: no string pieces in $schematic"
+}
+
+# Strip positions, one dummy at each end
+set strips {}
+set group_first {}
+set group_last {}
+set index 1
+foreach group $groups {
+    lassign $group upper lower length count
+    lappend group_first $index
+    for {set k 0} {$k < $count} {incr k} {
+        lappend strips $length
+        incr index
+    }
+    lappend group_last [expr {$index - 1}]
+}
+set strips [concat [list [lindex $strips 0]] $strips [list [lindex $strips end]]]
+set strip_count [llength $strips]
+
+proc strip_x {index} {
+    global x_first res_pitch
+    return [expr {$x_first + $index * $res_pitch}]
+}
+
+set x_last      [strip_x [expr {$strip_count - 1}]]
+set x_ring_right [expr {$x_last + $res_w / 2.0 + 3.0 + $ring_half}]
+set x_edge      [expr {$x_ring_right + $ring_half + 1.0}]
+
+load easmix_dac -silent
+snap internal
+
+# ----------------------------------------------------------------------------
+# String
+# ----------------------------------------------------------------------------
+
+for {set index 0} {$index < $strip_count} {incr index} {
+    set length [lindex $strips $index]
+    place sky130_fd_pr__res_high_po_5p73 [dict create w $res_w l $length nx 1 guard 0] [strip_x $index] $y_res
+}
+
+# Dummy ends shorted and tied to the ring on their outer side
+foreach index [list 0 [expr {$strip_count - 1}]] side {-1 1} ring [list $x_ring_left $x_ring_right] {
+    set length [lindex $strips $index]
+    set outer [expr {$length / 2.0 + $head - 0.03}]
+    set x_bar0 [expr {[strip_x $index] + $side * ($res_w / 2.0 - 0.3)}]
+    set x_bar1 [expr {[strip_x $index] + $side * ($res_w / 2.0 + 0.5)}]
+    rect metal1 $x_bar0 [expr {$y_res - $outer}] $x_bar1 [expr {$y_res + $outer}]
+    rect metal1 $x_bar1 [expr {$y_res - 0.5}] $ring [expr {$y_res + 0.5}]
+}
+
+# The string runs as a serpentine: the net between groups g-1 and g lies at
+# the top end for even g and at the bottom for odd g. Each net gets a metal 1
+# bar across the heads of both groups, inside the shorter piece's head.
+set nets {}
+set net_bar {}
+set net_count [expr {[llength $groups] + 1}]
+for {set n 0} {$n < $net_count} {incr n} {
+    set members {}
+    if {$n > 0} {lappend members [expr {$n - 1}]}
+    if {$n < [llength $groups]} {lappend members $n}
+    set lengths {}
+    foreach g $members {lappend lengths [lindex $groups $g 2]}
+    set long [tcl::mathfunc::max {*}$lengths]
+    set short [tcl::mathfunc::min {*}$lengths]
+    set x0 [expr {[strip_x [lindex $group_first [lindex $members 0]]] - $res_w / 2.0 + 0.05}]
+    set x1 [expr {[strip_x [lindex $group_last [lindex $members end]]] + $res_w / 2.0 - 0.05}]
+    set side [expr {$n % 2 == 0 ? 1 : -1}]
+    set y0 [expr {$y_res + $side * ($long / 2.0 + 0.3)}]
+    set y1 [expr {$y_res + $side * ($short / 2.0 + $head - 0.2)}]
+    rect metal1 $x0 $y0 $x1 $y1
+    if {$n == 0} {
+        lappend nets [lindex $groups 0 0]
+    } else {
+        lappend nets [lindex $groups [expr {$n - 1}] 1]
+    }
+    lappend net_bar [list $x0 $x1 [expr {($y0 + $y1) / 2.0}]]
+}
+
+# VDD from the first net's bar up to the rail
+set x_vdd [strip_x [lindex $group_first 0]]
+via_stack $x_vdd [lindex $net_bar 0 2]
+vline $x_vdd 1.0 [expr {[lindex $net_bar 0 2] - 0.4}] [expr {$y_ntap + 0.8}]
+via2 [expr {$x_vdd - 0.5}] [expr {$x_vdd + 0.5}] [expr {$y_ntap - 0.7}] [expr {$y_ntap + 0.8}]
+
+# ----------------------------------------------------------------------------
+# Tap switches and select inverters
+# ----------------------------------------------------------------------------
+
+set tgn_fw  [expr {double($tgn_w) / $tgn_nf}]
+set tgp_fw  [expr {double($tgp_w) / $tgp_nf}]
+set foot_fw [expr {double($foot_w) / $foot_nf}]
+
+# The inverter's NMOS sits low, so that its gate stub lands on the switch's
+# gate line, and its PMOS sits level with the bottom of the PMOS switch
+set y_invn [expr {$y_tgn - $tgn_fw / 2.0 + $invn_w / 2.0}]
+set y_invp [expr {$y_tgp - $tgp_fw / 2.0 + $invp_w / 2.0}]
+
+# The generator centres the NMOS with its bottom gate contact, so its
+# diffusion sits 0.155 um above the placed centre
+set y_invn_diff [expr {$y_invn + 0.155}]
+
+lassign [straps $y_tgn $tgn_fw] ntap0 ntap1 nref0 nref1
+lassign [straps $y_tgp $tgp_fw] ptap0 ptap1 pref0 pref1
+
+set tap_nets {}
+for {set n 0} {$n < $net_count} {incr n} {
+    if {[regexp {^tap(\d+)$} [lindex $nets $n] -> code]} {
+        lappend tap_nets $code $n
+    }
+}
+if {[llength $tap_nets] != 32} {
+    error "easmix_dac: found [expr {[llength $tap_nets] / 2}] taps in the string, expected 16"
+}
+
+set sel_x [dict create]
+set x_vref_end 0
+foreach {code n} $tap_nets {
+    set x_b [expr {([strip_x [lindex $group_last [expr {$n - 1}]]] + [strip_x [lindex $group_first $n]]) / 2.0}]
+    set x_tap  [expr {$x_b + $dx_tap}]
+    set x_tgn  [expr {$x_b + $dx_tgn}]
+    set x_tgp  [expr {$x_b + $dx_tgp}]
+    set x_vr   [expr {$x_b + $dx_vref}]
+    set x_inv  [expr {$x_b + $dx_inv}]
+    set x_sel  [expr {$x_b + $dx_sel}]
+    dict set sel_x $code $x_sel
+    set x_vref_end [expr {$x_vr + $w_vref / 2.0}]
+
+    # Switch pair, tap on the odd columns and VREF on the even ones
+    fet sky130_fd_pr__nfet_01v8_lvt $x_tgn $y_tgn $tgn_fw $tgn_l $tgn_nf 0
+    strap_columns $x_tgn $tgn_nf $tgn_l [odd_columns $tgn_nf] $ntap0 $ntap1
+    strap_columns $x_tgn $tgn_nf $tgn_l [even_columns $tgn_nf] $nref0 $nref1
+    strap_to [column_x $x_tgn $tgn_nf $tgn_l $tgn_nf] $x_tap $w_tap $ntap0 $ntap1
+    strap_to [column_x $x_tgn $tgn_nf $tgn_l 0] $x_vr $w_vref $nref0 $nref1
+
+    fet sky130_fd_pr__pfet_01v8_lvt $x_tgp $y_tgp $tgp_fw $tgp_l $tgp_nf 1
+    strap_columns $x_tgp $tgp_nf $tgp_l [odd_columns $tgp_nf] $ptap0 $ptap1
+    strap_columns $x_tgp $tgp_nf $tgp_l [even_columns $tgp_nf] $pref0 $pref1
+    strap_to [column_x $x_tgp $tgp_nf $tgp_l $tgp_nf] $x_tap $w_tap $ptap0 $ptap1
+    strap_to [column_x $x_tgp $tgp_nf $tgp_l 0] $x_vr $w_vref $pref0 $pref1
+
+    # Tap line from the string's bar to both straps
+    lassign [lindex $net_bar $n] bar0 bar1 y_bar
+    via_stack $x_tap $y_bar
+    vline $x_tap $w_tap [expr {$y_bar - 0.4}] $ptap1
+
+    # VREF line from the common strap to both straps
+    vline $x_vr $w_vref [expr {$y_vref - 0.5}] $pref1
+    via2 [expr {$x_vr - $w_vref / 2.0}] [expr {$x_vr + $w_vref / 2.0}] [expr {$y_vref - 0.5}] [expr {$y_vref + 0.5}]
+
+    # Inverter on one poly gate, contacted below the NMOS only
+    fet sky130_fd_pr__nfet_01v8 $x_inv $y_invn $invn_w $inv_l 1 -1
+    fet sky130_fd_pr__pfet_01v8_hvt $x_inv $y_invp $invp_w $inv_l 1 2
+    rect poly [expr {$x_inv - $inv_l / 2.0}] [expr {$y_invn_diff + $invn_w / 2.0}] \
+              [expr {$x_inv + $inv_l / 2.0}] [expr {$y_invp - $invp_w / 2.0}]
+    set x_source [column_x $x_inv 1 $inv_l 0]
+    set x_drain  [column_x $x_inv 1 $inv_l 1]
+
+    # Sources out to the tap strips, drains joined on metal 1
+    rect metal1 [expr {$x_source - 0.8}] [expr {$y_invn_diff - 0.12}] [expr {$x_source + 0.07}] [expr {$y_invn_diff + 0.12}]
+    rect metal1 [expr {$x_source - 0.8}] $y_ptap [expr {$x_source - 0.5}] [expr {$y_invn_diff + 0.12}]
+    rect metal1 [expr {$x_source - 0.8}] [expr {$y_invp - 0.12}] [expr {$x_source + 0.07}] [expr {$y_invp + 0.12}]
+    rect metal1 [expr {$x_source - 0.8}] [expr {$y_invp - 0.12}] [expr {$x_source - 0.5}] $y_ntap
+    rect metal1 [expr {$x_drain - 0.115}] $y_invn_diff [expr {$x_drain + 0.115}] $y_invp
+
+    # SEL on the NMOS gates, selb from the inverter to the PMOS gate
+    gate_stubs $x_tgn $y_tgn $tgn_fw $tgn_l $tgn_nf -1
+    gate_stub $x_inv $y_invn $invn_w -1
+    lassign [gate_line [column_x $x_tgn $tgn_nf $tgn_l 0] [expr {$x_sel + $w_sel / 2.0}] $y_tgn $tgn_fw -1] sel0 sel1
+    vline $x_sel $w_sel $sel0 $y_top
+    via2 [expr {$x_sel - $w_sel / 2.0}] [expr {$x_sel + $w_sel / 2.0}] $sel0 $sel1
+
+    gate_stubs $x_tgp $y_tgp $tgp_fw $tgp_l $tgp_nf 1
+    lassign [gate_line [column_x $x_tgp $tgp_nf $tgp_l 0] [expr {$x_drain + 0.25}] $y_tgp $tgp_fw 1] selb0 selb1
+    via1 [expr {$x_drain - 0.13}] [expr {$y_invp - 0.2}] [expr {$x_drain + 0.13}] [expr {$y_invp + 0.2}]
+    rect metal2 [expr {$x_drain - 0.25}] [expr {$y_invp - 0.25}] [expr {$x_drain + 0.25}] $selb1
+}
+
+# Common VREF strap, out through the left edge
+rect metal2 0 [expr {$y_vref - 0.5}] $x_vref_end [expr {$y_vref + 0.5}]
+
+# ----------------------------------------------------------------------------
+# Foot switch
+# ----------------------------------------------------------------------------
+
+# Above the bottom segment, drain down to the last net's bar, source to the
+# tap strip and gate up to the ENA line
+set n_foot [expr {$net_count - 1}]
+set x_foot_net [strip_x [lindex $group_last end]]
+set x_foot [expr {$x_foot_net - 2.0 * $res_pitch}]
+set x_ena  [expr {$x_foot + 4.0}]
+set foot_left [column_x $x_foot $foot_nf $foot_l 0]
+set foot_right [column_x $x_foot $foot_nf $foot_l $foot_nf]
+
+fet sky130_fd_pr__nfet_01v8 $x_foot $y_tgn $foot_fw $foot_l $foot_nf 0
+strap_columns $x_foot $foot_nf $foot_l [odd_columns $foot_nf] $ntap0 $ntap1
+strap_columns $x_foot $foot_nf $foot_l [even_columns $foot_nf] $nref0 $nref1
+strap_to $foot_left $x_foot_net $w_tap $ntap0 $ntap1
+lassign [lindex $net_bar $n_foot] bar0 bar1 y_bar
+via_stack $x_foot_net $y_bar
+vline $x_foot_net $w_tap [expr {$y_bar - 0.4}] $ntap1
+
+rect metal2 $foot_left [expr {$y_ptap - 0.3}] $foot_right $nref1
+via1 [expr {$foot_left + 0.1}] [expr {$y_ptap - 0.25}] [expr {$foot_right - 0.1}] [expr {$y_ptap + 0.25}]
+
+gate_stubs $x_foot $y_tgn $foot_fw $foot_l $foot_nf 1
+lassign [gate_line $foot_left [expr {$x_ena + $w_sel / 2.0}] $y_tgn $foot_fw 1] ena0 ena1
+vline $x_ena $w_sel $ena0 $y_top
+via2 [expr {$x_ena - $w_sel / 2.0}] [expr {$x_ena + $w_sel / 2.0}] $ena0 $ena1
+
+# ----------------------------------------------------------------------------
+# Wells, guard ring and supply rails
+# ----------------------------------------------------------------------------
+
+set x_well0 [expr {$x_ring_left + 2.0}]
+set x_well1 [expr {$x_ring_right - 2.0}]
+rect nwell $x_well0 $y_well0 $x_well1 $y_well1
+tap_strip nsd nsc [expr {$x_well0 + 0.5}] [expr {$y_ntap - $ring_half}] \
+                  [expr {$x_well1 - 0.5}] [expr {$y_ntap + $ring_half}]
+
+foreach y [list $y_ring_bot $y_ring_top $y_ptap] {
+    tap_strip psd psc [expr {$x_ring_left - $ring_half}] [expr {$y - $ring_half}] \
+                      [expr {$x_ring_right + $ring_half}] [expr {$y + $ring_half}]
+}
+foreach x [list $x_ring_left $x_ring_right] {
+    tap_strip psd psc [expr {$x - $ring_half}] [expr {$y_ring_bot - $ring_half}] \
+                      [expr {$x + $ring_half}] [expr {$y_ring_top + $ring_half}]
+}
+
+# VSS rail over the bottom of the ring, VDD rail over the n-tap strip
+via1 [expr {$x_ring_left}] [expr {$y_ring_bot - 0.15}] $x_ring_right [expr {$y_ring_bot + 0.15}]
+rect metal2 0 0.5 $x_edge 3.5
+via1 [expr {$x_well0 + 0.6}] [expr {$y_ntap - 0.15}] [expr {$x_well1 - 0.6}] [expr {$y_ntap + 0.15}]
+rect metal2 0 [expr {$y_ntap - 0.8}] $x_edge [expr {$y_ntap + 0.8}]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set ports [list \
+    VDD  metal2 0 [expr {$y_ntap - 0.8}] $x_edge [expr {$y_ntap + 0.8}] \
+    VSS  metal2 0 0.5 $x_edge 3.5]
+foreach code [lsort -integer [dict keys $sel_x]] {
+    set x [dict get $sel_x $code]
+    lappend ports SEL$code metal3 [expr {$x - $w_sel / 2.0}] [expr {$y_top - 0.5}] [expr {$x + $w_sel / 2.0}] $y_top
+}
+lappend ports \
+    ENA  metal3 [expr {$x_ena - $w_sel / 2.0}] [expr {$y_top - 0.5}] [expr {$x_ena + $w_sel / 2.0}] $y_top \
+    VREF metal2 0 [expr {$y_vref - 0.5}] 0.5 [expr {$y_vref + 0.5}]
+set index 1
+foreach {name layer x0 y0 x1 y1} $ports {
+    place_label $name $layer $x0 $y0 $x1 $y1 $index
+    incr index
+}
+
+# ----------------------------------------------------------------------------
+# Checks and output
+# ----------------------------------------------------------------------------
+
+select top cell
+set size [box size]
+puts "easmix_dac: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um, [expr {$strip_count - 2}] pieces in [llength $groups] groups"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
