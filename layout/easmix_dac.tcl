@@ -323,8 +323,11 @@ foreach index [list 0 [expr {$strip_count - 1}]] side {-1 1} ring [list $x_ring_
 }
 
 # The string runs as a serpentine: the net between groups g-1 and g lies at
-# the top end for even g and at the bottom for odd g. Each net gets a metal 1
-# bar across the heads of both groups, inside the shorter piece's head.
+# the top end for even g and at the bottom for odd g. Each net's bar covers
+# the heads of both groups and reaches over the bodies to the row's centre,
+# on metal 1 to metal 5. The whole segment current runs along the bar, and
+# metal 1 alone would add several ohms to the 34 to 84 ohm steps, about 1%
+# of tap ratio at the ends of the code range.
 set nets {}
 set net_bar {}
 set net_count [expr {[llength $groups] + 1}]
@@ -339,21 +342,81 @@ for {set n 0} {$n < $net_count} {incr n} {
     set x0 [expr {[strip_x [lindex $group_first [lindex $members 0]]] - $res_w / 2.0 + 0.05}]
     set x1 [expr {[strip_x [lindex $group_last [lindex $members end]]] + $res_w / 2.0 - 0.05}]
     set side [expr {$n % 2 == 0 ? 1 : -1}]
-    set y0 [expr {$y_res + $side * ($long / 2.0 + 0.3)}]
-    set y1 [expr {$y_res + $side * ($short / 2.0 + $head - 0.2)}]
-    rect metal1 $x0 $y0 $x1 $y1
     if {$n == 0} {
         lappend nets [lindex $groups 0 0]
     } else {
         lappend nets [lindex $groups [expr {$n - 1}] 1]
     }
-    lappend net_bar [list $x0 $x1 [expr {($y0 + $y1) / 2.0}]]
+    lappend net_bar [list $x0 $x1 $side \
+        [expr {$y_res + $side * ($long / 2.0 + 0.3)}] \
+        [expr {$y_res + $side * ($short / 2.0 + $head - 0.2)}] \
+        [expr {$y_res + $side * 0.3}]]
+}
+
+# Column of each tap net, centred on the boundary of its two groups
+proc boundary_x {n} {
+    global group_first group_last
+    return [expr {([strip_x [lindex $group_last [expr {$n - 1}]]] + [strip_x [lindex $group_first $n]]) / 2.0}]
+}
+
+set n_foot [expr {$net_count - 1}]
+set x_foot_net [strip_x [lindex $group_last end]]
+set line_x [dict create]
+for {set n 0} {$n < $net_count} {incr n} {
+    if {[regexp {^tap\d+$} [lindex $nets $n]]} {
+        dict set line_x $n [expr {[boundary_x $n] + $dx_tap}]
+    }
+}
+dict set line_x $n_foot $x_foot_net
+
+# Metal 3 lines from the bottom bars cross the top bars, which leave a gap
+# in their metal 3 there
+proc bar {x0 x1 y_head0 y_head1 y_inner cuts} {
+    set y_outer $y_head1
+    rect metal1 $x0 $y_head0 $x1 $y_head1
+    foreach layer {metal1 metal2 metal4} {
+        rect $layer $x0 $y_inner $x1 $y_outer
+    }
+    set v0 [expr {min($y_inner, $y_outer) + 0.2}]
+    set v1 [expr {max($y_inner, $y_outer) - 0.2}]
+    rect via1 [expr {$x0 + 0.2}] $v0 [expr {$x1 - 0.2}] $v1
+
+    # Metal 5 keeps 1.6 um from the next bar on every side
+    set y_inner5 [expr {$y_inner + ($y_outer > $y_inner ? 0.5 : -0.5)}]
+    rect metal5 [expr {$x0 + 0.55}] $y_inner5 [expr {$x1 - 0.55}] $y_outer
+    rect via4 [expr {$x0 + 0.95}] [expr {min($y_inner5, $y_outer) + 0.4}] \
+              [expr {$x1 - 0.95}] [expr {max($y_inner5, $y_outer) - 0.4}]
+    set pieces [list $x0]
+    foreach x [lsort -real $cuts] {
+        if {$x > $x0 && $x < $x1} {
+            lappend pieces [expr {$x - 1.0}] [expr {$x + 1.0}]
+        }
+    }
+    lappend pieces $x1
+    foreach {p0 p1} $pieces {
+        if {$p1 - $p0 < 1.5} {continue}
+        rect metal3 $p0 $y_inner $p1 $y_outer
+        rect via2 [expr {$p0 + 0.2}] $v0 [expr {$p1 - 0.2}] $v1
+        rect via3 [expr {$p0 + 0.2}] $v0 [expr {$p1 - 0.2}] $v1
+    }
+}
+
+for {set n 0} {$n < $net_count} {incr n} {
+    lassign [lindex $net_bar $n] x0 x1 side y_head0 y_head1 y_inner
+    set cuts {}
+    if {$side > 0} {
+        dict for {m x} $line_x {
+            if {$m % 2 == 1} {lappend cuts $x}
+        }
+    }
+    bar $x0 $x1 $y_head0 $y_head1 $y_inner $cuts
 }
 
 # VDD from the first net's bar up to the rail
 set x_vdd [strip_x [lindex $group_first 0]]
-via_stack $x_vdd [lindex $net_bar 0 2]
-vline $x_vdd 1.0 [expr {[lindex $net_bar 0 2] - 0.4}] [expr {$y_ntap + 0.8}]
+set y_bar [expr {([lindex $net_bar 0 3] + [lindex $net_bar 0 4]) / 2.0}]
+via_stack $x_vdd $y_bar
+vline $x_vdd 1.0 [expr {$y_bar - 0.4}] [expr {$y_ntap + 0.8}]
 via2 [expr {$x_vdd - 0.5}] [expr {$x_vdd + 0.5}] [expr {$y_ntap - 0.7}] [expr {$y_ntap + 0.8}]
 
 # ----------------------------------------------------------------------------
@@ -389,7 +452,7 @@ if {[llength $tap_nets] != 32} {
 set sel_x [dict create]
 set x_vref_end 0
 foreach {code n} $tap_nets {
-    set x_b [expr {([strip_x [lindex $group_last [expr {$n - 1}]]] + [strip_x [lindex $group_first $n]]) / 2.0}]
+    set x_b [boundary_x $n]
     set x_tap  [expr {$x_b + $dx_tap}]
     set x_tgn  [expr {$x_b + $dx_tgn}]
     set x_tgp  [expr {$x_b + $dx_tgp}]
@@ -413,7 +476,7 @@ foreach {code n} $tap_nets {
     strap_to [column_x $x_tgp $tgp_nf $tgp_l 0] $x_vr $w_vref $pref0 $pref1
 
     # Tap line from the string's bar to both straps
-    lassign [lindex $net_bar $n] bar0 bar1 y_bar
+    set y_bar [expr {([lindex $net_bar $n 3] + [lindex $net_bar $n 4]) / 2.0}]
     via_stack $x_tap $y_bar
     vline $x_tap $w_tap [expr {$y_bar - 0.4}] $ptap1
 
@@ -458,8 +521,6 @@ rect metal2 0 [expr {$y_vref - 0.5}] $x_vref_end [expr {$y_vref + 0.5}]
 
 # Above the bottom segment, drain down to the last net's bar, source to the
 # tap strip and gate up to the ENA line
-set n_foot [expr {$net_count - 1}]
-set x_foot_net [strip_x [lindex $group_last end]]
 set x_foot [expr {$x_foot_net - 2.0 * $res_pitch}]
 set x_ena  [expr {$x_foot + 4.0}]
 set foot_left [column_x $x_foot $foot_nf $foot_l 0]
@@ -469,7 +530,7 @@ fet sky130_fd_pr__nfet_01v8 $x_foot $y_tgn $foot_fw $foot_l $foot_nf 0
 strap_columns $x_foot $foot_nf $foot_l [odd_columns $foot_nf] $ntap0 $ntap1
 strap_columns $x_foot $foot_nf $foot_l [even_columns $foot_nf] $nref0 $nref1
 strap_to $foot_left $x_foot_net $w_tap $ntap0 $ntap1
-lassign [lindex $net_bar $n_foot] bar0 bar1 y_bar
+set y_bar [expr {([lindex $net_bar $n_foot 3] + [lindex $net_bar $n_foot 4]) / 2.0}]
 via_stack $x_foot_net $y_bar
 vline $x_foot_net $w_tap [expr {$y_bar - 0.4}] $ntap1
 
