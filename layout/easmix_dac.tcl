@@ -593,7 +593,7 @@ foreach {name layer x0 y0 x1 y1} $ports {
 
 select top cell
 set size [box size]
-puts "easmix_dac: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um, [expr {$strip_count - 2}] pieces in [llength $groups] groups"
+puts "easmix_dac: [format %.2f [expr {[lindex $size 0] * 0.005}]] x [format %.2f [expr {[lindex $size 1] * 0.005}]] um, [expr {$strip_count - 2}] pieces in [llength $groups] groups"
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt
