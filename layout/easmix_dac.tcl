@@ -296,8 +296,11 @@ proc strip_x {index} {
     return [expr {$x_first + $index * $res_pitch}]
 }
 
+# Foot switch and the VSS line beyond the right dummy
 set x_last      [strip_x [expr {$strip_count - 1}]]
-set x_ring_right [expr {$x_last + $res_w / 2.0 + 3.0 + $ring_half}]
+set x_foot      [expr {$x_last + $res_w / 2.0 + 3.0 + [unit_width $foot_nf $foot_l] / 2.0}]
+set x_vss       [expr {$x_foot + [unit_width $foot_nf $foot_l] / 2.0 + 2.5}]
+set x_ring_right [expr {$x_vss + 3.0}]
 set x_edge      [expr {$x_ring_right + $ring_half + 1.0}]
 
 load easmix_dac -silent
@@ -312,14 +315,13 @@ for {set index 0} {$index < $strip_count} {incr index} {
     place sky130_fd_pr__res_high_po_5p73 [dict create w $res_w l $length nx 1 guard 0] [strip_x $index] $y_res
 }
 
-# Dummy ends shorted and tied to the ring on their outer side
-foreach index [list 0 [expr {$strip_count - 1}]] side {-1 1} ring [list $x_ring_left $x_ring_right] {
+# Dummy ends shorted on their outer side and tied down to the ring
+foreach index [list 0 [expr {$strip_count - 1}]] side {-1 1} {
     set length [lindex $strips $index]
     set outer [expr {$length / 2.0 + $head - 0.03}]
     set x_bar0 [expr {[strip_x $index] + $side * ($res_w / 2.0 - 0.3)}]
     set x_bar1 [expr {[strip_x $index] + $side * ($res_w / 2.0 + 0.5)}]
-    rect metal1 $x_bar0 [expr {$y_res - $outer}] $x_bar1 [expr {$y_res + $outer}]
-    rect metal1 $x_bar1 [expr {$y_res - 0.5}] $ring [expr {$y_res + 0.5}]
+    rect metal1 $x_bar0 $y_ring_bot $x_bar1 [expr {$y_res + $outer}]
 }
 
 # The string runs as a serpentine: the net between groups g-1 and g lies at
@@ -360,14 +362,12 @@ proc boundary_x {n} {
 }
 
 set n_foot [expr {$net_count - 1}]
-set x_foot_net [strip_x [lindex $group_last end]]
 set line_x [dict create]
 for {set n 0} {$n < $net_count} {incr n} {
     if {[regexp {^tap\d+$} [lindex $nets $n]]} {
         dict set line_x $n [expr {[boundary_x $n] + $dx_tap}]
     }
 }
-dict set line_x $n_foot $x_foot_net
 
 # Metal 3 lines from the bottom bars cross the top bars, which leave a gap
 # in their metal 3 there
@@ -418,6 +418,14 @@ set y_bar [expr {([lindex $net_bar 0 3] + [lindex $net_bar 0 4]) / 2.0}]
 via_stack $x_vdd $y_bar
 vline $x_vdd 1.0 [expr {$y_bar - 0.4}] [expr {$y_ntap + 0.8}]
 via2 [expr {$x_vdd - 0.5}] [expr {$x_vdd + 0.5}] [expr {$y_ntap - 0.7}] [expr {$y_ntap + 0.8}]
+
+# The string takes VDD at its own pad on the left edge, so that no rail
+# current runs through the top segment
+lassign [lindex $net_bar 0] x0 x1 side y_head0 y_head1 y_inner
+set vdd_pad [list 0 $y_inner $x0 [expr {$y_head1 - 0.2}]]
+foreach layer {metal2 metal3 metal4} {
+    rect $layer {*}$vdd_pad
+}
 
 # ----------------------------------------------------------------------------
 # Tap switches and select inverters
@@ -519,26 +527,43 @@ rect metal2 0 [expr {$y_vref - 0.5}] $x_vref_end [expr {$y_vref + 0.5}]
 # Foot switch
 # ----------------------------------------------------------------------------
 
-# Above the bottom segment, drain down to the last net's bar, source to the
-# tap strip and gate up to the ENA line
-set x_foot [expr {$x_foot_net - 2.0 * $res_pitch}]
-set x_ena  [expr {$x_foot + 4.0}]
+# Beside the right dummy at the height of the string. The drains reach the
+# last net's bar over the dummy and the sources the VSS pad at the right
+# edge, both 2 um wide on metal 2 to metal 4, so that the string current
+# meets well under an ohm of wiring at its foot.
+set foot_fw [expr {double($foot_w) / $foot_nf}]
 set foot_left [column_x $x_foot $foot_nf $foot_l 0]
 set foot_right [column_x $x_foot $foot_nf $foot_l $foot_nf]
+set drain0  [expr {$y_res - $foot_fw / 2.0 + 0.2}]
+set drain1  [expr {$y_res - 0.3}]
+set source0 [expr {$y_res + 0.3}]
+set source1 [expr {$y_res + $foot_fw / 2.0 - 0.2}]
+set x_bar_foot [strip_x [lindex $group_last end]]
 
-fet sky130_fd_pr__nfet_01v8 $x_foot $y_tgn $foot_fw $foot_l $foot_nf 0
-strap_columns $x_foot $foot_nf $foot_l [odd_columns $foot_nf] $ntap0 $ntap1
-strap_columns $x_foot $foot_nf $foot_l [even_columns $foot_nf] $nref0 $nref1
-strap_to $foot_left $x_foot_net $w_tap $ntap0 $ntap1
-set y_bar [expr {([lindex $net_bar $n_foot 3] + [lindex $net_bar $n_foot 4]) / 2.0}]
-via_stack $x_foot_net $y_bar
-vline $x_foot_net $w_tap [expr {$y_bar - 0.4}] $ntap1
+fet sky130_fd_pr__nfet_01v8 $x_foot $y_res $foot_fw $foot_l $foot_nf 0
+strap_columns $x_foot $foot_nf $foot_l [odd_columns $foot_nf] $drain0 $drain1
+strap_columns $x_foot $foot_nf $foot_l [even_columns $foot_nf] $source0 $source1
 
-rect metal2 $foot_left [expr {$y_ptap - 0.3}] $foot_right $nref1
-via1 [expr {$foot_left + 0.1}] [expr {$y_ptap - 0.25}] [expr {$foot_right - 0.1}] [expr {$y_ptap + 0.25}]
+rect metal2 $x_bar_foot $drain0 $foot_right $drain1
+foreach layer {metal3 metal4} {
+    rect $layer $x_bar_foot $drain0 [expr {$foot_left - 0.2}] $drain1
+}
+rect via2 [expr {$x_bar_foot + 2.5}] [expr {$drain0 + 0.2}] [expr {$foot_left - 0.4}] [expr {$drain1 - 0.2}]
+rect via3 [expr {$x_bar_foot + 2.5}] [expr {$drain0 + 0.2}] [expr {$foot_left - 0.4}] [expr {$drain1 - 0.2}]
 
-gate_stubs $x_foot $y_tgn $foot_fw $foot_l $foot_nf 1
-lassign [gate_line $foot_left [expr {$x_ena + $w_sel / 2.0}] $y_tgn $foot_fw 1] ena0 ena1
+set vss_pad [list [expr {$foot_right + 0.2}] $source0 $x_edge $source1]
+rect metal2 $foot_left $source0 $x_edge $source1
+foreach layer {metal3 metal4} {
+    rect $layer {*}$vss_pad
+}
+rect via2 [expr {$foot_right + 0.4}] [expr {$source0 + 0.2}] [expr {$x_edge - 0.2}] [expr {$source1 - 0.2}]
+rect via3 [expr {$foot_right + 0.4}] [expr {$source0 + 0.2}] [expr {$x_edge - 0.2}] [expr {$source1 - 0.2}]
+vline $x_vss 2.0 0.5 $source1
+via2 [expr {$x_vss - 1.0}] [expr {$x_vss + 1.0}] 0.5 3.5
+
+set x_ena $x_foot
+gate_stubs $x_foot $y_res $foot_fw $foot_l $foot_nf 1
+lassign [gate_line $foot_left $foot_right $y_res $foot_fw 1] ena0 ena1
 vline $x_ena $w_sel $ena0 $y_top
 via2 [expr {$x_ena - $w_sel / 2.0}] [expr {$x_ena + $w_sel / 2.0}] $ena0 $ena1
 
@@ -572,8 +597,8 @@ rect metal2 0 [expr {$y_ntap - 0.8}] $x_edge [expr {$y_ntap + 0.8}]
 # ----------------------------------------------------------------------------
 
 set ports [list \
-    VDD  metal2 0 [expr {$y_ntap - 0.8}] $x_edge [expr {$y_ntap + 0.8}] \
-    VSS  metal2 0 0.5 $x_edge 3.5]
+    VDD  metal4 0 [lindex $vdd_pad 1] 0.5 [lindex $vdd_pad 3] \
+    VSS  metal4 [expr {$x_edge - 0.5}] [lindex $vss_pad 1] $x_edge [lindex $vss_pad 3]]
 foreach code [lsort -integer [dict keys $sel_x]] {
     set x [dict get $sel_x $code]
     lappend ports SEL$code metal3 [expr {$x - $w_sel / 2.0}] [expr {$y_top - 0.5}] [expr {$x + $w_sel / 2.0}] $y_top
