@@ -361,7 +361,6 @@ proc boundary_x {n} {
     return [expr {([strip_x [lindex $group_last [expr {$n - 1}]]] + [strip_x [lindex $group_first $n]]) / 2.0}]
 }
 
-set n_foot [expr {$net_count - 1}]
 set line_x [dict create]
 for {set n 0} {$n < $net_count} {incr n} {
     if {[regexp {^tap\d+$} [lindex $nets $n]]} {
@@ -433,7 +432,6 @@ foreach layer {metal2 metal3 metal4} {
 
 set tgn_fw  [expr {double($tgn_w) / $tgn_nf}]
 set tgp_fw  [expr {double($tgp_w) / $tgp_nf}]
-set foot_fw [expr {double($foot_w) / $foot_nf}]
 
 # The inverter's NMOS sits low, so that its gate stub lands on the switch's
 # gate line, and its PMOS sits level with the bottom of the PMOS switch
