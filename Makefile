@@ -13,7 +13,7 @@ IQ_CONFIG := signoff/easmix_iq.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all build test gain gain-iq signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
-        plots datasheet-table layout logic flow clean FORCE
+        plots datasheet-table layout merged logic flow clean FORCE
 
 all: build
 
@@ -55,7 +55,7 @@ build/spice/easmix_iq_buffer.spice: spice/easmix_iq.spice spice/easmix_bias_iq.s
 	$(PYTHON) scripts/open_loop.py --iq --buffer spice/easmix_iq.spice spice/easmix_bias_iq.spice $@
 
 build: build/spice/easmix_trim.spice build/spice/easmix_open.spice build/spice/easmix_buffer.spice \
-       build/spice/easmix_iq_open.spice build/spice/easmix_iq_buffer.spice layout
+       build/spice/easmix_iq_open.spice build/spice/easmix_iq_buffer.spice layout merged
 
 # ----------------------------------------------------------------------------
 # Tests and runs
@@ -219,6 +219,18 @@ build/gds/%.gds: layout/%.tcl FORCE
 	grep "^$*:" build/gds/$*.log
 
 FORCE:
+
+# The loop blocks are simulated in the macros from their extraction with the
+# parallel fingers merged, since one device a finger makes a gain run nine
+# times slower. Each block's own configuration judges Magic's netlist as it is.
+MERGED := easmix_erramp easmix_shift easmix_dac
+
+merged: $(addprefix build/merged/,$(addsuffix .spice,$(MERGED)))
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py $(VENV)/stamp
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # The crossings of the ranges, each with its temperature: the short benches
 # at codes 0 and 15 and the gain bench at code 8, recorded in runs/ with

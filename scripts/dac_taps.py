@@ -81,7 +81,8 @@ def netlist_betas(path=NETLIST):
 
 
 def ratio_include(betas):
-    """Lines of the bench include: each tap's ratio and the one at .param code."""
+    """Lines of the bench include: each tap's ratio, and the ones at the
+    bench's .param code and .param neighbour."""
     if len(betas) != 16 or any(not 0 < beta < 1 for beta in betas):
         raise ValueError("expected 16 tap ratios between 0 and 1")
     lines = ["* " + "-" * 76,
@@ -93,10 +94,11 @@ def ratio_include(betas):
              ""]
     for code, beta in enumerate(betas):
         lines.append(f".param typed_beta{code:<2d} = {beta:.6f}")
-    choice = "".join(f"code == {code} ? typed_beta{code} : " for code in range(16))
-    lines += ["", "* -1 for a code outside 0 to 15, which no tap can meet",
-              f".param typed_beta = {{{choice}-1}}", ""]
-    return lines
+    lines += ["", "* -1 for a code outside 0 to 15, which no tap can meet"]
+    for name, variable in (("typed_beta", "code"), ("typed_next", "neighbour")):
+        choice = "".join(f"{variable} == {code} ? typed_beta{code} : " for code in range(16))
+        lines.append(f".param {name} = {{{choice}-1}}")
+    return lines + [""]
 
 
 def read_record(path, fallback):

@@ -69,6 +69,7 @@ def test_include_holds_every_code():
     assert ".param typed_beta15 = 0.350000" in text
     for code in range(16):
         assert f"code == {code} ? typed_beta{code} :" in text
+        assert f"neighbour == {code} ? typed_beta{code} :" in text
     assert text.rstrip().endswith(": -1}")
 
 
