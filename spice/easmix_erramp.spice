@@ -114,38 +114,39 @@ XC29   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC30   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XC31   CZ7   VSS  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
-XD0    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD1    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD2    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD3    CZ0   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD4    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD5    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD6    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD7    CZ1   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD8    CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD9    CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD10   CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD11   CZ2   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD12   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD13   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD14   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD15   CZ3   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD16   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD17   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD18   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD19   CZ4   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD20   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD21   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD22   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD23   CZ5   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD24   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD25   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD26   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD27   CZ6   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD28   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD29   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD30   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
-XD31   CZ7   VSS  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+* Top plate first, metal 5 on VSS over the metal 4 plate on CZ
+XD0    VSS  CZ0  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD1    VSS  CZ0  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD2    VSS  CZ0  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD3    VSS  CZ0  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD4    VSS  CZ1  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD5    VSS  CZ1  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD6    VSS  CZ1  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD7    VSS  CZ1  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD8    VSS  CZ2  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD9    VSS  CZ2  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD10   VSS  CZ2  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD11   VSS  CZ2  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD12   VSS  CZ3  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD13   VSS  CZ3  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD14   VSS  CZ3  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD15   VSS  CZ3  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD16   VSS  CZ4  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD17   VSS  CZ4  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD18   VSS  CZ4  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD19   VSS  CZ4  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD20   VSS  CZ5  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD21   VSS  CZ5  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD22   VSS  CZ5  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD23   VSS  CZ5  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD24   VSS  CZ6  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD25   VSS  CZ6  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD26   VSS  CZ6  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD27   VSS  CZ6  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD28   VSS  CZ7  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD29   VSS  CZ7  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD30   VSS  CZ7  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
+XD31   VSS  CZ7  sky130_fd_pr__cap_mim_m3_2  w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Power-down clamp
