@@ -387,10 +387,12 @@ set x_cz0 [expr {-($mim_columns - 1) / 2.0 * $mim_pitch - 12.5}]
 rect metal2 [expr {$x_cz0 - 2.5}] $tg_bus0 [expr {$x_tg + $w_tg / 2.0}] $tg_bus1
 via2 [expr {$x_tg - $w_tg / 2.0}] [expr {$x_tg + $w_tg / 2.0}] $tg_bus0 $tg_bus1
 
-# Tap strips between the unit rows, tied to the left ring side
+# Tap strips between the unit rows, tied to the left ring side in metal 1
+# alone, because contacts that meet the ring's break the contact spacing
 for {set row -1} {$row < $cg_rows} {incr row} {
     set y [expr {$y_cg0 + $row * $cg_row_pitch + 7.2}]
-    tap_strip p $x_ring_l [expr {$y - $ring_half}] $band_edge [expr {$y + $ring_half}]
+    tap_strip p [expr {$x_ring_l + 1.2}] [expr {$y - $ring_half}] $band_edge [expr {$y + $ring_half}]
+    rect metal1 $x_ring_l [expr {$y - $ring_half}] [expr {$x_ring_l + 1.3}] [expr {$y + $ring_half}]
 }
 
 # ----------------------------------------------------------------------------
@@ -463,7 +465,8 @@ foreach x [list $x_sd $x_so] {
     rect metal1 [expr {$x - 0.3}] [expr {$y_rd + $inner + 0.5}] [expr {$x + 0.3}] $y_mir_tap1
 }
 
-tap_strip p $x_ring_l [expr {$y_mir_tap1 - $ring_half}] $band_edge [expr {$y_mir_tap1 + $ring_half}]
+tap_strip p [expr {$x_ring_l + 1.2}] [expr {$y_mir_tap1 - $ring_half}] $band_edge [expr {$y_mir_tap1 + $ring_half}]
+rect metal1 $x_ring_l [expr {$y_mir_tap1 - $ring_half}] [expr {$x_ring_l + 1.3}] [expr {$y_mir_tap1 + $ring_half}]
 
 # ----------------------------------------------------------------------------
 # Input pair, common centroid with dummies
@@ -584,15 +587,16 @@ gate_stub $x_small $y_tn $tn_fw -1
 set line [gate_line $x_small [expr {$x_small - 1.0}] $y_tn $tn_fw -1]
 strap_to $x_small $x_wake $w_line {*}$line
 
-# A single finger 1 um wide takes its vias side by side
+# A single finger 1 um wide takes its two vias staggered, since their
+# metal 1 pads side by side are too close
 fet sky130_fd_pr__nfet_01v8 $x_small $y_wn $wn_w $short_l 1
 set x_d [column_x $x_small 1 $short_l 0]
 set x_s [column_x $x_small 1 $short_l 1]
-via1 [expr {$x_d - 0.13}] [expr {$y_wn - 0.23}] [expr {$x_d + 0.13}] [expr {$y_wn + 0.23}]
-via1 [expr {$x_s - 0.13}] [expr {$y_wn - 0.23}] [expr {$x_s + 0.13}] [expr {$y_wn + 0.23}]
-strap_to [expr {$x_d + 0.13}] $x_wakeb $w_line [expr {$y_wn - 0.28}] [expr {$y_wn + 0.28}]
-rect metal2 [expr {$x_s - 0.13}] [expr {$y_wn - 0.28}] $x_ring_r [expr {$y_wn + 0.28}]
-via1 [expr {$x_ring_r - 0.3}] [expr {$y_wn - 0.23}] [expr {$x_ring_r + 0.3}] [expr {$y_wn + 0.23}]
+via1 [expr {$x_d - 0.13}] [expr {$y_wn + 0.1}] [expr {$x_d + 0.13}] [expr {$y_wn + 0.36}]
+via1 [expr {$x_s - 0.13}] [expr {$y_wn - 0.36}] [expr {$x_s + 0.13}] [expr {$y_wn - 0.1}]
+strap_to [expr {$x_d + 0.13}] $x_wakeb $w_line [expr {$y_wn + 0.05}] [expr {$y_wn + 0.65}]
+rect metal2 [expr {$x_s - 0.13}] [expr {$y_wn - 0.41}] $x_ring_r [expr {$y_wn - 0.05}]
+via1 [expr {$x_ring_r - 0.3}] [expr {$y_wn - 0.36}] [expr {$x_ring_r + 0.3}] [expr {$y_wn - 0.1}]
 gate_stub $x_small $y_wn $wn_w 1
 set line [gate_line $x_small [expr {$x_small - 1.0}] $y_wn $wn_w 1]
 strap_to $x_small $x_wake $w_line {*}$line
