@@ -25,7 +25,7 @@ set mir_unit_nf  10
 set cg_w         440
 set cg_l         4
 set cg_nf        40
-set cg_unit_nf   5
+set cg_unit_nf   8
 
 set rd_w         0.69
 set rd_l         2.5
@@ -56,7 +56,6 @@ set mim_columns  8
 set mim_half     15.0
 set band_half    15.5
 set band_edge    148.0
-set band_y       {36.0 115.3 194.7 274.0}
 
 set unit_gap     1.0
 set ring_half    0.4
@@ -88,16 +87,14 @@ set w_line       1.0
 set y_tg_bus     8.5
 set y_rz         10.8
 set y_cz         16.5
-set y_cg0        27.0
-set cg_row_pitch 14.0
-set cg_rows      8
-set y_mir1       136.5
+set y_cg0        24.0
+set cg_row_pitch 13.2
+set cg_rows      5
+set cg_tap_gap   1.2
+set cg_line_x    10.0
 set mir_pitch    8.0
-set y_ntap0      158.5
 set pair_pitch   8.0
 set group_pitch  24.8
-set y_ring_top   295.0
-set y_top        299.5
 
 set output       build/gds/easmix_erramp.gds
 
@@ -324,10 +321,12 @@ set cg_units    [expr {$cg_nf / $cg_unit_nf}]
 set x_nwell     130.0
 set x_vdd_tie   127.0
 
+set y_mir_tap0  [expr {$y_cg0 + ($cg_rows - 1) * $cg_row_pitch + $cg_fw / 2.0 + $cg_tap_gap}]
+set y_mir1      [expr {$y_mir_tap0 + 4.3}]
 set y_mir2      [expr {$y_mir1 + $mir_pitch}]
-set y_mir_tap0  [expr {$y_cg0 + ($cg_rows - 1) * $cg_row_pitch + 7.2}]
 set y_rd        [expr {$y_mir2 + 4.8}]
 set y_mir_tap1  [expr {$y_rd + $rd_l / 2.0 + 2.08 + 1.0}]
+set y_ntap0     [expr {$y_mir_tap1 + 4.9}]
 
 set pair_y {}
 for {set group 0} {$group < $pair_rows / 3} {incr group} {
@@ -337,6 +336,16 @@ for {set group 0} {$group < $pair_rows / 3} {incr group} {
 }
 set y_ntap_top [expr {$y_ntap0 + ($pair_rows / 3) * $group_pitch}]
 set y_tail     [expr {$y_ntap_top + 4.4}]
+set y_ring_top [expr {$y_tail + 8.1}]
+set y_top      [expr {$y_ring_top + 4.5}]
+
+# Bands evenly from over the gate capacitors to over the tail
+set band_y {}
+set band_first 35.0
+set band_last  [expr {$y_tail - 12.9}]
+for {set band 0} {$band < 4} {incr band} {
+    lappend band_y [expr {$band_first + $band * ($band_last - $band_first) / 3.0}]
+}
 
 load easmix_erramp -silent
 snap internal
@@ -345,52 +354,56 @@ snap internal
 # Gate capacitors and nulling resistors
 # ----------------------------------------------------------------------------
 
-# Column k holds XCGk as units stacked under MIM column k, CZk on a
-# metal 2 line at its left and VSS on one at its right. XRZk sits under
-# the CZ line, between the TG bus and the CZ stack.
-set cg_unit_half [expr {[unit_width $cg_unit_nf $cg_l] / 2.0}]
+# Column k holds XCGk as units stacked under MIM column k. Two metal 2
+# lines run over the units, CZk on the left and VSS on the right. Every
+# source and drain is on VSS, so a metal 1 strap across the middle of a
+# unit joins them, and a pad on the top gate bar under the CZ line takes
+# the gate. XRZk sits under the CZ line, between the TG bus and the stack.
+set cg_half [expr {$cg_fw / 2.0}]
 set tg_bus0 [expr {$y_rz - $rz_l / 2.0 - 1.8}]
 set tg_bus1 [expr {$y_rz - $rz_l / 2.0 - 0.1}]
-set cz_top  [expr {$y_cg0 + ($cg_rows - 1) * $cg_row_pitch + $cg_fw / 2.0 + 1.1}]
+set y_cg_top [expr {$y_cg0 + ($cg_rows - 1) * $cg_row_pitch}]
 
 for {set k 0} {$k < $mim_columns} {incr k} {
     set cx [expr {($k - ($mim_columns - 1) / 2.0) * $mim_pitch}]
-    set x_cz [expr {$cx - 12.5}]
-    set x_vss [expr {$cx + 12.5}]
+    set x_cz [expr {$cx - $cg_line_x}]
+    set x_vss [expr {$cx + $cg_line_x}]
     for {set row 0} {$row < $cg_rows} {incr row} {
         set y [expr {$y_cg0 + $row * $cg_row_pitch}]
         fet sky130_fd_pr__nfet_01v8_lvt $cx $y $cg_fw $cg_l $cg_unit_nf
-        set all {}
-        for {set c 0} {$c <= $cg_unit_nf} {incr c} {lappend all $c}
-        strap_columns $cx $cg_unit_nf $cg_l $all [expr {$y - 0.3}] [expr {$y + 0.3}]
-        rect metal2 [column_x $cx $cg_unit_nf $cg_l 0] [expr {$y - 0.3}] [expr {$x_vss + 0.5}] [expr {$y + 0.3}]
-        gate_stubs $cx $y $cg_fw $cg_l $cg_unit_nf 1
-        gate_line [expr {$x_cz - 0.5}] [column_x $cx $cg_unit_nf $cg_l $cg_unit_nf] $y $cg_fw 1
-        via1 [expr {$x_vss - 0.3}] [expr {$y + 7.2 - 0.3}] [expr {$x_vss + 0.3}] [expr {$y + 7.2 + 0.3}]
+        rect metal1 [expr {[column_x $cx $cg_unit_nf $cg_l 0] - 0.115}] [expr {$y - 0.3}] \
+                    [expr {[column_x $cx $cg_unit_nf $cg_l $cg_unit_nf] + 0.115}] [expr {$y + 0.3}]
+        via1 [expr {$x_vss - 0.3}] [expr {$y - 0.23}] [expr {$x_vss + 0.3}] [expr {$y + 0.23}]
+        rect metal1 [expr {$x_cz - 0.2}] [expr {$y + $cg_half + 0.16}] [expr {$x_cz + 0.2}] [expr {$y + $cg_half + 0.62}]
+        via1 [expr {$x_cz - 0.15}] [expr {$y + $cg_half + 0.3}] [expr {$x_cz + 0.15}] [expr {$y + $cg_half + 0.56}]
+        set y_tap [expr {$y + $cg_half + $cg_tap_gap}]
+        via1 [expr {$x_vss - 0.3}] [expr {$y_tap - 0.23}] [expr {$x_vss + 0.3}] [expr {$y_tap + 0.23}]
     }
-    via1 [expr {$x_vss - 0.3}] [expr {$y_cg0 - 7.2 - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_cg0 - 7.2 + 0.3}]
-    rect metal2 [expr {$x_vss - 0.5}] [expr {$y_cg0 - 7.2 - 0.4}] [expr {$x_vss + 0.5}] \
-                [expr {$y_cg0 + ($cg_rows - 1) * $cg_row_pitch + 7.2 + 0.4}]
+    set y_tap [expr {$y_cg0 - $cg_half - $cg_tap_gap}]
+    via1 [expr {$x_vss - 0.3}] [expr {$y_tap - 0.23}] [expr {$x_vss + 0.3}] [expr {$y_tap + 0.23}]
+    rect metal2 [expr {$x_vss - 0.5}] [expr {$y_tap - 0.4}] [expr {$x_vss + 0.5}] \
+                [expr {$y_cg_top + $cg_half + $cg_tap_gap + 0.4}]
 
     # CZ line from the resistor head up through the stack to the top unit
     place sky130_fd_pr__res_high_po_5p73 [dict create w $rz_w l $rz_l nx 1 guard 0] $x_cz $y_rz
     via1 [expr {$x_cz - 2.0}] [expr {$y_rz + $rz_l / 2.0 + 0.3}] [expr {$x_cz + 2.0}] [expr {$y_rz + $rz_l / 2.0 + 1.8}]
     via1 [expr {$x_cz - 2.0}] [expr {$tg_bus0 + 0.15}] [expr {$x_cz + 2.0}] [expr {$tg_bus1 - 0.15}]
-    rect metal2 [expr {$x_cz - 0.5}] [expr {$y_rz + $rz_l / 2.0 + 0.25}] [expr {$x_cz + 0.5}] $cz_top
+    rect metal2 [expr {$x_cz - 0.5}] [expr {$y_rz + $rz_l / 2.0 + 0.25}] [expr {$x_cz + 0.5}] \
+                [expr {$y_cg_top + $cg_half + 0.65}]
     stack $x_cz $y_cz 0.5 2 4
     rect metal4 [expr {$cx - $mim_half - 0.3}] [expr {$y_cz - 0.7}] [expr {$cx + $mim_half + 0.3}] \
                 [expr {[lindex $band_y end] + $mim_half + 0.3}]
 }
 
 # TG bus under the resistor heads, out to the TG line
-set x_cz0 [expr {-($mim_columns - 1) / 2.0 * $mim_pitch - 12.5}]
+set x_cz0 [expr {-($mim_columns - 1) / 2.0 * $mim_pitch - $cg_line_x}]
 rect metal2 [expr {$x_cz0 - 2.5}] $tg_bus0 [expr {$x_tg + $w_tg / 2.0}] $tg_bus1
 via2 [expr {$x_tg - $w_tg / 2.0}] [expr {$x_tg + $w_tg / 2.0}] $tg_bus0 $tg_bus1
 
 # Tap strips between the unit rows, tied to the left ring side in metal 1
 # alone, because contacts that meet the ring's break the contact spacing
 for {set row -1} {$row < $cg_rows} {incr row} {
-    set y [expr {$y_cg0 + $row * $cg_row_pitch + 7.2}]
+    set y [expr {$y_cg0 + $row * $cg_row_pitch + $cg_half + $cg_tap_gap}]
     tap_strip p [expr {$x_ring_l + 1.2}] [expr {$y - $ring_half}] $band_edge [expr {$y + $ring_half}]
     rect metal1 $x_ring_l [expr {$y - $ring_half}] [expr {$x_ring_l + 1.3}] [expr {$y + $ring_half}]
 }
