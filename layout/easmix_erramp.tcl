@@ -62,21 +62,21 @@ set ring_half    0.4
 set y_ring_bot   2.0
 
 # Left channel lines (P side), right channel lines (N side and the preset)
-set x_tail_l     -151.0
-set x_md         -154.0
-set x_vsp        -157.0
-set x_pbias      -159.5
-set x_ring_l     -163.0
-set x_tail_r     151.0
-set x_tg         154.0
-set x_vrp        157.0
-set x_wake       159.5
-set x_wakeb      162.0
-set x_tgp        164.5
-set x_enb        167.0
-set x_vdd        169.5
-set x_small      175.0
-set x_ring_r     181.0
+set x_tail_l     -149.5
+set x_md         -152.0
+set x_vsp        -154.0
+set x_pbias      -156.0
+set x_ring_l     -159.5
+set x_tail_r     149.5
+set x_tg         152.0
+set x_vrp        154.0
+set x_wake       156.0
+set x_wakeb      158.0
+set x_tgp        160.0
+set x_enb        162.0
+set x_vdd        164.0
+set x_small      170.0
+set x_ring_r     176.0
 
 set w_tail       2.0
 set w_md         1.5
@@ -93,8 +93,9 @@ set cg_rows      5
 set cg_tap_gap   1.2
 set cg_line_x    10.0
 set mir_pitch    8.0
-set pair_pitch   8.0
-set group_pitch  24.8
+set pair_pitch   6.7
+set pair_tap_gap 4.4
+set pair_group_rows 4
 
 set output       build/gds/easmix_erramp.gds
 
@@ -328,13 +329,23 @@ set y_rd        [expr {$y_mir2 + 4.8}]
 set y_mir_tap1  [expr {$y_rd + $rd_l / 2.0 + 2.08 + 1.0}]
 set y_ntap0     [expr {$y_mir_tap1 + 4.9}]
 
+# Four rows between n-tap strips keep every p-diffusion within 15 um of
+# a tap. Within a group the rows flip in turn and share their gate lines.
 set pair_y {}
-for {set group 0} {$group < $pair_rows / 3} {incr group} {
-    for {set row 0} {$row < 3} {incr row} {
-        lappend pair_y [expr {$y_ntap0 + $group * $group_pitch + 4.4 + $row * $pair_pitch}]
+set pair_taps {}
+set y $y_ntap0
+set left $pair_rows
+while {$left > 0} {
+    lappend pair_taps $y
+    set rows [expr {min($left, $pair_group_rows)}]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend pair_y [expr {$y + $pair_tap_gap + $row * $pair_pitch}]
     }
+    set y [expr {[lindex $pair_y end] + $pair_tap_gap}]
+    incr left -$rows
 }
-set y_ntap_top [expr {$y_ntap0 + ($pair_rows / 3) * $group_pitch}]
+set y_ntap_top $y
+lappend pair_taps $y
 set y_tail     [expr {$y_ntap_top + 4.4}]
 set y_ring_top [expr {$y_tail + 8.1}]
 set y_top      [expr {$y_ring_top + 4.5}]
@@ -485,13 +496,20 @@ rect metal1 $x_ring_l [expr {$y_mir_tap1 - $ring_half}] [expr {$x_ring_l + 1.3}]
 # Input pair, common centroid with dummies
 # ----------------------------------------------------------------------------
 
-# Rows alternate A B B A and B A A B, XPS being A. A takes its gate (VSP)
-# from the top and drains (MD) to the bottom strap, B its gate (VRP) from
-# the bottom and drains (TG) to the top strap. TAIL is the middle strap.
+# Rows alternate A B B A and B A A B, XPS being A, and flip in turn. In
+# the first A takes its gate (VSP) from the top and drains (MD) to the
+# bottom strap, B its gate (VRP) from the bottom and drains (TG) to the
+# top strap. TAIL is the middle strap.
 set row 0
 foreach y $pair_y {
-    lassign [straps $y $pair_fw] tg0 tg1 tail0 tail1 md0 md1
-    set pattern [expr {$row % 2 == 0 ? {A B B A} : {B A A B}}]
+    set flip [expr {$row % 2 == 0 ? 1 : -1}]
+    lassign [straps $y $pair_fw] top0 top1 tail0 tail1 bot0 bot1
+    if {$flip > 0} {
+        lassign [list $top0 $top1 $bot0 $bot1] tg0 tg1 md0 md1
+    } else {
+        lassign [list $bot0 $bot1 $top0 $top1] tg0 tg1 md0 md1
+    }
+    set pattern [expr {$flip > 0 ? {A B B A} : {B A A B}}]
     set u 0
     foreach device $pattern {
         set x [expr {-$pair_span + ($u + 0.5) * $pair_pitch_x}]
@@ -499,10 +517,10 @@ foreach y $pair_y {
         strap_columns $x $pair_unit_nf $pair_l [even_columns $pair_unit_nf] $tail0 $tail1
         if {$device eq "A"} {
             strap_columns $x $pair_unit_nf $pair_l [odd_columns $pair_unit_nf] $md0 $md1
-            gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf 1
+            gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf $flip
         } else {
             strap_columns $x $pair_unit_nf $pair_l [odd_columns $pair_unit_nf] $tg0 $tg1
-            gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf -1
+            gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf [expr {-$flip}]
         }
         incr u
     }
@@ -515,9 +533,9 @@ foreach y $pair_y {
     strap_to [expr {$pair_span}] $x_md $w_md $md0 $md1
     strap_to [expr {$pair_span}] $x_tail_l $w_tail $tail0 $tail1
     strap_to [expr {-$pair_span}] $x_tail_r $w_tail $tail0 $tail1
-    set line [gate_line [expr {$pair_span}] [expr {-$pair_span}] $y $pair_fw 1]
+    set line [gate_line [expr {$pair_span}] [expr {-$pair_span}] $y $pair_fw $flip]
     strap_to [expr {$pair_span}] $x_vsp $w_line {*}$line
-    set line [gate_line [expr {-$pair_span}] [expr {$pair_span}] $y $pair_fw -1]
+    set line [gate_line [expr {-$pair_span}] [expr {$pair_span}] $y $pair_fw [expr {-$flip}]]
     strap_to [expr {-$pair_span}] $x_vrp $w_line {*}$line
     incr row
 }
@@ -555,8 +573,7 @@ foreach side {-1 1} {
 set y_nwell0 [expr {$y_ntap0 - 2.0}]
 set y_nwell1 [expr {$y_tail + $tail_half + 1.5}]
 rect nwell [expr {-$x_nwell}] $y_nwell0 $x_nwell $y_nwell1
-for {set group 0} {$group <= $pair_rows / 3} {incr group} {
-    set y [expr {$y_ntap0 + $group * $group_pitch}]
+foreach y $pair_taps {
     tap_strip n [expr {-$x_vdd_tie - 0.6}] [expr {$y - $ring_half}] [expr {$x_vdd_tie + 0.6}] [expr {$y + $ring_half}]
 }
 foreach side {-1 1} {
@@ -749,7 +766,7 @@ foreach {name layer x0 y0 x1 y1} $ports {
 
 select top cell
 set size [box size]
-puts "easmix_erramp: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um, [llength $band_y] MIM bands of $mim_columns columns"
+puts "easmix_erramp: [format %.2f [expr {[lindex $size 0] * 0.005}]] x [format %.2f [expr {[lindex $size 1] * 0.005}]] um, [llength $band_y] MIM bands of $mim_columns columns"
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt
