@@ -142,6 +142,11 @@ proc stack {x y half from to} {
     }
 }
 
+proc net_label {name layer x y} {
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 proc place_label {name layer x0 y0 x1 y1 index} {
     rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
@@ -759,6 +764,16 @@ foreach {name layer x0 y0 x1 y1} $ports {
     place_label $name $layer $x0 $y0 $x1 $y1 $index
     incr index
 }
+
+# Inner nets named for the extracted netlist
+for {set k 0} {$k < $mim_columns} {incr k} {
+    net_label CZ$k metal4 [expr {($k - ($mim_columns - 1) / 2.0) * $mim_pitch}] $y_cz
+}
+net_label MD metal3 $x_md $y_pair_top
+net_label TAIL metal3 $x_tail_l $y_tail
+net_label SD metal1 $x_sd $y_mir1
+net_label SO metal1 $x_so $y_mir1
+net_label WAKEB metal3 $x_wakeb $y_tp
 
 # ----------------------------------------------------------------------------
 # Checks and output
