@@ -61,6 +61,8 @@ let offset_mv = 1000 * (v(vrp) - v(vsp))
 echo "tg_v = $&tg_v"
 echo "offset_mv = $&offset_mv"
 
+* Gain at 10 kHz as the loop budget states it. The dominant pole lies
+* near 8 kHz, so the gain at 100 Hz is printed beside it.
 ac dec 20 10 1g
 meas ac gain_db find vdb(tg) at=10k
 meas ac dc_gain_db find vdb(tg) at=100

@@ -84,7 +84,6 @@ set w_tg         1.5
 set w_line       1.0
 
 # Rows from the bottom
-set y_tg_bus     8.5
 set y_rz         10.8
 set y_cz         16.5
 set y_cg0        24.0
@@ -95,7 +94,7 @@ set cg_line_x    10.0
 set mir_pitch    8.0
 set pair_pitch   6.7
 set pair_tap_gap 4.4
-set pair_group_rows 4
+set group_rows   4
 
 set output       build/gds/easmix_erramp.gds
 
@@ -323,7 +322,6 @@ set tail_left   [column_x 0 $tail_nf $tail_l 0]
 set tail_right  [column_x 0 $tail_nf $tail_l $tail_nf]
 set tail_dummy_x [expr {$tail_right + ([unit_width $dummy_nf $tail_l] + $unit_gap) / 2.0}]
 
-set cg_units    [expr {$cg_nf / $cg_unit_nf}]
 set x_nwell     130.0
 set x_vdd_tie   127.0
 
@@ -342,7 +340,7 @@ set y $y_ntap0
 set left $pair_rows
 while {$left > 0} {
     lappend pair_taps $y
-    set rows [expr {min($left, $pair_group_rows)}]
+    set rows [expr {min($left, $group_rows)}]
     for {set row 0} {$row < $rows} {incr row} {
         lappend pair_y [expr {$y + $pair_tap_gap + $row * $pair_pitch}]
     }
