@@ -43,8 +43,8 @@ xload   sload   tg  0  0  sky130_fd_pr__nfet_01v8  w=400 l=0.5 nf=40
 * Inputs and TG servo
 * ----------------------------------------------------------------------------
 
-* The servo integrates TG's error into VRP. Its crossover lies near
-* 0.2 Hz for 60 dB of amplifier gain, so the loop is open at 10 kHz.
+* The servo integrates TG's error into VRP. Its crossover lies below
+* 1 Hz, so the loop is open at 10 kHz.
 vsp     vsp     0  dc {vsp_op} ac 1
 vbase   vbase   0  {vsp_op}
 eservo  vrp     vbase  servo  0  1
