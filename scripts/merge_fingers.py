@@ -20,6 +20,8 @@ import sys
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 SIZES = ("w", "ad", "as", "pd", "ps")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class MergeError(RuntimeError):
@@ -48,10 +50,11 @@ def parse_mos(line):
         key, equals, value = field.partition("=")
         if not equals:
             raise MergeError(f"unparsed field {field!r} in: {line}")
-        try:
-            parameters[key.lower()] = float(value)
-        except ValueError:
-            raise MergeError(f"value {value!r} is not a number in: {line}") from None
+        number = NUMBER.match(value)
+        if not number:
+            raise MergeError(f"value {value!r} is not a number in: {line}")
+        scale = SCALE[number.group(2).lower()] if number.group(2) else 1.0
+        parameters[key.lower()] = float(number.group(1)) * scale
     for key in ("w", "l"):
         if key not in parameters:
             raise MergeError(f"no {key} in: {line}")

@@ -71,6 +71,13 @@ def test_order_does_not_matter():
     assert pick(first) == pick(second)
 
 
+def test_scale_suffixes():
+    text, _, _ = merge_fingers.merge(EXTRACTED.replace("as=0.75 ps=5.3 w=5 l=3.75\nX1", "as=0.75 ps=5.3k w=5 l=3.75\nX1"))
+    assert devices(text)["X0"][6]["ps"] == pytest.approx(5300 + 5.3 + 1.0)
+    _, _, _, _, _, _, size = merge_fingers.parse_mos("X9 A B C D sky130_fd_pr__nfet_01v8 w=2u l=150n ad=3MEG")
+    assert (size["w"], size["l"], size["ad"]) == pytest.approx((2e-6, 1.5e-7, 3e6))
+
+
 def test_garbled_value_fails():
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(EXTRACTED.replace("w=5 l=3.75", "w=5O l=3.75", 1))
