@@ -30,13 +30,13 @@ set unit_gap      1.0
 set channel_gap   3.28
 set line_gap      1.0
 set ring_gap      2.0
-set tap_gap       1.5
+set tap_gap       0.7
 
 # Widths of the vertical metal 3 lines
 set w_signal      1.0
 set w_vdd         2.0
 
-set y_ring_bot    2.0
+set y_ring_bot    2.5
 
 set output      build/gds/easmix_shift.gds
 
@@ -395,7 +395,7 @@ for {set pair 1} {$pair <= $sink_rows / 2} {incr pair} {
 
 # VSS rail over the bottom of the ring, VDD rail along the top edge
 via1 [expr {-$x_ring}] [expr {$y_ring_bot - 0.15}] $x_ring [expr {$y_ring_bot + 0.15}]
-rect metal2 [expr {-$x_edge}] 0.5 $x_edge 3.5
+rect metal2 [expr {-$x_edge}] 0.5 $x_edge 3.0
 rect metal2 [expr {-$x_edge}] [expr {$y_top - 3.5}] $x_edge [expr {$y_top - 0.5}]
 foreach side {-1 1} {
     via2 [expr {$side * $x_vdd - $w_vdd / 2.0}] [expr {$side * $x_vdd + $w_vdd / 2.0}] \
@@ -408,7 +408,7 @@ foreach side {-1 1} {
 
 set ports [list \
     VDD   metal2 [expr {-$x_edge}] [expr {$y_top - 3.5}] $x_edge [expr {$y_top - 0.5}] \
-    VSS   metal2 [expr {-$x_edge}] 0.5 $x_edge 3.5 \
+    VSS   metal2 [expr {-$x_edge}] 0.5 $x_edge 3.0 \
     CMS   metal3 [expr {-$x_gate - $w_signal / 2.0}] [expr {$y_top - 0.5}] [expr {-$x_gate + $w_signal / 2.0}] $y_top \
     VREF  metal3 [expr {$x_gate - $w_signal / 2.0}] [expr {$y_top - 0.5}] [expr {$x_gate + $w_signal / 2.0}] $y_top \
     NBIAS metal3 [expr {-$x_nbias - $w_signal / 2.0}] 0 [expr {-$x_nbias + $w_signal / 2.0}] 0.5 \
@@ -426,7 +426,7 @@ foreach {name layer x0 y0 x1 y1} $ports {
 
 select top cell
 set size [box size]
-puts "easmix_shift: [expr {[lindex $size 0] * 0.005}] x [expr {[lindex $size 1] * 0.005}] um, channels from [format %.2f $x_out] to [format %.2f $x_vdd] um"
+puts "easmix_shift: [format %.2f [expr {[lindex $size 0] * 0.005}]] x [format %.2f [expr {[lindex $size 1] * 0.005}]] um, channels from [format %.2f $x_out] to [format %.2f $x_vdd] um"
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt
