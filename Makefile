@@ -227,10 +227,10 @@ MERGED := easmix_erramp easmix_shift easmix_dac
 
 merged: $(addprefix build/merged/,$(addsuffix .spice,$(MERGED)))
 
-build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py $(VENV)/stamp
+build/merged/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge_fingers.py $(VENV)/stamp
 	mkdir -p build/merged
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
 
 # The crossings of the ranges, each with its temperature: the short benches
 # at codes 0 and 15 and the gain bench at code 8, recorded in runs/ with

@@ -10,9 +10,13 @@ blocks split into fingers, against 37 s). Fingers of one model with the same
 gate, bulk, length and finger width, whose drain and source join the same
 two nets, become one device with nf set to their count and w, ad, as, pd and
 ps summed, as the schematic writes them. Every capacitor, resistor and other
-line is kept as extracted.
+line is kept as extracted. Dummies with all four terminals on one net are
+dropped, as LVS drops them. A merged device that matches exactly one
+schematic device in model, gate, bulk and drain-source nets takes that
+device's name, so that benches and noise reports name it as the schematic
+does.
 
-Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
+Usage: merge_fingers.py EXTRACTED.spice SCHEMATIC.spice MERGED.spice
 """
 
 import re
@@ -70,7 +74,24 @@ def finger_key(device):
     return model, gate, bulk, frozenset((drain, source)), round(parameters["l"], 6), finger_w
 
 
-def merge(text):
+def net_key(device):
+    _, drain, gate, source, bulk, model, _ = device
+    return model, gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower()))
+
+
+def schematic_names(text):
+    """Schematic MOS names by model, gate, bulk and drain-source nets."""
+    names = {}
+    for line in logical_lines(text):
+        device = parse_mos(line)
+        if device is not None:
+            names.setdefault(net_key(device), []).append(device[0])
+    if not names:
+        raise MergeError("no MOS device in the schematic")
+    return names
+
+
+def merge(text, names=None):
     lines = logical_lines(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the extracted netlist")
@@ -81,16 +102,26 @@ def merge(text):
         device = parse_mos(line)
         if device is None:
             continue
+        if len({net.lower() for net in device[1:5]}) == 1:
+            continue
         key = finger_key(device)
         if key not in groups:
             groups[key] = []
             order.append((index, key))
         groups[key].append(device)
 
+    claims = {}
+    for _, key in order:
+        for name in (names or {}).get(net_key(groups[key][0]), []):
+            claims.setdefault(name, []).append(key)
+
     merged = {}
     for index, key in order:
         first = groups[key][0]
         name, drain, gate, source, bulk, model, _ = first
+        matches = (names or {}).get(net_key(first), [])
+        if len(matches) == 1 and len(claims[matches[0]]) == 1:
+            name = matches[0]
         total = {key: 0.0 for key in ("nf",) + SIZES}
         for device in groups[key]:
             parameters = dict(device[6])
@@ -114,13 +145,15 @@ def merge(text):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
+    with open(argv[2]) as handle:
+        names = schematic_names(handle.read())
     with open(argv[1]) as handle:
-        text, fingers, devices = merge(handle.read())
-    with open(argv[2], "w") as handle:
-        handle.write(f"* {argv[2]}, written by scripts/merge_fingers.py from {argv[1]}\n")
+        text, fingers, devices = merge(handle.read(), names)
+    with open(argv[3], "w") as handle:
+        handle.write(f"* {argv[3]}, written by scripts/merge_fingers.py from {argv[1]}\n")
         handle.write(text)
     print(f"{argv[1]}: {fingers} fingers merged into {devices} devices")
     return 0

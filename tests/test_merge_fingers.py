@@ -19,8 +19,18 @@ X2 OUT INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=3 as=0.25 ps=1 w=5 l=3
 X3 MD INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt ad=1.5 pd=10.6 as=0.75 ps=5.3 w=5 l=3.75
 X4 OUT INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=6 as=1 ps=6 w=5 l=2
 X5 OUT VSS VSS sky130_fd_pr__res_high_po_0p69 l=2.5
+X6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=6 as=1 ps=6 w=5 l=3.75
 Cw0 OUT VSS 1.5e-15
 .ends
+"""
+
+SCHEMATIC = """\
+.subckt pair VDD VSS INP INN OUT
+XPS   TAIL  INP  OUT   VDD  sky130_fd_pr__pfet_01v8_lvt w=15 l=3.75 nf=3
++     ad=2 as=2 pd=14 ps=14
+XPR   MD    INN  TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=3.75 nf=1
+XPS2  OUT   INP  TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1
+.ends pair
 """
 
 
@@ -50,6 +60,22 @@ def test_known_merge():
 
     assert merged["X3"][6]["nf"] == 1 and merged["X3"][1] == "MD"
     assert merged["X4"][6]["l"] == pytest.approx(2.0)
+
+
+def test_schematic_names():
+    names = merge_fingers.schematic_names(SCHEMATIC)
+    merged = devices(merge_fingers.merge(EXTRACTED, names)[0])
+
+    # X3 matches XPR alone; X0 and X4 both match XPS and XPS2, so they keep
+    # Magic's names
+    assert sorted(merged) == ["X0", "X4", "XPR"]
+    assert merged["XPR"][6]["nf"] == 1
+
+
+def test_shorted_dummy_dropped():
+    text, fingers, count = merge_fingers.merge(EXTRACTED)
+    assert "X6 " not in text and "VDD VDD VDD VDD" not in text
+    assert (fingers, count) == (5, 3)
 
 
 def test_other_lines_kept():
@@ -89,5 +115,13 @@ def test_missing_subckt_fails():
 
 
 def test_missing_file_fails(tmp_path):
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(SCHEMATIC)
     with pytest.raises(OSError):
-        merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+        merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(schematic),
+                            str(tmp_path / "out.spice")])
+
+
+def test_schematic_without_mos_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.schematic_names(".subckt empty A B\nR1 A B 1k\n.ends\n")
