@@ -190,16 +190,26 @@ plots: $(VENV)/stamp build
 	$(PYTHON) scripts/plot_iq.py $(PLOTS)/gain_iq/spec/gain_iq/tt_code_8.0_temp_27.0 doc/iq_waveforms.png
 
 # The electrical characteristics from the last sign-off run in build/signoff,
-# RUN naming that run
+# RUN naming that run. The macros' transistor rows simulate the drawn core and
+# loop blocks from their extraction, and the bias, input network and logic
+# from their schematics.
+LOOP_SOURCE := extracted core and loop
+
 datasheet-table: $(VENV)/stamp
 	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" \
-	    --config signoff/easmix.limits.toml build/signoff/easmix/spec/values.csv \
-	    --config signoff/easmix.toml build/signoff/easmix/spec/values.csv \
+	    --config-source signoff/easmix.limits.toml build/signoff/easmix/spec/values.csv "$(LOOP_SOURCE)" \
+	    --config-source signoff/easmix.toml build/signoff/easmix/spec/values.csv "$(LOOP_SOURCE)" \
 	    --config signoff/easmix_core.limits.toml build/signoff/easmix_core/spec/values.csv \
+	    --config-source signoff/easmix_erramp.limits.toml build/signoff/easmix_erramp/spec/values.csv \
+	        "extracted amplifier" \
+	    --config-source signoff/easmix_shift.limits.toml build/signoff/easmix_shift/spec/values.csv \
+	        "extracted shift" \
+	    --config-source signoff/easmix_dac.limits.toml build/signoff/easmix_dac/spec/values.csv \
+	        "extracted DAC" \
 	    --pending signoff/pending doc/characteristics.rst
 	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" \
-	    --config signoff/easmix_iq.limits.toml build/signoff/easmix_iq/spec/values.csv \
-	    --config signoff/easmix_iq.toml build/signoff/easmix_iq/spec/values.csv \
+	    --config-source signoff/easmix_iq.limits.toml build/signoff/easmix_iq/spec/values.csv "$(LOOP_SOURCE)" \
+	    --config-source signoff/easmix_iq.toml build/signoff/easmix_iq/spec/values.csv "$(LOOP_SOURCE)" \
 	    --pending signoff/pending doc/characteristics_iq.rst
 
 # ----------------------------------------------------------------------------

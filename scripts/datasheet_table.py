@@ -134,8 +134,11 @@ def rst(rows, header):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_table.py")
-    parser.add_argument("--config", nargs=2, action="append", metavar=("LIMITS", "VALUES"),
-                        required=True, help="a limits file and its run's values.csv")
+    parser.add_argument("--config", nargs=2, action="append", dest="configs",
+                        metavar=("LIMITS", "VALUES"), help="a limits file and its run's values.csv")
+    parser.add_argument("--config-source", nargs=3, action="append", dest="configs",
+                        metavar=("LIMITS", "VALUES", "SOURCE"),
+                        help="the same, with the words naming the netlists of its transistor rows")
     parser.add_argument("--pending", required=True)
     parser.add_argument("--run", required=True, help="words naming the sign-off run")
     parser.add_argument("output")
@@ -145,9 +148,12 @@ def main(argv=None):
     try:
         pending = read_pending(args.pending)
         rows = []
-        for limits, values in args.config:
+        if not args.configs:
+            raise TableError("no --config or --config-source given")
+        for config in args.configs:
+            limits, values = config[:2]
             rows += table(read_limits(limits), read_values(values),
-                          pending_rows(pending, config_name(limits)))
+                          pending_rows(pending, config_name(limits)), *config[2:])
     except (OSError, TableError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

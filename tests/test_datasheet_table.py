@@ -53,3 +53,31 @@ def test_pending_keys_hold_only_their_own_configuration(tmp_path):
     assert datasheet_table.pending_rows(keys, "easmix_iq") == {"power"}
     assert datasheet_table.config_name("signoff/easmix_iq.limits.toml") == "easmix_iq"
     assert datasheet_table.config_name("signoff/easmix.toml") == "easmix"
+
+
+def write_run(tmp_path):
+    limits = tmp_path / "easmix.limits.toml"
+    limits.write_text('[[spec]]\nname = "gain_mid"\nfigure = "gain.gain_db"\nmin = 8\nunit = "dB"\n'
+                      'about = "Gain"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain_mid,tt,10.5,dB,extracted\n")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    return str(limits), str(values), str(pending)
+
+
+def test_source_named_per_configuration(tmp_path):
+    limits, values, pending = write_run(tmp_path)
+    output = tmp_path / "table.rst"
+    assert datasheet_table.main(["--run", "a run", "--pending", pending,
+                                 "--config-source", limits, values, "extracted core and loop",
+                                 str(output)]) == 0
+    assert "extracted core and loop" in output.read_text()
+    assert datasheet_table.main(["--run", "a run", "--pending", pending,
+                                 "--config", limits, values, str(output)]) == 0
+    assert "extracted core " in output.read_text() and "and loop" not in output.read_text()
+
+
+def test_no_configuration_fails(tmp_path):
+    _, _, pending = write_run(tmp_path)
+    assert datasheet_table.main(["--run", "a run", "--pending", pending, str(tmp_path / "table.rst")]) == 1
