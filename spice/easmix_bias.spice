@@ -33,6 +33,19 @@ xnbst    NBIAS  pwk    VDD    VDD  sky130_fd_pr__pfet_01v8      w=80    l=0.5   
 xndbst   ndw    NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8      w=80    l=2     nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xndsw    NBIAS  WAKE   ndw    VSS  sky130_fd_pr__nfet_01v8      w=20    l=0.15  nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 
+* PBIAS carries the amplifier tail, and its 20 uA alone brings the line
+* down from VDD only late in WAKE. The amplifier's mirror then stays off
+* while VSP and VRP fall, their wiring pulls its diode node below ground,
+* and the common mode undershoots by up to 89 mV at code 15 with the drawn
+* amplifier. While WAKE is high a copy of the tail replica sinks 100 uA more
+* into five times the diode, as in the quadrature pair's bias, and both
+* switches sit on the PBIAS side, so the boost leaves the line together
+* when WAKE falls.
+xpbsink  pbs    vr     VSS    VSS  sky130_fd_pr__nfet_01v8      w=25    l=0.5   nf=5  ad=4.35 as=4.35 pd=31.74 ps=31.74
+xpbsw    PBIAS  WAKE   pbs    VSS  sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpdbst   pdw    PBIAS  VDD    VDD  sky130_fd_pr__pfet_01v8      w=200   l=2     nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+xpdsw    pdw    WAKE   PBIAS  VSS  sky130_fd_pr__nfet_01v8      w=20    l=0.15  nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
+
 * ----------------------------------------------------------------------------
 * RF and LO gate biases
 * ----------------------------------------------------------------------------

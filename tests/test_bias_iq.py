@@ -13,8 +13,8 @@ DOUBLED = {"xatail", "xain", "xafb", "xrail", "xamir", "xafbld", "xaout", "xasin
 COPIES = {"xnbst2": "xnbst", "xndbst2": "xndbst", "xndsw2": "xndsw",
           "xrfbst2": "xrfbst", "xlobst2": "xlobst", "xrfrep92": "xrfrep9", "xlorep92": "xlorep9",
           "xrrfw2": "xrrfw", "xrlow2": "xrlow", "xrfwsw2": "xrfwsw", "xlowsw2": "xlowsw"}
-# PBIAS boost and the stronger pwk release, the pair's own
-OWN = {"xpbsink", "xpbsw", "xpdbst", "xpdsw", "xwoff"}
+# the stronger pwk release, the pair's own
+OWN = {"xwoff"}
 
 
 def devices(name):
@@ -38,7 +38,7 @@ def nets(fields):
 def test_every_other_device_is_the_single_mixers():
     single, pair = devices("easmix_bias"), devices("easmix_bias_iq")
     assert set(single) - set(pair) == set()
-    assert set(pair) - set(single) == set(COPIES) | (OWN - {"xwoff"})
+    assert set(pair) - set(single) == set(COPIES)
     for instance, fields in single.items():
         if instance not in DOUBLED | OWN:
             assert pair[instance] == fields, instance
