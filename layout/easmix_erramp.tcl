@@ -66,10 +66,12 @@ set x_tail_l     -149.5
 set x_md         -152.0
 set x_vsp        -154.0
 set x_pbias      -156.0
+set x_tg_l       -158.0
 set x_ring_l     -159.5
 set x_tail_r     149.5
 set x_tg         152.0
 set x_vrp        154.0
+set x_md_r       156.0
 set x_wake       156.0
 set x_wakeb      158.0
 set x_tgp        160.0
@@ -79,7 +81,8 @@ set x_small      170.0
 set x_ring_r     176.0
 
 set w_tail       2.0
-set w_md         1.5
+set w_md         1.0
+set w_track      0.3
 set w_tg         1.5
 set w_line       1.0
 
@@ -186,14 +189,15 @@ proc unit_width {nf length} {
 }
 
 # One multi-finger transistor with its gates joined by poly and metal 1
-# bars above and below the fingers
-proc fet {kind x y finger_w length nf} {
-    place $kind [dict create w $finger_w l $length nf $nf guard 0] $x $y
+# bars above and below the fingers, or on the one side given
+proc fet {kind x y finger_w length nf {options {}} {sides {1 -1}}} {
+    set contacts [dict create topc [expr {1 in $sides}] botc [expr {-1 in $sides}]]
+    place $kind [dict merge [dict create w $finger_w l $length nf $nf guard 0] $contacts $options] $x $y
     set half [expr {$finger_w / 2.0}]
     set pitch [finger_pitch $length]
     set first [column_x $x $nf $length 0]
     set last [column_x $x $nf $length $nf]
-    foreach side {1 -1} {
+    foreach side $sides {
         rect poly [expr {$first + $pitch / 2 - 0.25}] [expr {$y + $side * ($half + 0.09)}] \
                   [expr {$last - $pitch / 2 + 0.25}] [expr {$y + $side * ($half + 0.44)}]
         rect metal1 $first [expr {$y + $side * ($half + 0.16)}] \
@@ -245,15 +249,24 @@ proc gate_line {x0 x1 y finger_w side} {
 }
 
 # Dummy with gate, source and drain under one metal 1 plate, tied by a
-# metal 1 bar to the supply line at tie_x
-proc dummy {kind x y finger_w length nf tie_x} {
+# metal 1 bar at tie_y to the supply line at tie_x. A slot {y0 y1} leaves
+# the plate open under a strap that passes over.
+proc dummy {kind x y finger_w length nf tie_x {tie_y {}} {slot {}}} {
     fet $kind $x $y $finger_w $length $nf
     set half [expr {$finger_w / 2.0}]
     set first [column_x $x $nf $length 0]
     set last [column_x $x $nf $length $nf]
-    rect metal1 [expr {$first - 0.115}] [expr {$y - $half - 0.39}] \
-                [expr {$last + 0.115}]  [expr {$y + $half + 0.39}]
-    rect metal1 $x [expr {$y - 0.5}] $tie_x [expr {$y + 0.5}]
+    set plate [list [expr {$y - $half - 0.39}] [expr {$y + $half + 0.39}]]
+    if {$slot ne {}} {
+        set plate [list [lindex $plate 0] [lindex $slot 0] [lindex $slot 1] [lindex $plate 1]]
+    }
+    foreach {y0 y1} $plate {
+        rect metal1 [expr {$first - 0.115}] $y0 [expr {$last + 0.115}] $y1
+    }
+    if {$tie_y eq {}} {
+        set tie_y $y
+    }
+    rect metal1 $x [expr {$tie_y - 0.5}] $tie_x [expr {$tie_y + 0.5}]
 }
 
 # Strap from a row out to a channel line, with the via
@@ -262,6 +275,24 @@ proc strap_to {x_from x_line line_w y0 y1} {
     set x1 [expr {$x_line + $line_w / 2.0}]
     rect metal2 $x_from $y0 [expr {$x_line < $x_from ? $x0 : $x1}] $y1
     via2 $x0 $x1 $y0 $y1
+}
+
+# Narrow strap on a track about y, out to a channel line, with a pad
+# wide enough for the via
+proc track_to {x_from x_line line_w y} {
+    global w_track
+    set x0 [expr {$x_line - $line_w / 2.0}]
+    set x1 [expr {$x_line + $line_w / 2.0}]
+    rect metal2 $x_from [expr {$y - $w_track / 2.0}] [expr {$x_line < $x_from ? $x0 : $x1}] [expr {$y + $w_track / 2.0}]
+    rect metal2 $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+    via2 $x0 $x1 [expr {$y - 0.3}] [expr {$y + 0.3}]
+}
+
+proc track_columns {x nf length columns y} {
+    foreach k $columns {
+        set xk [column_x $x $nf $length $k]
+        via1 [expr {$xk - 0.13}] [expr {$y - 0.13}] [expr {$xk + 0.13}] [expr {$y + 0.13}]
+    }
 }
 
 proc vline {x_line line_w y0 y1} {
@@ -411,8 +442,9 @@ for {set k 0} {$k < $mim_columns} {incr k} {
 
 # TG bus under the resistor heads, out to the TG line
 set x_cz0 [expr {-($mim_columns - 1) / 2.0 * $mim_pitch - $cg_line_x}]
-rect metal2 [expr {$x_cz0 - 2.5}] $tg_bus0 [expr {$x_tg + $w_tg / 2.0}] $tg_bus1
+rect metal2 [expr {$x_tg_l - $w_line / 2.0}] $tg_bus0 [expr {$x_tg + $w_tg / 2.0}] $tg_bus1
 via2 [expr {$x_tg - $w_tg / 2.0}] [expr {$x_tg + $w_tg / 2.0}] $tg_bus0 $tg_bus1
+via2 [expr {$x_tg_l - $w_line / 2.0}] [expr {$x_tg_l + $w_line / 2.0}] $tg_bus0 $tg_bus1
 
 # Tap strips between the unit rows, tied to the left ring side in metal 1
 # alone, because contacts that meet the ring's break the contact spacing
@@ -426,16 +458,17 @@ for {set row -1} {$row < $cg_rows} {incr row} {
 # Mirror, interdigitated in two rows, and its degeneration
 # ----------------------------------------------------------------------------
 
-# Row 1 starts with XMD (A), row 2 with XMO (B). Straps from the top: MD
-# (A drains), SD (A sources), SO (B sources), TG (B drains).
+# Row 1 starts with XMD (A), row 2 with XMO (B). Straps from the top: SD
+# (A sources), SO (B sources), TG (B drains). XMD is a diode, so its
+# drains join the top gate bar in metal 1 and leave on the gate line,
+# which saves an MD strap beside SD. Drain metal 1 covers only the end
+# where it is taken, to keep it from under the source straps.
 set x_rd   5.0
 set rd_pitch 1.17
 set x_sd   [expr {$x_rd - 0.5 * $rd_pitch}]
 set x_so   [expr {$x_rd + 0.5 * $rd_pitch}]
 
 foreach y [list $y_mir1 $y_mir2] row {0 1} {
-    set md0 [expr {$y + 1.7}]
-    set md1 [expr {$y + 2.3}]
     set sd0 [expr {$y + 0.55}]
     set sd1 [expr {$y + 1.15}]
     set so0 [expr {$y - 1.15}]
@@ -444,15 +477,20 @@ foreach y [list $y_mir1 $y_mir2] row {0 1} {
     set tg1 [expr {$y - 1.7}]
     for {set u 0} {$u < $mir_units} {incr u} {
         set x [expr {$x_mir - $mir_span + ($u + 0.5) * $mir_pitch_x}]
-        fet sky130_fd_pr__nfet_01v8_lvt $x $y $mir_fw $mir_l $mir_unit_nf
-        gate_stubs $x $y $mir_fw $mir_l $mir_unit_nf 1
         if {($u + $row) % 2 == 0} {
-            strap_columns $x $mir_unit_nf $mir_l [odd_columns $mir_unit_nf] $md0 $md1
+            fet sky130_fd_pr__nfet_01v8_lvt $x $y $mir_fw $mir_l $mir_unit_nf {viasrc -10 viadrn 60} 1
+            foreach k [odd_columns $mir_unit_nf] {
+                set xk [column_x $x $mir_unit_nf $mir_l $k]
+                rect metal1 [expr {$xk - [finger_pitch $mir_l] / 2.0}] [expr {$y + $mir_fw / 2.0 - 0.4}] \
+                            [expr {$xk + [finger_pitch $mir_l] / 2.0}] [expr {$y + $mir_fw / 2.0 + 0.3}]
+            }
             strap_columns $x $mir_unit_nf $mir_l [even_columns $mir_unit_nf] $sd0 $sd1
         } else {
+            fet sky130_fd_pr__nfet_01v8_lvt $x $y $mir_fw $mir_l $mir_unit_nf {viasrc +20 viadrn 60} 1
             strap_columns $x $mir_unit_nf $mir_l [odd_columns $mir_unit_nf] $tg0 $tg1
             strap_columns $x $mir_unit_nf $mir_l [even_columns $mir_unit_nf] $so0 $so1
         }
+        gate_stubs $x $y $mir_fw $mir_l $mir_unit_nf 1
     }
     set left [expr {$x_mir - $mir_span}]
     set right [expr {$x_mir + $mir_span}]
@@ -465,7 +503,6 @@ foreach y [list $y_mir1 $y_mir2] row {0 1} {
         rect metal1 [expr {$x_dummy - 0.5}] $y [expr {$x_dummy + 0.5}] $y_mir_tap1
     }
 
-    strap_to $right $x_md $w_md $md0 $md1
     set line [gate_line $right $left $y $mir_fw 1]
     strap_to $left $x_md $w_md {*}$line
     rect metal2 $left $sd0 [expr {$x_sd + 0.3}] $sd1
@@ -499,43 +536,74 @@ rect metal1 $x_ring_l [expr {$y_mir_tap1 - $ring_half}] [expr {$x_ring_l + 1.3}]
 # Input pair, common centroid with dummies
 # ----------------------------------------------------------------------------
 
-# Rows alternate A B B A and B A A B, XPS being A, and flip in turn. In
-# the first A takes its gate (VSP) from the top and drains (MD) to the
-# bottom strap, B its gate (VRP) from the bottom and drains (TG) to the
-# top strap. TAIL is the middle strap.
+# XPS is A and XPR is B. Each pair of rows holds A A B B over B B A A,
+# and the middle row A B B A, so both centroids lie at the array centre.
+# Rows flip in turn: A takes its gate (VSP) from the top in the first and
+# B its gate (VRP) from the bottom. TAIL is a full strap along the B gate
+# edge. MD and TG run on narrow tracks in the middle of the fingers and
+# stop at their own units, MD to the left line or the right one, TG to
+# the right line or the left one. In the middle row TG crosses the right
+# A unit on a track of its own.
+set middle [expr {$pair_rows / 2}]
+set drain_cover 15
+set cross_cover 35
+set tail_cover 20
 set row 0
 foreach y $pair_y {
     set flip [expr {$row % 2 == 0 ? 1 : -1}]
-    lassign [straps $y $pair_fw] top0 top1 tail0 tail1 bot0 bot1
-    if {$flip > 0} {
-        lassign [list $top0 $top1 $bot0 $bot1] tg0 tg1 md0 md1
+    set tail0 [expr {$y - $flip * 2.3}]
+    set tail1 [expr {$y - $flip * 1.7}]
+    set y_track $y
+    set y_cross [expr {$y - $flip * 0.6}]
+    if {$row == $middle} {
+        set pattern {A B B A}
+    } elseif {($row < $middle) == ($row % 2 == 0)} {
+        set pattern {A A B B}
     } else {
-        lassign [list $bot0 $bot1 $top0 $top1] tg0 tg1 md0 md1
+        set pattern {B B A A}
     }
-    set pattern [expr {$flip > 0 ? {A B B A} : {B A A B}}]
     set u 0
     foreach device $pattern {
         set x [expr {-$pair_span + ($u + 0.5) * $pair_pitch_x}]
-        fet sky130_fd_pr__pfet_01v8_lvt $x $y $pair_fw $pair_l $pair_unit_nf
-        strap_columns $x $pair_unit_nf $pair_l [even_columns $pair_unit_nf] $tail0 $tail1
-        if {$device eq "A"} {
-            strap_columns $x $pair_unit_nf $pair_l [odd_columns $pair_unit_nf] $md0 $md1
-            gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf $flip
-        } else {
-            strap_columns $x $pair_unit_nf $pair_l [odd_columns $pair_unit_nf] $tg0 $tg1
-            gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf [expr {-$flip}]
-        }
+        set y_drain [expr {$device eq "B" && $row == $middle ? $y_cross : $y_track}]
+        set cover [expr {$y_drain == $y_track ? $drain_cover : $cross_cover}]
+        fet sky130_fd_pr__pfet_01v8_lvt $x $y $pair_fw $pair_l $pair_unit_nf \
+            [dict create viasrc $cover viadrn [expr {$flip > 0 ? "+" : "-"}]$tail_cover] \
+            [expr {$device eq "A" ? $flip : -$flip}]
+        strap_columns $x $pair_unit_nf $pair_l [even_columns $pair_unit_nf] \
+            [expr {min($tail0, $tail1)}] [expr {max($tail0, $tail1)}]
+        track_columns $x $pair_unit_nf $pair_l [odd_columns $pair_unit_nf] $y_drain
+        gate_stubs $x $y $pair_fw $pair_l $pair_unit_nf [expr {$device eq "A" ? $flip : -$flip}]
         incr u
     }
     foreach side {-1 1} {
         dummy sky130_fd_pr__pfet_01v8_lvt [expr {$side * $pair_dummy_x}] $y $pair_fw $pair_l $dummy_nf \
-            [expr {$side * $x_vdd_tie}]
+            [expr {$side * $x_vdd_tie}] [expr {$y + $flip * 1.7}] [list [expr {$y - 0.5}] [expr {$y + 0.5}]]
     }
 
-    strap_to [expr {-$pair_span}] $x_tg $w_tg $tg0 $tg1
-    strap_to [expr {$pair_span}] $x_md $w_md $md0 $md1
-    strap_to [expr {$pair_span}] $x_tail_l $w_tail $tail0 $tail1
-    strap_to [expr {-$pair_span}] $x_tail_r $w_tail $tail0 $tail1
+    # Drain tracks from the inner drain column of each group outwards
+    set inner_l [column_x [expr {-$pair_span + 1.5 * $pair_pitch_x}] $pair_unit_nf $pair_l [expr {$pair_unit_nf - 1}]]
+    set inner_r [expr {-$inner_l}]
+    set mid_l [column_x [expr {-$pair_span + 0.5 * $pair_pitch_x}] $pair_unit_nf $pair_l [expr {$pair_unit_nf - 1}]]
+    set mid_r [expr {-$mid_l}]
+    set cross_l [column_x [expr {-$pair_span + 1.5 * $pair_pitch_x}] $pair_unit_nf $pair_l 1]
+    switch -- $pattern {
+        {A A B B} {
+            track_to [expr {$inner_l + 0.13}] $x_md $w_md $y_track
+            track_to [expr {$inner_r - 0.13}] $x_tg $w_tg $y_track
+        }
+        {B B A A} {
+            track_to [expr {$inner_r - 0.13}] $x_md_r $w_md $y_track
+            track_to [expr {$inner_l + 0.13}] $x_tg_l $w_line $y_track
+        }
+        default {
+            track_to [expr {$mid_l + 0.13}] $x_md $w_md $y_track
+            track_to [expr {$mid_r - 0.13}] $x_md_r $w_md $y_track
+            track_to [expr {$cross_l - 0.13}] $x_tg $w_tg $y_cross
+        }
+    }
+    strap_to [expr {$pair_span}] $x_tail_l $w_tail [expr {min($tail0, $tail1)}] [expr {max($tail0, $tail1)}]
+    strap_to [expr {-$pair_span}] $x_tail_r $w_tail [expr {min($tail0, $tail1)}] [expr {max($tail0, $tail1)}]
     set line [gate_line [expr {$pair_span}] [expr {-$pair_span}] $y $pair_fw $flip]
     strap_to [expr {$pair_span}] $x_vsp $w_line {*}$line
     set line [gate_line [expr {-$pair_span}] [expr {$pair_span}] $y $pair_fw [expr {-$flip}]]
@@ -667,10 +735,19 @@ strap_to [expr {$x_small + 1.0}] $x_vdd $w_line [expr {$y_small_tap - 0.3}] [exp
 # ----------------------------------------------------------------------------
 
 set y_pair_top [expr {[lindex $pair_y end] + $pair_fw / 2.0 + 1.1}]
+
+# The right MD line joins the left one on a track between the top MIM
+# band over the mirror and the first n-tap strip, clear of both
+set y_md_join [expr {([lindex $band_y 1] + $band_half + $y_ntap0 - $ring_half) / 2.0}]
+track_to [expr {$x_md - $w_md / 2.0}] $x_md_r $w_md $y_md_join
+via2 [expr {$x_md - $w_md / 2.0}] [expr {$x_md + $w_md / 2.0}] [expr {$y_md_join - 0.3}] [expr {$y_md_join + 0.3}]
+rect metal2 [expr {$x_md - $w_md / 2.0}] [expr {$y_md_join - 0.3}] [expr {$x_md + $w_md / 2.0}] [expr {$y_md_join + 0.3}]
 set y_pair_bot [expr {[lindex $pair_y 0] - $pair_fw / 2.0 - 1.1}]
 vline $x_tail_l $w_tail $y_pair_bot [expr {$y_tail}]
 vline $x_tail_r $w_tail $y_pair_bot [expr {$y_tail}]
 vline $x_md $w_md [expr {$y_mir1 - 2.5}] $y_pair_top
+vline $x_md_r $w_md [expr {$y_md_join - 0.3}] $y_pair_top
+vline $x_tg_l $w_line $tg_bus0 $y_pair_top
 vline $x_vsp $w_line 0 $y_pair_top
 vline $x_pbias $w_line 0 $y_tail
 vline $x_tg $w_tg 0 $y_pair_top
