@@ -460,9 +460,10 @@ for {set row -1} {$row < $cg_rows} {incr row} {
 
 # Row 1 starts with XMD (A), row 2 with XMO (B). Straps from the top: SD
 # (A sources), SO (B sources), TG (B drains). XMD is a diode, so its
-# drains join the top gate bar in metal 1 and leave on the gate line,
-# which saves an MD strap beside SD. Drain metal 1 covers only the end
-# where it is taken, to keep it from under the source straps.
+# drains join the top gate bar in metal 1, and the bar runs unbroken
+# along the row to one stub at the left end. That keeps MD off metal 2
+# under the MIM band. Drain metal 1 covers only the end where it is
+# taken, to keep it from under the source straps.
 set x_rd   5.0
 set rd_pitch 1.17
 set x_sd   [expr {$x_rd - 0.5 * $rd_pitch}]
@@ -490,7 +491,6 @@ foreach y [list $y_mir1 $y_mir2] row {0 1} {
             strap_columns $x $mir_unit_nf $mir_l [odd_columns $mir_unit_nf] $tg0 $tg1
             strap_columns $x $mir_unit_nf $mir_l [even_columns $mir_unit_nf] $so0 $so1
         }
-        gate_stubs $x $y $mir_fw $mir_l $mir_unit_nf 1
     }
     set left [expr {$x_mir - $mir_span}]
     set right [expr {$x_mir + $mir_span}]
@@ -503,8 +503,18 @@ foreach y [list $y_mir1 $y_mir2] row {0 1} {
         rect metal1 [expr {$x_dummy - 0.5}] $y [expr {$x_dummy + 0.5}] $y_mir_tap1
     }
 
-    set line [gate_line $right $left $y $mir_fw 1]
+    set x0 [column_x [expr {$left + 0.5 * $mir_pitch_x}] $mir_unit_nf $mir_l 0]
+    rect metal1 $x0 [expr {$y + $mir_fw / 2.0 + 0.16}] [expr {2 * $x_mir - $x0}] [expr {$y + $mir_fw / 2.0 + 0.39}]
+    set x_stub [expr {[column_x [expr {$left + 0.5 * $mir_pitch_x}] $mir_unit_nf $mir_l 1] + [finger_pitch $mir_l] / 2.0}]
+    gate_stub $x_stub $y $mir_fw 1
+    set line [gate_line [expr {$x_stub + 0.3}] $left $y $mir_fw 1]
     strap_to $left $x_md $w_md {*}$line
+    if {$row == 1} {
+        set x_stub [expr {2 * $x_mir - $x_stub}]
+        gate_stub $x_stub $y $mir_fw 1
+        set y_md_join [expr {$y + $mir_fw / 2.0 + 0.85}]
+        track_to [expr {$x_stub - 0.13}] $x_md_r $w_md $y_md_join
+    }
     rect metal2 $left $sd0 [expr {$x_sd + 0.3}] $sd1
     via1 [expr {$x_sd - 0.2}] [expr {$sd0 + 0.07}] [expr {$x_sd + 0.2}] [expr {$sd1 - 0.07}]
     rect metal2 $left $so0 [expr {$x_so + 0.3}] $so1
@@ -735,13 +745,6 @@ strap_to [expr {$x_small + 1.0}] $x_vdd $w_line [expr {$y_small_tap - 0.3}] [exp
 # ----------------------------------------------------------------------------
 
 set y_pair_top [expr {[lindex $pair_y end] + $pair_fw / 2.0 + 1.1}]
-
-# The right MD line joins the left one on a track between the top MIM
-# band over the mirror and the first n-tap strip, clear of both
-set y_md_join [expr {([lindex $band_y 1] + $band_half + $y_ntap0 - $ring_half) / 2.0}]
-track_to [expr {$x_md - $w_md / 2.0}] $x_md_r $w_md $y_md_join
-via2 [expr {$x_md - $w_md / 2.0}] [expr {$x_md + $w_md / 2.0}] [expr {$y_md_join - 0.3}] [expr {$y_md_join + 0.3}]
-rect metal2 [expr {$x_md - $w_md / 2.0}] [expr {$y_md_join - 0.3}] [expr {$x_md + $w_md / 2.0}] [expr {$y_md_join + 0.3}]
 set y_pair_bot [expr {[lindex $pair_y 0] - $pair_fw / 2.0 - 1.1}]
 vline $x_tail_l $w_tail $y_pair_bot [expr {$y_tail}]
 vline $x_tail_r $w_tail $y_pair_bot [expr {$y_tail}]
