@@ -384,13 +384,14 @@ set y_tail     [expr {$y_ntap_top + 4.4}]
 set y_ring_top [expr {$y_tail + 8.1}]
 set y_top      [expr {$y_ring_top + 4.5}]
 
-# Bands evenly from over the gate capacitors to over the tail
-set band_y {}
+# Two bands over the gate capacitors and two over the pair, as far
+# apart as the tail allows. The mirror between them stays out from under
+# the metal 3 plates, since its gate is MD.
 set band_first 35.0
 set band_last  [expr {$y_tail - 12.9}]
-for {set band 0} {$band < 4} {incr band} {
-    lappend band_y [expr {$band_first + $band * ($band_last - $band_first) / 3.0}]
-}
+set band_gap   1.0
+set band_y [list $band_first [expr {$band_first + 2 * $band_half + $band_gap}] \
+                 [expr {$band_first + 2 * ($band_last - $band_first) / 3.0}] $band_last]
 
 load easmix_erramp -silent
 snap internal
@@ -558,6 +559,8 @@ set middle [expr {$pair_rows / 2}]
 set drain_cover 15
 set cross_cover 35
 set tail_cover 20
+set md_left {}
+set md_right {}
 set row 0
 foreach y $pair_y {
     set flip [expr {$row % 2 == 0 ? 1 : -1}]
@@ -599,14 +602,18 @@ foreach y $pair_y {
     set cross_l [column_x [expr {-$pair_span + 1.5 * $pair_pitch_x}] $pair_unit_nf $pair_l 1]
     switch -- $pattern {
         {A A B B} {
+            lappend md_left $y_track
             track_to [expr {$inner_l + 0.13}] $x_md $w_md $y_track
             track_to [expr {$inner_r - 0.13}] $x_tg $w_tg $y_track
         }
         {B B A A} {
+            lappend md_right $y_track
             track_to [expr {$inner_r - 0.13}] $x_md_r $w_md $y_track
             track_to [expr {$inner_l + 0.13}] $x_tg_l $w_line $y_track
         }
         default {
+            lappend md_left $y_track
+            lappend md_right $y_track
             track_to [expr {$mid_l + 0.13}] $x_md $w_md $y_track
             track_to [expr {$mid_r - 0.13}] $x_md_r $w_md $y_track
             track_to [expr {$cross_l - 0.13}] $x_tg $w_tg $y_cross
@@ -748,8 +755,9 @@ set y_pair_top [expr {[lindex $pair_y end] + $pair_fw / 2.0 + 1.1}]
 set y_pair_bot [expr {[lindex $pair_y 0] - $pair_fw / 2.0 - 1.1}]
 vline $x_tail_l $w_tail $y_pair_bot [expr {$y_tail}]
 vline $x_tail_r $w_tail $y_pair_bot [expr {$y_tail}]
-vline $x_md $w_md [expr {$y_mir1 - 2.5}] $y_pair_top
-vline $x_md_r $w_md [expr {$y_md_join - 0.3}] $y_pair_top
+set y_md_top [expr {[tcl::mathfunc::max {*}$md_left] + 0.3}]
+vline $x_md $w_md [expr {$y_mir1 + $mir_fw / 2.0 + 0.6}] $y_md_top
+vline $x_md_r $w_md [expr {$y_md_join - 0.3}] [expr {[tcl::mathfunc::max {*}$md_right] + 0.3}]
 vline $x_tg_l $w_line $tg_bus0 $y_pair_top
 vline $x_vsp $w_line 0 $y_pair_top
 vline $x_pbias $w_line 0 $y_tail
@@ -847,7 +855,7 @@ foreach {name layer x0 y0 x1 y1} $ports {
 for {set k 0} {$k < $mim_columns} {incr k} {
     net_label CZ$k metal4 [expr {($k - ($mim_columns - 1) / 2.0) * $mim_pitch}] $y_cz
 }
-net_label MD metal3 $x_md $y_pair_top
+net_label MD metal3 $x_md [expr {$y_md_top - 0.2}]
 net_label TAIL metal3 $x_tail_l $y_tail
 net_label SD metal1 $x_sd $y_mir1
 net_label SO metal1 $x_so $y_mir1
