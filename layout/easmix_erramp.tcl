@@ -555,10 +555,18 @@ rect metal1 $x_ring_l [expr {$y_mir_tap1 - $ring_half}] [expr {$x_ring_l + 1.3}]
 # stop at their own units, MD to the left line or the right one, TG to
 # the right line or the left one. In the middle row TG crosses the right
 # A unit on a track of its own.
+#
+# The drain coupling to the gates is set by how far the drain contacts
+# run along the fingers, so the diffusion contacts cover only the middle
+# fifth of each column, and the sources get added contacts at the TAIL
+# end. The kit centres a unit contacted on one side 0.18 um away from
+# that side.
 set middle [expr {$pair_rows / 2}]
+set contact_cover 20
 set drain_cover 15
-set cross_cover 35
+set cross_cover 25
 set tail_cover 20
+set contact_shift 0.18
 set md_left {}
 set md_right {}
 set row 0
@@ -567,8 +575,9 @@ foreach y $pair_y {
     set tail0 [expr {$y - $flip * 2.3}]
     set tail1 [expr {$y - $flip * 1.7}]
     set y_track $y
-    set y_cross [expr {$y - $flip * 0.6}]
+    set y_cross [expr {$y + $flip * 0.55}]
     if {$row == $middle} {
+        set y_track [expr {$y - $flip * 0.15}]
         set pattern {A B B A}
     } elseif {($row < $middle) == ($row % 2 == 0)} {
         set pattern {A A B B}
@@ -580,9 +589,17 @@ foreach y $pair_y {
         set x [expr {-$pair_span + ($u + 0.5) * $pair_pitch_x}]
         set y_drain [expr {$device eq "B" && $row == $middle ? $y_cross : $y_track}]
         set cover [expr {$y_drain == $y_track ? $drain_cover : $cross_cover}]
+        set side [expr {$device eq "A" ? $flip : -$flip}]
         fet sky130_fd_pr__pfet_01v8_lvt $x $y $pair_fw $pair_l $pair_unit_nf \
-            [dict create viasrc $cover viadrn [expr {$flip > 0 ? "+" : "-"}]$tail_cover] \
-            [expr {$device eq "A" ? $flip : -$flip}]
+            [dict create diffcov $contact_cover viasrc $cover viadrn [expr {$flip > 0 ? "+" : "-"}]$tail_cover] $side
+        set y_end [expr {$y - $side * $contact_shift - $flip * $pair_fw / 2.0}]
+        set y0 [expr {$y_end + $flip * 0.12}]
+        set y1 [expr {$y - $flip * 1.3}]
+        foreach k [even_columns $pair_unit_nf] {
+            set xk [column_x $x $pair_unit_nf $pair_l $k]
+            rect pdiffc [expr {$xk - 0.085}] $y0 [expr {$xk + 0.085}] $y1
+            rect locali [expr {$xk - 0.085}] [expr {$y0 - $flip * 0.08}] [expr {$xk + 0.085}] [expr {$y1 + $flip * 0.08}]
+        }
         strap_columns $x $pair_unit_nf $pair_l [even_columns $pair_unit_nf] \
             [expr {min($tail0, $tail1)}] [expr {max($tail0, $tail1)}]
         track_columns $x $pair_unit_nf $pair_l [odd_columns $pair_unit_nf] $y_drain
