@@ -558,13 +558,13 @@ rect metal1 $x_ring_l [expr {$y_mir_tap1 - $ring_half}] [expr {$x_ring_l + 1.3}]
 #
 # The drain coupling to the gates is set by how far the drain contacts
 # run along the fingers, so the diffusion contacts cover only the middle
-# fifth of each column, and the sources get added contacts at the TAIL
+# tenth of each column, and the sources get added contacts at the TAIL
 # end. The kit centres a unit contacted on one side 0.18 um away from
-# that side.
+# that side, and each drain track lies on the centre of its own units.
 set middle [expr {$pair_rows / 2}]
-set contact_cover 20
-set drain_cover 15
-set cross_cover 25
+set contact_cover 10
+set drain_cover 10
+set cross_cover 15
 set tail_cover 20
 set contact_shift 0.18
 set md_left {}
@@ -574,10 +574,11 @@ foreach y $pair_y {
     set flip [expr {$row % 2 == 0 ? 1 : -1}]
     set tail0 [expr {$y - $flip * 2.3}]
     set tail1 [expr {$y - $flip * 1.7}]
-    set y_track $y
-    set y_cross [expr {$y + $flip * 0.55}]
+    set y_track [expr {$y - $flip * $contact_shift}]
+    set y_cross [expr {$y + $flip * $contact_shift}]
     if {$row == $middle} {
-        set y_track [expr {$y - $flip * 0.15}]
+        set y_track [expr {$y - $flip * 0.35}]
+        set y_cross [expr {$y + $flip * 0.3}]
         set pattern {A B B A}
     } elseif {($row < $middle) == ($row % 2 == 0)} {
         set pattern {A A B B}
@@ -587,8 +588,8 @@ foreach y $pair_y {
     set u 0
     foreach device $pattern {
         set x [expr {-$pair_span + ($u + 0.5) * $pair_pitch_x}]
-        set y_drain [expr {$device eq "B" && $row == $middle ? $y_cross : $y_track}]
-        set cover [expr {$y_drain == $y_track ? $drain_cover : $cross_cover}]
+        set y_drain [expr {$device eq "B" ? $y_cross : $y_track}]
+        set cover [expr {$row == $middle ? $cross_cover : $drain_cover}]
         set side [expr {$device eq "A" ? $flip : -$flip}]
         fet sky130_fd_pr__pfet_01v8_lvt $x $y $pair_fw $pair_l $pair_unit_nf \
             [dict create diffcov $contact_cover viasrc $cover viadrn [expr {$flip > 0 ? "+" : "-"}]$tail_cover] $side
@@ -621,12 +622,12 @@ foreach y $pair_y {
         {A A B B} {
             lappend md_left $y_track
             track_to [expr {$inner_l + 0.13}] $x_md $w_md $y_track
-            track_to [expr {$inner_r - 0.13}] $x_tg $w_tg $y_track
+            track_to [expr {$inner_r - 0.13}] $x_tg $w_tg $y_cross
         }
         {B B A A} {
             lappend md_right $y_track
             track_to [expr {$inner_r - 0.13}] $x_md_r $w_md $y_track
-            track_to [expr {$inner_l + 0.13}] $x_tg_l $w_line $y_track
+            track_to [expr {$inner_l + 0.13}] $x_tg_l $w_line $y_cross
         }
         default {
             lappend md_left $y_track
