@@ -61,7 +61,8 @@ set unit_gap     1.0
 set ring_half    0.4
 set y_ring_bot   2.0
 
-# Left channel lines (P side), right channel lines (N side and the preset)
+# Left channel lines (P side), right channel lines (N side and the
+# preset). MD and TG have a line on each side.
 set x_tail_l     -149.5
 set x_md         -152.0
 set x_vsp        -154.0
@@ -460,11 +461,12 @@ for {set row -1} {$row < $cg_rows} {incr row} {
 # ----------------------------------------------------------------------------
 
 # Row 1 starts with XMD (A), row 2 with XMO (B). Straps from the top: SD
-# (A sources), SO (B sources), TG (B drains). XMD is a diode, so its
-# drains join the top gate bar in metal 1, and the bar runs unbroken
-# along the row to one stub at the left end. That keeps MD off metal 2
-# under the MIM band. Drain metal 1 covers only the end where it is
-# taken, to keep it from under the source straps.
+# (A sources), SO (B sources), TG (B drains). Gates are contacted on the
+# top side only. XMD is a diode, so its drains join the top gate bar in
+# metal 1, and the bar runs unbroken along the row to one stub at the
+# left end, in place of an MD strap and a gate line on metal 2. Drain
+# metal 1 covers only the end where it is taken, to keep it from under
+# the source straps.
 set x_rd   5.0
 set rd_pitch 1.17
 set x_sd   [expr {$x_rd - 0.5 * $rd_pitch}]
@@ -510,6 +512,7 @@ foreach y [list $y_mir1 $y_mir2] row {0 1} {
     gate_stub $x_stub $y $mir_fw 1
     set line [gate_line [expr {$x_stub + 0.3}] $left $y $mir_fw 1]
     strap_to $left $x_md $w_md {*}$line
+    # Right MD line joined from the end of the upper bar
     if {$row == 1} {
         set x_stub [expr {2 * $x_mir - $x_stub}]
         gate_stub $x_stub $y $mir_fw 1
@@ -550,11 +553,11 @@ rect metal1 $x_ring_l [expr {$y_mir_tap1 - $ring_half}] [expr {$x_ring_l + 1.3}]
 # XPS is A and XPR is B. Each pair of rows holds A A B B over B B A A,
 # and the middle row A B B A, so both centroids lie at the array centre.
 # Rows flip in turn: A takes its gate (VSP) from the top in the first and
-# B its gate (VRP) from the bottom. TAIL is a full strap along the B gate
-# edge. MD and TG run on narrow tracks in the middle of the fingers and
-# stop at their own units, MD to the left line or the right one, TG to
-# the right line or the left one. In the middle row TG crosses the right
-# A unit on a track of its own.
+# B its gate (VRP) from the bottom, each contacted on that side only.
+# TAIL is a full strap along the B gate edge. MD and TG run on narrow
+# tracks in the middle of the fingers and stop at their own units, MD to
+# the left line or the right one, TG to the right line or the left one.
+# In the middle row TG crosses the right A unit on a track of its own.
 #
 # The drain coupling to the gates is set by how far the drain contacts
 # run along the fingers, so the diffusion contacts cover only the middle
