@@ -8,7 +8,9 @@ easmix failures
 
 Each entry records a failure seen in simulation, its cause and the fix. The
 runs named are schematic runs with estimated wire loads, up to entry 11.
-Entry 12 and later runs use the extracted core.
+Entry 12 and later runs use the extracted core. Entries 27 to 38 come from
+drawing the loop blocks, and the macro runs of entries 36 to 38 use the
+extracted amplifier, shift and DAC.
 
 1. Loop gain lost at code 15 in the fast corner
 ===============================================
@@ -639,3 +641,155 @@ pair's bias block, easmix_bias_iq, adds a PBIAS boost during WAKE: a copy of
 the tail replica sinks 100 uA into five times the extra diode, and both
 switches sit on the PBIAS side, so the boost leaves the line when WAKE falls.
 The same case then took 0.71 us.
+
+27. Stacked MIM pair refused by the generator
+=============================================
+
+The kit's cap_mim_m3_1 generator brings its bottom plate up to metal 4 on one
+side, and its top contact then reaches past the cap2m of a cap_mim_m3_2
+stacked above it. Magic flagged the pair (cap2m.8, the MiM2 cap contact must
+not cross the MiM cap contact). easmix_erramp.tcl draws the stack from plain
+layers instead (metal 3, capm, via3, metal 4, cap2m, via4, metal 5). A
+two-plate test passed Magic and KLayout DRC and LVS before the array was
+drawn. LVS takes a MIM's top plate first, and the top plate of the m3_2
+layer is metal 5 on VSS, so the schematic's XD lines now name VSS first.
+
+28. Mirror sources left open in the amplifier
+=============================================
+
+The first LVS of easmix_erramp found the XMO fingers of the lower mirror row
+with open sources. The metal 1 lines from the SD and SO straps down to the
+degeneration strips started at the lower row's SD strap, which lies above
+its SO strap. The lines now start below the SO strap.
+
+29. Contact spacing where tap strips meet the ring
+==================================================
+
+In easmix_erramp (18 KLayout and 42 Magic errors, ct.2 and mcon.2) and in
+easmix_shift (20 and 30, licon.2), the contacts of the tap strips that
+cross a block merged with the guard ring's into an L, and the cuts drawn
+there broke the contact spacing. The strips' contacts now stop 1 to 1.2 um
+inside the ring, and the strips join it on metal 1 alone. easmix_core joins
+its strips the same way and passes only because of where its strips fall
+on the grid.
+
+30. WAKE inverter vias in the amplifier
+=======================================
+
+The single 1 um finger of the WAKE inverter's NMOS put two via1 pads side by
+side, 0.12 um apart (met1.2). Staggering them vertically made the drain
+strap 0.36 um tall, and via2, inset 0.1 um on each side, was then not drawn,
+which left WAKEB open in LVS. The strap is now 0.6 um tall.
+
+31. VRP shorted to VSS in the shift
+===================================
+
+Moving the shift's tap strips closer to the sink rows (gap from 1.5 to
+0.7 um) put the first sink row's VRP strap on metal 2 over the 3 um VSS
+rail, and LVS reported VSS and VRP shorted. The ring was raised 0.5 um and
+the rail narrowed to 2.5 um.
+
+32. Metal 1 spacing at the DAC's select inverters
+=================================================
+
+For a one-finger NMOS with only its bottom gate contact, the kit's
+generator centres the whole device, so the diffusion lies 0.155 um above
+the placed centre. The source jog drawn at the placed centre came 0.135 um
+from the gate contact's metal 1 at all 16 inverters (32 errors in each
+tool). The jog and drain link are now drawn from the diffusion's centre.
+
+33. Metal 5 spacing on the DAC's string bars
+============================================
+
+The string bars on metal 5 lay 0.6 um from the opposite bar and 0.58 um
+from the next, against 1.6 um (met5.2, 443 Magic and 45 KLayout errors).
+Metal 5 now stops 0.5 um short of the row's centre line and 0.55 um short
+of each bar end.
+
+34. Wire resistance of the DAC's string bars
+============================================
+
+No check failed here, because the extraction is capacitance only. A nodal
+model of the drawn bars (a scratch script, not kept) gave tap errors of
+-1.15 to +1.48% with bars on metal 1 alone, since each segment's whole
+current runs along bars up to 75 um long. Every bar is now drawn on metal 1
+to metal 5 over half the row, and the model gives -0.055 to +0.036%. A
+scratch configuration with parasitics = "rc" (not kept) gave -1.04, -0.34
+and -0.25% at codes 0, 8 and 15 at tt for the first drawing, and -0.71,
++0.04 and +0.18% once the foot switch was moved beside the string and VDD
+and VSS got 2 um pads at the string's two ends. Most of what remains sits
+at the heads of the series pieces, about 3 ohm a head between the device
+terminal and the bar, which the model's own head resistance may already
+hold. The macro must feed VDD and VSS at those pads.
+
+35. Tap ratio row set against the step budget
+=============================================
+
+The first limit on the DAC's tap ratio was 0.088%, half of the 0.010 dB step
+margin, and ff_hot missed it by about 0.19% at every code on the extracted
+string and on the schematic alike. The foot switch takes 26 ohm of the
+4000 ohm string at ff_hot (19 ohm at tt, 17 ohm at ss_cold), and every tap
+ratio falls by the same 0.18 to 0.19%. A common error moves every code's
+gain alike, by about 0.01 dB, and the trim takes it out. It does not move a
+step: all 16 codes extracted at ff_hot moved no step by more than
+0.0004 dB. The row was split in two. tap_ratio holds the common error to a
+tenth of a step before trim (0.5%), and tap_step holds the ratio of adjacent
+taps, which sets a step, to the 0.088% of the step budget.
+
+36. Finger-level extraction too slow for the macro benches
+==========================================================
+
+Magic writes one device a finger. With the amplifier, shift and DAC split
+into their 2,400 fingers, one gain run at tt took 335 s against 37 s for the
+schematics, and the amplifier alone made a loop run 59 s against 2.3 s. The
+macros now simulate these three blocks from Magic's netlist with the
+parallel fingers merged (scripts/merge_fingers.py), which keeps every
+extracted capacitor. The amplifier's bench read 39.235 dB and 1.2119 MHz on
+the merged netlist against 39.235 dB and 1.2121 MHz finger by finger. Each
+block's own configuration still judges the finger-level netlist.
+
+37. Noise paths lost on the extracted shift
+===========================================
+
+The noise post sorts each noise source into a loop path by its instance
+name, and the sense and reference followers of the shift by the last
+letter of theirs. With the extracted shift every row of cm_noise gave no
+value, because Magic's device names (X0, X1 and so on) fit no path.
+merge_fingers.py now gives a merged device the name of the one schematic
+device that it matches in model and nets, and drops the shorted dummies, as
+LVS does.
+
+
+38. Common mode undershoots after wake-up with the drawn amplifier
+==================================================================
+
+With the drawn amplifier, shift and DAC in the mixer, the IF common mode
+undershot its final value after wake-up by up to 89 mV at code 15 (tt,
+1.98 V), against the plan's 50 mV and the 44 mV of the schematic
+amplifier, and the loop's margin at its worst point fell from 63.1 to
+59.6 degrees. Runs with groups of extracted capacitors deleted traced it to
+the mirror's diode node MD, which carried 1.66 pF of wiring, most of it to
+VSP and to the metal 3 plates of the MIM over the pair's drain straps. While
+the loop slews TG after WAKE, XPS is off and MD falls to ground, and as VSP
+and VRP fall their wiring pulled MD 0.1 V below it. The mirror then turned
+on late and TG overshot. Three changes, each run on the whole mixer:
+
+* The pair was redrawn with rows A A B B over B B A A, drain tracks 0.3 um
+  wide over their own units only, MD lines on both sides and contacts over
+  the middle tenth of each column. MD now carries 650 fF, and the
+  undershoot fell to 62 mV (tt, code 15, 1.98 V). With no MD wiring at all
+  it would still be 45 mV.
+* easmix_bias got the quadrature pair's PBIAS wake boost, since its 20 uA
+  alone brought PBIAS down only late in WAKE. tt and ff_hot then stayed
+  under 43 mV, but ss_cold, code 15, still reached 82 mV, because MD starts
+  from ground there.
+* Two matched keepers of 5 uA from PBIAS, one into MD and one into TG, hold
+  the mirror on while XPS is off. With 10/2 keepers the undershoot fell to
+  32 mV but the noise ratio at ff_hot, code 0, fell from 20.26 to 20.11 dB
+  through their flicker noise. At 40/8 (two 20 um fingers each) the worst
+  undershoot is 18 mV, the noise ratio 20.22 dB and the worst margin
+  60.1 degrees.
+
+Nulling resistors of 310 to 660 ohm a column were also tried. They cut the
+undershoot to 80 and 55 mV but took the margin to 62 and 36 degrees, and
+were not kept.

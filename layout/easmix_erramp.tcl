@@ -43,6 +43,10 @@ set tp_l         0.35
 set tp_nf        8
 set short_l      0.15
 
+set keep_w       40
+set keep_l       8
+set keep_nf      2
+
 set dummy_nf     2
 
 # ----------------------------------------------------------------------------
@@ -767,6 +771,71 @@ strap_to $x_small $x_wakeb $w_line {*}$line
 tap_strip n [expr {$x_small - 3.0}] [expr {$y_small_tap - $ring_half}] [expr {$x_small + 3.0}] [expr {$y_small_tap + $ring_half}]
 via1 [expr {$x_small - 1.0}] [expr {$y_small_tap - 0.23}] [expr {$x_small + 1.0}] [expr {$y_small_tap + 0.23}]
 strap_to [expr {$x_small + 1.0}] $x_vdd $w_line [expr {$y_small_tap - 0.3}] [expr {$y_small_tap + 0.3}]
+
+# ----------------------------------------------------------------------------
+# Mirror keepers
+# ----------------------------------------------------------------------------
+
+# Each keeper is two fingers 20 um long, stacked in a well of their own
+# right of the channel lines with an n-tap strip between every two, XKD
+# below XKO. A drain leaves on a metal 2 strap in a tap gap of the pair,
+# where no row strap runs, XKD's to the right MD line and XKO's to the TG
+# line, and a metal 2 line joins the drains of each keeper's two fingers.
+# The gates join on metal 2 in the gaps, and PBIAS comes from the tail's
+# gate line.
+set x_keep    169.3
+set keep_fw   [expr {$keep_w / $keep_nf}]
+set keep_half [expr {$keep_fw / 2.0}]
+set keep_tap0 103.5
+set keep_step 24.5
+
+set x_keep_source [column_x $x_keep 1 $keep_l 0]
+set x_keep_drain  [column_x $x_keep 1 $keep_l 1]
+set keep_y {}
+for {set k 0} {$k < 2 * $keep_nf} {incr k} {
+    lappend keep_y [expr {$keep_tap0 + ($k + 0.5) * $keep_step}]
+}
+
+foreach y $keep_y {
+    fet sky130_fd_pr__pfet_01v8 $x_keep $y $keep_fw $keep_l 1
+    set y_source [expr {$y + 5.0}]
+    strap_columns $x_keep 1 $keep_l {0} [expr {$y_source - 0.3}] [expr {$y_source + 0.3}]
+    strap_to $x_keep_source $x_vdd $w_line [expr {$y_source - 0.3}] [expr {$y_source + 0.3}]
+}
+
+foreach keeper {0 1} drain_line [list $x_md_r $x_tg] drain_w [list $w_md $w_tg] \
+        y_drain [list [lindex $pair_taps 1] [lindex $pair_taps 3]] {
+    set first [lindex $keep_y [expr {$keep_nf * $keeper}]]
+    set y_join [expr {$first - 5.0}]
+    strap_columns $x_keep 1 $keep_l {1} [expr {$y_join - 0.25}] [expr {$y_join + 0.25}]
+    strap_columns $x_keep 1 $keep_l {1} [expr {$y_drain - 0.25}] [expr {$y_drain + 0.25}]
+    rect metal2 [expr {$x_keep_drain - 0.25}] [expr {$y_join - 0.3}] [expr {$x_keep_drain + 0.25}] [expr {$y_drain + 0.3}]
+    strap_to $x_keep_drain $drain_line $drain_w [expr {$y_drain - 0.25}] [expr {$y_drain + 0.25}]
+}
+
+foreach lower [lrange $keep_y 0 end-1] upper [lrange $keep_y 1 end] {
+    gate_stub $x_keep $lower $keep_fw 1
+    gate_stub $x_keep $upper $keep_fw -1
+    rect metal2 [expr {$x_keep - 0.25}] [expr {$lower + $keep_half + 0.6}] [expr {$x_keep + 0.25}] \
+                [expr {$upper - $keep_half - 0.6}]
+}
+set top [lindex $keep_y end]
+set y_gate_line [expr {$y_tail - $tail_half - 1.1}]
+gate_stub $x_keep $top $keep_fw 1
+rect metal2 [expr {$x_keep - 0.25}] [expr {$top + $keep_half + 0.6}] [expr {$x_keep + 0.25}] [expr {$y_gate_line + 0.5}]
+rect metal2 $tail_right $y_gate_line [expr {$x_keep + 0.25}] [expr {$y_gate_line + 0.5}]
+
+set keep_taps {}
+for {set k 0} {$k <= 2 * $keep_nf} {incr k} {
+    lappend keep_taps [expr {$keep_tap0 + $k * $keep_step}]
+}
+rect nwell [expr {$x_keep - 4.6}] [expr {[lindex $keep_taps 0] - 1.0}] [expr {$x_ring_r - 2.0}] \
+           [expr {[lindex $keep_taps end] + 1.0}]
+foreach y $keep_taps {
+    tap_strip n [expr {$x_keep - 3.8}] [expr {$y - $ring_half}] [expr {$x_keep + 3.2}] [expr {$y + $ring_half}]
+    via1 [expr {$x_keep - 3.6}] [expr {$y - 0.23}] [expr {$x_keep - 2.6}] [expr {$y + 0.23}]
+    strap_to [expr {$x_keep - 2.6}] $x_vdd $w_line [expr {$y - 0.3}] [expr {$y + 0.3}]
+}
 
 # ----------------------------------------------------------------------------
 # Channel lines
