@@ -790,6 +790,7 @@ on late and TG overshot. Three changes, each run on the whole mixer:
   undershoot is 18 mV, the noise ratio 20.22 dB and the worst margin
   60.1 degrees.
 
-Nulling resistors of 310 to 660 ohm a column were also tried. They cut the
-undershoot to 80 and 55 mV but took the margin to 62 and 36 degrees, and
-were not kept.
+Before the redraw, nulling resistors of 300 to 580 ohm a column (220 ohm
+now) were tried. They cut the undershoot from 89 to 80 and 55 mV (tt,
+code 15, 1.98 V) but moved the margin at its worst point to 62 and
+36 degrees, and were not kept.
