@@ -110,30 +110,8 @@ set output       build/gds/easmix_erramp.gds
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    set left   [grid [expr {min($x0, $x1)}]]
-    set right  [grid [expr {max($x0, $x1)}]]
-    set bottom [grid [expr {min($y0, $y1)}]]
-    set top    [grid [expr {max($y0, $y1)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc via1 {x0 y0 x1 y1} {
-    rect via1 $x0 $y0 $x1 $y1
-    rect metal1 [expr {min($x0, $x1) - 0.05}] $y0 [expr {max($x0, $x1) + 0.05}] $y1
-    rect metal2 $x0 [expr {min($y0, $y1) - 0.05}] $x1 [expr {max($y0, $y1) + 0.05}]
-}
-
-# Via from a horizontal metal 2 strap to a vertical metal 3 line, both
-# given by their edges
-proc via2 {x0 x1 y0 y1} {
-    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-}
+set top_cell easmix_erramp
+source [file join [file dirname [info script]] lib draw.tcl]
 
 # Square via stack about (x, y) between two metals, with a pad on each
 # metal between them
@@ -154,45 +132,6 @@ proc net_label {name layer x y} {
     label $name c $layer
 }
 
-proc place_label {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-}
-
-# The generators draw about the origin of the edit cell, so each device is
-# drawn once in a cell of its own and placed by its centre
-set device_cells [dict create]
-
-proc place {kind parameters x y} {
-    global device_cells
-    set key [list $kind $parameters]
-    if {![dict exists $device_cells $key]} {
-        set name "easmix_erramp_[llength [dict keys $device_cells]]"
-        dict set device_cells $key $name
-        load $name -silent
-        box values 0 0 0 0
-        sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
-        load easmix_erramp -silent
-    }
-    box values 0 0 0 0
-    getcell [dict get $device_cells $key] child 0 0 parent [grid $x]um [grid $y]um
-}
-
-# Finger pitch and column x of the kit generator, for fingers drawn
-# vertically about the unit centre
-proc finger_pitch {length} {
-    return [expr {max($length + 0.29, 0.48)}]
-}
-
-proc column_x {x nf length k} {
-    return [expr {$x + ($k - $nf / 2.0) * [finger_pitch $length]}]
-}
-
-proc unit_width {nf length} {
-    return [expr {$nf * [finger_pitch $length] + 0.29}]
-}
-
 # One multi-finger transistor with its gates joined by poly and metal 1
 # bars above and below the fingers, or on the one side given
 proc fet {kind x y finger_w length nf {options {}} {sides {1 -1}}} {
@@ -208,36 +147,6 @@ proc fet {kind x y finger_w length nf {options {}} {sides {1 -1}}} {
         rect metal1 $first [expr {$y + $side * ($half + 0.16)}] \
                     $last  [expr {$y + $side * ($half + 0.39)}]
     }
-}
-
-# Vias from the chosen source or drain columns up to a metal 2 strap
-proc strap_columns {x nf length columns y0 y1} {
-    foreach k $columns {
-        set xk [column_x $x $nf $length $k]
-        via1 [expr {$xk - 0.13}] [expr {$y0 + 0.07}] [expr {$xk + 0.13}] [expr {$y1 - 0.07}]
-    }
-}
-
-proc even_columns {nf} {
-    set columns {}
-    for {set k 0} {$k <= $nf} {incr k 2} {lappend columns $k}
-    return $columns
-}
-
-proc odd_columns {nf} {
-    set columns {}
-    for {set k 1} {$k <= $nf} {incr k 2} {lappend columns $k}
-    return $columns
-}
-
-# Gate stub from the top (side 1) or bottom (side -1) gate bar to a
-# metal 2 line 0.6 to 1.1 um beyond the fingers
-proc gate_stub {x y finger_w side} {
-    set half [expr {$finger_w / 2.0}]
-    rect metal1 [expr {$x - 0.18}] [expr {$y + $side * ($half + 0.16)}] \
-                [expr {$x + 0.18}] [expr {$y + $side * ($half + 1.1)}]
-    via1 [expr {$x - 0.13}] [expr {$y + $side * ($half + 0.66)}] \
-         [expr {$x + 0.13}] [expr {$y + $side * ($half + 1.04)}]
 }
 
 # Stubs on the gates between columns 1 and 2, and every fourth after
@@ -298,10 +207,6 @@ proc track_columns {x nf length columns y} {
         set xk [column_x $x $nf $length $k]
         via1 [expr {$xk - 0.13}] [expr {$y - 0.13}] [expr {$xk + 0.13}] [expr {$y + 0.13}]
     }
-}
-
-proc vline {x_line line_w y0 y1} {
-    rect metal3 [expr {$x_line - $line_w / 2.0}] $y0 [expr {$x_line + $line_w / 2.0}] $y1
 }
 
 # Strap rows 0.6 um wide inside a finger: top, middle and bottom

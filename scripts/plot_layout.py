@@ -41,7 +41,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw a GDS layout to a PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--size", type=int, default=800, help="picture width and height, pixels")
+    parser.add_argument("--size", type=int, default=800,
+                        help="picture width, pixels; the height follows the cell's shape, at most as much")
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()
@@ -52,7 +53,13 @@ def main(argv=None):
     view.max_hier()
     show_layers(view)
     view.zoom_fit()
-    view.save_image(args.png, args.size, args.size)
+
+    # A long cell, such as the DAC's string, gets a picture of its own shape
+    box = view.active_cellview().cell.dbbox()
+    height = args.size
+    if box.width() > box.height() > 0:
+        height = min(args.size, max(120, round(args.size * box.height() / box.width() * 1.15)))
+    view.save_image(args.png, args.size, height)
     return 0
 
 
