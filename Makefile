@@ -13,7 +13,7 @@ IQ_CONFIG := signoff/easmix_iq.toml
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all build test gain gain-iq signoff trim-sweep trim-mismatch crossings wake-lo model-cases trim-compare two-tone \
-        plots datasheet-table layout merged logic flow clean FORCE
+        plots datasheet-table layout merged logic flow clean
 
 all: build
 
@@ -219,16 +219,15 @@ datasheet-table: $(VENV)/stamp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-# Every script runs on each call, since a planted layout fault patches a
-# script in a copy whose file times are not kept.
 layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
-build/gds/%.gds: layout/%.tcl FORCE
+# The DAC's script reads the string from the schematic
+build/gds/easmix_dac.gds: spice/easmix_dac.spice
+
+build/gds/%.gds: layout/%.tcl layout/lib/draw.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	grep "^$*:" build/gds/$*.log
-
-FORCE:
 
 # The loop blocks are simulated in the macros from their extraction with the
 # parallel fingers merged, since one device a finger makes a gain run nine

@@ -41,8 +41,9 @@ The block diagram below shows the signal path and the loop.
   IREF ─► easmix_bias ─► NBIAS, PBIAS, VB_RF, VB_LO, TGP, WAKE
 
 The macro is made of the blocks in the table below. Each analog block is a
-SPICE subcircuit in ``spice/``, the core is drawn in Magic, and the logic is
-SystemVerilog synthesised to sky130_fd_sc_hd cells.
+SPICE subcircuit in ``spice/``, the core, the error amplifier, the shift and
+the DAC are drawn in Magic, and the logic is SystemVerilog synthesised to
+sky130_fd_sc_hd cells.
 
 =============  ===========================================================
 Block          Contents
@@ -50,12 +51,12 @@ Block          Contents
 easmix_core    Tail, RF pair, LO quad, load resistors RL, sense resistors RS
 easmix_input   MIM coupling capacitors and bias resistors for RF and LO
 easmix_bias    IREF mirror with series switch, gate biases, TGP preset
-               driver, WAKE pulse
+               driver, WAKE pulse and wake boosts
 easmix_shift   Matched NMOS source followers for the sensed and reference
                levels
-easmix_erramp  PMOS-input five-transistor amplifier, compensation of
-               inverted lvt NMOS gates under stacked MIM plates behind
-               nulling resistors, TG clamp and preset switch
+easmix_erramp  PMOS-input five-transistor amplifier with mirror keepers,
+               compensation of inverted lvt NMOS gates under stacked MIM
+               plates behind nulling resistors, TG clamp and preset switch
 easmix_dac     Tapered res_high_po string, foot switch, low-threshold tap
                switches
 easmix_trim    One-hot decoder and enable buffers
@@ -373,9 +374,9 @@ core, shift and error amplifier, so each holds its own IF common mode. The
 trim logic, the DAC and the bias block are shared, so one trim code sets
 both channels and their gains track. The shared bias block, easmix_bias_iq,
 is easmix_bias with its wake boosts and TGP driver sized for the two
-channels' sink gates, coupling networks and compensation, and with a wake
-boost on PBIAS, which carries both amplifier tails. Both channels simulate
-the extracted core.
+channels' sink gates, coupling networks and compensation. Both channels
+simulate the extracted core, amplifier and shift, and the shared DAC is
+extracted too.
 
 The pair has the supply, IREF, EN and TRIM pins of section 2 and the signal
 pins below.

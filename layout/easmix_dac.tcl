@@ -179,6 +179,16 @@ if {[llength $groups] == 0} {
     error "easmix_dac: no string pieces in $schematic"
 }
 
+# The rows above are set for pieces up to 6.7 um. Longer pieces lift the
+# string's centre by half the excess and every row above it by all of it.
+set longest 0.0
+foreach group $groups {set longest [expr {max($longest, [lindex $group 2])}]}
+set lift [expr {max(0.0, $longest - 6.7)}]
+set y_res [expr {$y_res + $lift / 2.0}]
+foreach row {y_ptap y_vref y_tgn y_tgp y_ntap y_ring_top y_top y_well0 y_well1} {
+    set $row [expr {[set $row] + $lift}]
+}
+
 # Strip positions, one dummy at each end
 set strips {}
 set group_first {}

@@ -28,23 +28,25 @@ target, which trims the conversion gain to 11 ±1 dB. The macro wakes within
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The top
 level `spice/easmix.spice` wires them and holds the estimated wire loads of
-each block that is not drawn yet. The Gilbert core is drawn in Magic by
-`layout/easmix_core.tcl` from the kit's device generators (`make layout`,
-described in `doc/layout.rst`), and every bench of the mixer simulates its
-extracted netlist in place of the schematic. The trim logic `rtl/easmix_trim.sv` is synthesised by Yosys to
-sky130_fd_sc_hd cells and written as a SPICE subcircuit, which every bench
-simulates as transistors.
+each block that is not drawn yet. The Gilbert core, the error amplifier, the
+shift and the DAC are drawn in Magic by one script each in `layout/`, from
+the kit's device generators (`make layout`, described in `doc/layout.rst`),
+and every bench of both macros simulates their extracted netlists in place
+of the schematics. The bias block, the input networks and the trim logic are
+simulated from their schematics. The trim logic `rtl/easmix_trim.sv` is
+synthesised by Yosys to sky130_fd_sc_hd cells and written as a SPICE
+subcircuit, which every bench simulates as transistors.
 
 | Block | Contents |
 |---|---|
 | easmix_core | Tail, RF pair, LO quad, load and sense resistors (drawn) |
 | easmix_input | MIM coupling capacitors and bias resistors for RF and LO |
-| easmix_bias | IREF mirror with series switch, NBIAS, PBIAS, VB_RF, VB_LO, TGP preset driver, WAKE pulse |
-| easmix_shift | Matched NMOS source followers for the sensed and reference levels |
-| easmix_erramp | PMOS-input five-transistor amplifier, compensation of inverted lvt NMOS gates under stacked MIM plates behind nulling resistors, TG clamp and preset switch |
-| easmix_dac | Tapered res_high_po string, foot switch, low-threshold tap switches |
+| easmix_bias | IREF mirror with series switch, NBIAS, PBIAS, VB_RF, VB_LO, TGP preset driver, WAKE pulse and wake boosts |
+| easmix_shift | Matched NMOS source followers for the sensed and reference levels (drawn) |
+| easmix_erramp | PMOS-input five-transistor amplifier with mirror keepers, compensation of inverted lvt NMOS gates under stacked MIM plates behind nulling resistors, TG clamp and preset switch (drawn) |
+| easmix_dac | Tapered res_high_po string, foot switch, low-threshold tap switches (drawn) |
 | easmix_trim | One-hot decoder and enable buffers (SystemVerilog) |
-| easmix_bias_iq | easmix_bias with its wake boosts and TGP driver sized for two channels and a PBIAS wake boost, used by easmix_iq |
+| easmix_bias_iq | easmix_bias with its NBIAS and gate-bias wake boosts and its TGP driver sized for two channels, used by easmix_iq |
 
 The quadrature pair easmix_iq (`spice/easmix_iq.spice`) is a second top
 level built from the same blocks. Each channel has its own input network,
