@@ -229,10 +229,11 @@ build/gds/%.gds: layout/%.tcl layout/lib/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	grep "^$*:" build/gds/$*.log
 
-# The loop blocks are simulated in the macros from their extraction with the
-# parallel fingers merged, since one device a finger makes a gain run nine
-# times slower. Each block's own configuration judges Magic's netlist as it is.
-MERGED := easmix_erramp easmix_shift easmix_dac
+# The drawn blocks are simulated in the macros from their extraction with the
+# parallel fingers merged, since one device a finger makes a gain run up to
+# nine times slower. Each block's own configuration judges Magic's netlist
+# as it is.
+MERGED := easmix_core easmix_erramp easmix_shift easmix_dac
 
 merged: $(addprefix build/merged/,$(addsuffix .spice,$(MERGED)))
 
