@@ -177,12 +177,12 @@ plots: $(VENV)/stamp build
 	signoff sim extra/easmix_extra.toml noise_sweep --corner tt --at code=0,15 --samples 0 -j 2 \
 	    --out $(PLOTS)/noise_sweep
 	signoff sim $(CONFIG) loop --corner ss_cold --at code=15 --at temp=-40 --at vdd=1.98 --samples 0 --out $(PLOTS)/loop
-	signoff sim $(CONFIG) wake --corner ss_cold --at code=15 --at vdd=1.8 --samples 0 --out $(PLOTS)/wake_ss
+	signoff sim $(CONFIG) wake --corner ff_hot --at code=15 --at vdd=1.8 --samples 0 --out $(PLOTS)/wake_slow
 	signoff sim $(CONFIG) wake --corner tt --at code=0 --at vdd=1.8 --samples 0 --out $(PLOTS)/wake_tt
 	$(PYTHON) scripts/plot_noise.py $(PLOTS)/noise_sweep/spec/noise_sweep/tt_code_0.0 \
 	    $(PLOTS)/noise_sweep/spec/noise_sweep/tt_code_15.0 doc/cm_noise.png
 	$(PYTHON) scripts/plot_loop.py $(PLOTS)/loop/spec/loop/ss_cold_code_15.0_temp_-40.0_vdd_1.98 doc/loop_gain.png
-	$(PYTHON) scripts/plot_wake.py $(PLOTS)/wake_ss/spec/wake/ss_cold_code_15.0_vdd_1.8 \
+	$(PYTHON) scripts/plot_wake.py $(PLOTS)/wake_slow/spec/wake/ff_hot_code_15.0_vdd_1.8 \
 	    $(PLOTS)/wake_tt/spec/wake/tt_code_0.0_vdd_1.8 doc/wake.png
 	$(PYTHON) scripts/plot_sweep.py runs/trim_sweep_tt.txt runs/trim_sweep_ss_cold.txt \
 	    runs/trim_sweep_ff_hot.txt doc/gain_vs_code.png

@@ -110,23 +110,27 @@ EN, TRIM               through sky130_fd_sc_hd__buf_2 cells, 100 ps edges
 The table below lists every row of the specification with its limit, its
 worst value over every corner, temperature, code and sample that the row
 names, and where that worst value occurs. Every figure comes from the CI
-sign-off run of commit b423736 on a clean clone (``signoff run`` of
-``signoff/easmix.toml`` and ``signoff/easmix_core.toml``), which
-``doc/characteristics.rst`` names and ``make datasheet-table`` writes from that
-run's values. The mixer's sign-off reads SIGNOFF OPEN, because the upper trim
-span at ff_hot is 0.03 dB short and stays on the pending list. The core's own
-configuration reads SIGNOFF PASS. The last two mixer rows of the table are
-the design's own, beside the specification's: the headroom of the error
-amplifier's output device and the string's step budget.
+sign-off run of commit d573b92 on a clean clone (``signoff run`` of every
+configuration in ``signoff/``), which ``doc/characteristics.rst`` names and
+``make datasheet-table`` writes from that run's values. The mixer's sign-off
+reads SIGNOFF OPEN, because the upper trim span at ff_hot is 0.025 dB short
+and stays on the pending list. The configurations of the four drawn blocks
+read SIGNOFF PASS. The last two mixer rows of the table are the design's
+own, beside the specification's: the headroom of the error amplifier's
+output device and the string's step budget. The rows after them are the
+drawn blocks' own, each on its block alone (section 9).
 
 Rows marked at 1.8 V and 27 C run each process corner there. The source
-column says where a figure comes from. "Extracted core" means a transistor
-run of the whole mixer with the Gilbert core from its extracted layout
-(Magic, capacitance only) and the other blocks from their schematics with
-estimated wire loads. "Model" means the Python model of section 7, whose
-parameters come from block runs made in the same run at the same corner.
-The logic rows come from the testbench and reset test of the RTL and gates,
-and from the routed gates of the flow.
+column says where a figure comes from. "Extracted core and loop" means a
+transistor run of the whole mixer with the Gilbert core, the error
+amplifier, the shift and the DAC from their extracted layouts (Magic,
+capacitance only), and the bias block, the input network and the logic
+from their schematics, the first two with estimated wire loads. "Extracted
+core", "extracted amplifier", "extracted shift" and "extracted DAC" mean a
+run of that block alone from its extracted layout. "Model" means the Python
+model of section 7, whose parameters come from block runs made in the same
+run at the same corner. The logic rows come from the testbench and reset
+test of the RTL and gates, and from the routed gates of the flow.
 
 .. include:: characteristics.rst
 
@@ -137,7 +141,8 @@ available from the 100 ohm differential source.
 
 The intercept and the 1 dB compression point of the whole mixer on
 transistors are recorded by ``make two-tone`` in ``runs/two_tone_tt.txt``,
-with the extracted core at tt, code 8, 1.8 V and 27 C. The intercept comes
+with the extracted core at tt, code 8, 1.8 V and 27 C, before the loop
+blocks were drawn. That run was not repeated with them. The intercept comes
 from two tones at 2.43 and 2.44 GHz at -40 and -30 dBm each, the compression
 point from one tone at eleven levels from -40 to -3 dBm. Every tone is read
 by a DFT over 100 ns after 60 ns of settling, and every level is the power
@@ -153,8 +158,10 @@ Input 1 dB compression     -18.5       dBm
 =========================  ==========  ======
 
 The plots below show the main curves. Each one is made by a committed
-script from a named run (``make plots``), and every run simulates the
-extracted core.
+script from a named run (``make plots``). The gain against code comes from
+the recorded trim sweeps of ``runs/``, made with the extracted core before
+the loop blocks were drawn, and the other plots from runs with the core and
+loop extracted.
 
 .. figure:: gain_vs_code.png
    :width: 80%
@@ -173,16 +180,17 @@ extracted core.
 .. figure:: loop_gain.png
    :width: 80%
 
-   Loop gain and phase of the common-mode loop at its worst case of the
-   sign-off run (ss_cold, 1.98 V, code 15, -40 C), from the loop bench's
-   Tian probe (``make plots``).
+   Loop gain and phase of the common-mode loop at ss_cold, 1.98 V, code 15,
+   -40 C, 60.3 degrees of margin, within 0.3 degrees of the worst case of
+   the sign-off run (tt at the same supply, code and temperature), from the
+   loop bench's Tian probe (``make plots``, extracted core and loop).
 
 .. figure:: wake.png
    :width: 80%
 
-   Wake-up from EN rising at ss_cold, 1.8 V, code 15, within 2 ns of the
-   slowest case, and at tt, 1.8 V, code 0, from the wake bench (``make
-   plots``).
+   Wake-up from EN rising at ff_hot, 1.8 V, code 15, the slowest case,
+   and at tt, 1.8 V, code 0, from the wake bench (``make plots``, extracted
+   core and loop).
 
 5. Power-down and wake-up
 =========================
@@ -198,12 +206,17 @@ When EN rises, the bias block raises WAKE for about 0.3 us from an RC delay.
 While WAKE is high, TG is driven to the gate voltage of a tail replica fed at
 the code-8 current, so the loop only has to settle the code's offset from
 that current. NBIAS is fed from a mirror of IREF scaled up by four during the
-same time, so that the followers are biased before WAKE ends. The wake time
-is counted from EN to the IF common mode staying within 10 mV of its final
+same time, so that the followers are biased before WAKE ends, and PBIAS gets
+a boost of its own, so that the error amplifier is biased too. Two matched
+keepers of about 5 uA hold the amplifier's mirror on while the loop slews TG
+after WAKE, so the common mode undershoots its final value by at most 18 mV
+(ss_cold, code 15, 1.98 V), against the plan's 50 mV. The wake time is
+counted from EN to the IF common mode staying within 10 mV of its final
 value. The wake bench holds the LO at balance to keep its time step long. A
-recorded run with the LO running at tt (``make wake-lo``, ``runs/``) settles
-in 0.55 us at code 0 and 0.60 us at code 15 once the LO ripple is averaged
-over five LO periods.
+recorded run with the LO running at tt (``make wake-lo``, ``runs/``), made
+before the loop blocks were drawn and not repeated since, settles in 0.55 us
+at code 0 and 0.60 us at code 15 once the LO ripple is averaged over five
+LO periods.
 
 6. Trim procedure
 =================
@@ -350,20 +363,67 @@ transistors in every bench of the mixer.
 9. Layout
 =========
 
-easmix_core is drawn by ``layout/easmix_core.tcl`` from the kit's Magic
-device generators, 89.9 um by 88.8 um, with the quad in common centroid and
-the RF pair interdigitated with dummies. It passes DRC and netgen LVS in the
-core's own analog configuration (``signoff/easmix_core.toml``), and every
-bench of the mixer simulates its extracted netlist. The document easmix_core
-layout describes the floorplan, the matching and the checks.
+Four blocks are drawn, each by one Magic Tcl script in ``layout/`` from the
+kit's device generators: the Gilbert core, the error amplifier with its
+compensation, the shift and the DAC. Each passes Magic and KLayout DRC and
+netgen LVS in an analog configuration of its own, which also runs one short
+bench on the extracted block and prints the block's area, its bounding box.
+Every transistor row of both macros simulates these four blocks from their
+extraction (Magic, capacitance only), with each block's parallel fingers
+merged into one device, as the schematic writes them. The document easmix
+layout describes the floorplans, the matching and the checks.
+
+The table below gives each drawn block's size and area as its configuration
+printed them in the CI run of commit d573b92.
+
+=============  ================  ===========
+Block          Size              Area
+=============  ================  ===========
+easmix_core    89.9 x 88.8 um    7,980.5 um2
+easmix_erramp  338.5 x 235.2 um  79,625 um2
+easmix_shift   268.5 x 115.1 um  30,904 um2
+easmix_dac     874.2 x 36.0 um   31,470 um2
+=============  ================  ===========
+
+The bias block, the input networks and the trim logic are not drawn yet. The
+macro's area is therefore given below as the sum of the drawn blocks'
+bounding boxes, with an estimate for each block not drawn. An estimate takes
+the block's device area (``scripts/device_area.py``) times the ratio of
+bounding box to device area of the drawn block most like it: 6.1 for the
+bias block, as for the DAC's small devices and resistors, and 1.5 for the
+input network's MIM plates. The logic's figure is the die of its own flow
+run. Neither sum holds the top level's routing or spacing.
+
+==============  ===========  ===================================  ===========  ============
+Block           Area         Source                               In easmix    In easmix_iq
+==============  ===========  ===================================  ===========  ============
+easmix_core     7,980.5 um2  drawn                                1            2
+easmix_erramp   79,625 um2   drawn                                1            2
+easmix_shift    30,904 um2   drawn                                1            2
+easmix_dac      31,470 um2   drawn                                1            1
+Drawn blocks                                                      149,980 um2  268,489 um2
+easmix_bias     16,400 um2   estimated from 2,690 um2 of devices  1
+easmix_bias_iq  19,300 um2   estimated from 3,168 um2 of devices               1
+easmix_input    6,000 um2    estimated from 4,007 um2 of devices  1            2
+easmix_trim     1,368 um2    die of its flow run, 36 x 38 um      1            1
+All blocks                                                        173,748 um2  301,157 um2
+==============  ===========  ===================================  ===========  ============
+
+The drawn amplifier and shift take 0.111 mm2 between them, over the plan's
+0.045 mm2 ceiling for the loop, for 0.046 mm2 of device area. The input
+pair, the mirror, the gate capacitors and the sinks are drawn as rows of
+5 um fingers, whose straps, channel lines, dummies and taps take more room
+than their gates, and this item stays on the pending list.
 
 .. figure:: easmix_core_layout.png
-   :width: 70%
+   :width: 60%
 
    easmix_core as drawn by ``make layout``.
 
-The other blocks are not drawn yet. They are simulated from their schematics
-with estimated wire loads.
+.. figure:: easmix_erramp_layout.png
+   :width: 80%
+
+   easmix_erramp as drawn by ``make layout``, with the MIM layers hidden.
 
 10. Quadrature pair
 ===================
@@ -404,7 +464,7 @@ networks load it. Each channel's loop margin is probed in place while the
 other channel runs.
 
 The table below gives every row of the pair's own configuration
-(``signoff/easmix_iq.toml``) from the same CI run of commit b423736, where
+(``signoff/easmix_iq.toml``) from the same CI run of commit d573b92, where
 it reads SIGNOFF PASS. The planted fault that crosses the Q channel's LO pair
 in the top level is caught by the phase error.
 
@@ -417,5 +477,5 @@ pair has no mismatch, so its image rejection is set by the DFT alone.
    :width: 80%
 
    I and Q IF outputs at tt, code 8, from ``scripts/plot_iq.py`` on the
-   gain_iq run of ``make plots`` (extracted core).
+   gain_iq run of ``make plots`` (extracted core and loop).
 

@@ -111,8 +111,8 @@ Number  Failing case                              Severity  Fix                 
                                                             the common-mode loop beside it
 13      Common-mode dip during wake-up, 0.46 V    moderate  NBIAS boosted ninefold while WAKE is high, so it    Wake bench figure dip_mv (tests/test_measure.py and
         at ss_cold, code 0                                  settles before WAKE ends                            tests/test_post.py). Row wake.
-14      The planned layout fault (RL drawn short) serious   Layout fault replaced: one quad drain strapped to   Fault tests/faults/crossed_quad_drain.patch, caught by
-        is caught by no row                                 the wrong IF rail                                   lvs of the analog configuration easmix_core.
+14      The planned layout fault (RL drawn        serious   Layout fault replaced: one quad drain strapped to   Fault tests/faults/crossed_quad_drain.patch, caught by
+        short) is caught by no row                          the wrong IF rail                                   lvs of the analog configuration easmix_core.
 ======  ========================================  ========  ==================================================  ==========================================================
 
 5. Results against the second review
@@ -190,8 +190,9 @@ Number  Failing case                              Severity  Fix                 
 20      The largest trim step keeps 0.001 dB      serious   String aimed at 0.290 dB at the steepest corner;    Row trim_step; make trim-mismatch at tt and ff_hot over
         under 0.3 dB at ff_hot                              20 mismatch samples at tt and at ff_hot             20 samples, recorded in runs/.
 21      C_TG is most of the macro's device area   serious   216 pF kept, since half of it leaves under 25       Rows loop_pm, buffer_pm, wake and cm_noise, the wake
-                                                            degrees; inverted lvt NMOS gates under stacked      bench's dip, scripts/device_area.py, failure notes 23
-                                                            MIM pairs, behind the 27 ohm nulling resistor       to 25. The plan's 0.03 mm2 aim is on the pending list.
+                                                            degrees; inverted lvt NMOS gates under stacked      bench's dip, scripts/device_area.py, the drawn
+                                                            MIM pairs, behind the 27 ohm nulling resistor       amplifier's area, failure notes 23 to 25 and 38. The
+                                                                                                                plan's area budget is on the pending list.
 22      The model's IIP3 is the pin amplitude's   moderate  IIP3 stated as power available from the 100 ohm     Row iip3 (stretch); make two-tone, recorded in
         power, 5.4 dB above the available power,            source, with a dynamic factor from a two-tone run   runs/two_tone_tt.txt; tests/test_two_tone.py. Failure
         and 0.8 dB high against a two-tone run              of the core among the model's block runs            note 17.
@@ -242,7 +243,14 @@ at the commit that the README names for its results.
   amplifier's own 0.032 mm2. The plan's 0.03 mm2 aim is not met, because the
   input pair and the shift's sinks alone hold 0.027 mm2 of gate that the
   noise ratio needs. The margin is 63.1 degrees at worst, the wake time
-  0.61 us, the dip 44 mV and the noise ratio 20.26 dB.
+  0.61 us, the dip 44 mV and the noise ratio 20.26 dB. Drawn, with the MIM
+  plates over the devices, the amplifier takes 0.0796 mm2 of bounding box
+  and the shift 0.0309 mm2, 0.111 mm2 in all, for 0.046 mm2 of device area.
+  The drawn amplifier's mirror node first raised the dip to 89 mV (failure
+  note 38). With the pair redrawn, a PBIAS wake boost and two mirror
+  keepers, the CI run of commit d573b92 gives a margin of 60.1 degrees, a
+  wake time of 0.60 us, a dip of 18 mV and a noise ratio of 20.22 dB, all
+  on the extracted core and loop.
 * Finding 22. The model gives -9.3 dBm at tt as power available from the
   100 ohm source, against -9.4 dBm from the recorded two-tone run (IM3 slope
   2.95, P1dB -18.5 dBm).

@@ -748,6 +748,15 @@ extracted capacitor. The amplifier's bench read 39.235 dB and 1.2119 MHz on
 the merged netlist against 39.235 dB and 1.2121 MHz finger by finger. Each
 block's own configuration still judges the finger-level netlist.
 
+Even so, the first two clean-clone CI runs with the drawn loop took 1971
+and 2044 s, over the 30 minutes that CI may take, because the core's 224
+fingers still slowed every macro run. The core is now merged the same way.
+One gain run at tt then takes 29 s of ngspice time against 44 s, and its
+gain moves from 11.014 to 10.968 dB, since the merged devices take their
+junction areas as totals where Magic gives them finger by finger. The
+core's own configuration still judges Magic's netlist, and its row
+core_gain is unchanged.
+
 37. Noise paths lost on the extracted shift
 ===========================================
 

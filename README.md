@@ -99,44 +99,62 @@ pins below.
 The datasheet, `doc/datasheet.rst`, gives every row of the specification
 with its limit, worst value, corner and source, the main curves, the
 power-down and wake-up, the trim procedure, the model and the layout. Every
-figure in the tables below comes from the CI sign-off run of commit b423736
-on a clean clone (`signoff run` of `signoff/easmix.toml`,
-`signoff/easmix_iq.toml` and `signoff/easmix_core.toml`, empty HOME). The Gilbert core is simulated from
-its extracted layout (Magic, capacitance only) in every transistor row, and
-the other blocks from their schematics with estimated wire loads. The model
-rows come from the Python model, whose parameters come from block runs made
-in the same run at the same corner. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
-1.98 V, 85 C, low). The loop, noise, wake, TGP driver and gain rows also run
-at 1.62, 1.8 and 1.98 V in each corner, and rows marked at 1.8 V and 27 C run
-each process corner there. The table gives the worst value over every
-corner, temperature, supply, code and sample that a row names.
+figure in the tables below comes from the CI sign-off run of commit d573b92
+on a clean clone (`signoff run` of every configuration in `signoff/`, empty
+HOME). The Source column says which netlists a figure comes from. "Extracted
+core and loop" means a run of the whole macro with the Gilbert core, the
+error amplifier, the shift and the DAC from their extracted layouts (Magic,
+capacitance only, parallel fingers merged), and the bias block, the input
+networks and the trim logic from their schematics, the first two with
+estimated wire loads. "Extracted amplifier", "extracted shift", "extracted
+DAC" and "extracted core" mean a run of that block alone from Magic's
+netlist. The model rows come from the Python model, whose parameters come
+from block runs made in the same run at the same corner. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 85 C, low). The loop, noise, wake, TGP driver and
+gain rows also run at 1.62, 1.8 and 1.98 V in each corner, and rows marked
+at 1.8 V and 27 C run each process corner there. The table gives the worst
+value over every corner, temperature, supply, code and sample that a row
+names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain at code 8, tt | 10 to 12 dB | 11.01 dB | tt | extracted core | met |
-| Gain at code 8, every corner, -40 to 85 C, 1.62 to 1.98 V | >= 8 dB | 8.60 dB (8.60 to 13.38) | ff_hot, 85 C, 1.62 V | extracted core | met |
-| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.96 dB | tt | extracted core | met |
-| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.93 dB (10.93 to 11.01) | ff_hot | extracted core | met |
-| Span from code 8 down to code 0 | >= 2 dB | 2.09 dB | ff_hot | extracted core | met |
-| Span from code 8 up to code 15 | >= 2 dB | 1.974 dB (2.003 at tt, 2.029 at ss_cold) | ff_hot | extracted core | missed, pending |
-| Largest trim step, 1.8 V, 27 C | <= 0.3 dB | 0.291 dB (0.289 to 0.291) | ss_cold | model | met |
-| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 20.26 dB (20.26 to 30.17) | ff_hot, code 0, 85 C, 1.62 V | extracted core | met |
-| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 24.67 dB | tt | extracted core | met |
-| Loop phase margin, codes 0 and 15 | >= 50 deg | 63.1 deg | ss_cold, code 15, -40 C, 1.98 V | extracted core | met |
-| TGP driver phase margin, WAKE held | >= 50 deg | 97.5 deg | ff_hot, 1.98 V | extracted core | met |
-| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.61 us | tt, code 15, 1.62 V | extracted core | met |
-| Supply power at code 8, LO running | <= 8 mW | 5.06 mW | tt | extracted core | met |
-| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0078 uA | ff_hot | extracted core | met |
-| Model against transistors, gain at code 8 | <= 0.5 dB | 0.037 dB (0.008 to 0.037) | ff_hot | model | met |
-| IIP3, tt, available from the source (stretch) | >= -15 dBm | -9.3 dBm | tt | model | printed |
+| Gain at code 8, tt | 10 to 12 dB | 10.97 dB | tt | extracted core and loop | met |
+| Gain at code 8, every corner, -40 to 85 C, 1.62 to 1.98 V | >= 8 dB | 8.57 dB (8.57 to 13.32) | ff_hot, 85 C, 1.62 V | extracted core and loop | met |
+| Gain at code 8, 8 mismatch samples | >= 8 dB | 10.93 dB | tt | extracted core and loop | met |
+| Gain after the trim search, 1.8 V, 27 C | 10 to 12 dB | 10.89 dB (10.89 to 10.97) | ff_hot | extracted core and loop | met |
+| Span from code 8 down to code 0 | >= 2 dB | 2.09 dB | ff_hot | extracted core and loop | met |
+| Span from code 8 up to code 15 | >= 2 dB | 1.975 dB (2.001 at tt, 2.019 at ss_cold) | ff_hot | extracted core and loop | missed, pending |
+| Largest trim step, 1.8 V, 27 C | <= 0.3 dB | 0.290 dB (0.289 to 0.290) | tt | model | met |
+| Common-mode noise reduction at 10 kHz, codes 0 and 15 | >= 20 dB | 20.22 dB (20.22 to 30.18) | ff_hot, code 0, 85 C, 1.62 V | extracted core and loop | met |
+| Common-mode noise reduction, code 8, 10 mismatch samples | >= 20 dB | 24.54 dB | tt | extracted core and loop | met |
+| Loop phase margin, codes 0 and 15 | >= 50 deg | 60.1 deg | tt, code 15, -40 C, 1.98 V | extracted core and loop | met |
+| TGP driver phase margin, WAKE held | >= 50 deg | 97.6 deg | ff_hot, 1.98 V | extracted core and loop | met |
+| Wake-up to 10 mV of final, codes 0 and 15 | <= 2 us | 0.60 us | ff_hot, code 15, 1.8 V | extracted core and loop | met |
+| Supply power at code 8, LO running | <= 8 mW | 5.07 mW | tt | extracted core and loop | met |
+| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.0079 uA | ff_hot | extracted core and loop | met |
+| Model against transistors, gain at code 8 | <= 0.5 dB | 0.036 dB (0.006 to 0.036) | ff_hot | model | met |
+| IIP3, tt, available from the source (stretch) | >= -15 dBm | -9.2 dBm | tt | model | printed |
 | Logic testbench, failed checks | 0 | 0 of 1280 | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL and gates | met |
 | Setup and hold slack, slow and fast, 5% derate | >= 0 ns | 5.10 and 12.50 ns | | routed gates | met |
 | Routing and antenna violations | 0 | 0 | | routed gates | met |
-| Core alone at 1.6 mA, every corner | >= 8 dB | 8.08 dB (8.08 to 12.66) | ff_hot | extracted core | met |
-| Amplifier output device Vsd, codes 0 and 15 (design's own) | >= 0.2 V | 0.226 V | ff_hot, code 15, 85 C, 1.62 V | extracted core | met |
-| Largest trim step against the string's budget (design's own) | <= 0.292 dB | 0.291 dB | ss_cold | model | met |
+| Amplifier output device Vsd, codes 0 and 15 (design's own) | >= 0.2 V | 0.225 V | ff_hot, code 15, 85 C, 1.62 V | extracted core and loop | met |
+| Largest trim step against the string's budget (design's own) | <= 0.292 dB | 0.290 dB | tt | model | met |
+
+Each drawn block's own configuration gives the rows below, on the block
+alone at the three corners. They are the design's own, with limits set from
+the plan's budgets, and every one of these configurations reads SIGNOFF
+PASS.
+
+| Row (block) | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Core alone at 1.6 mA (easmix_core) | >= 8 dB | 8.08 dB (8.08 to 12.66) | ff_hot | extracted core | met |
+| Amplifier gain at 10 kHz into C_TG and the tail gate (easmix_erramp) | >= 33 dB | 38.80 dB (38.80 to 39.95) | ff_hot | extracted amplifier | met |
+| Amplifier unity-gain frequency (easmix_erramp) | <= 4.6 MHz | 1.34 MHz (1.18 to 1.34) | ss_cold | extracted amplifier | met |
+| Follower offset, codes 0, 8 and 15, 20 mismatch samples a corner (easmix_shift) | <= 1.8 mV | 0.391 mV | ff_hot, code 0 | extracted shift | met |
+| Tap ratio against the typed string, codes 0, 8 and 15 (easmix_dac) | <= 0.5% | 0.190% | ff_hot, code 0 | extracted DAC | met |
+| Ratio of adjacent taps against the typed string (easmix_dac) | <= 0.088% | 0.0048% | ss_cold, code 0 | extracted DAC | met |
 
 The quadrature pair's own configuration gives the rows below, each at its
 worst over the corners, temperatures, supplies, codes, channels and samples
@@ -145,50 +163,67 @@ that it names. The imbalance, phase error and image rejection come from
 
 | Row (easmix_iq) | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain of each channel at code 8, tt | 10 to 12 dB | 10.74 dB, both channels | tt | extracted core | met |
-| Gain of each channel at code 8, every corner, -40 to 85 C | >= 8 dB | 9.01 dB (9.01 to 12.50) | ss_cold, 85 C | extracted core | met |
-| Gain imbalance, 8 mismatch samples | <= 0.2 dB | 0.092 dB | tt, sample 7 | extracted core | met |
-| Phase error from 90 degrees, 8 mismatch samples | <= 1 deg | 0.71 deg | tt, sample 6 | extracted core | met |
-| Image rejection, 8 mismatch samples | >= 35 dB | 42.0 dB | tt, sample 6 | extracted core | met |
-| Supply power at code 8, both LOs running | <= 10 mW | 9.11 mW | tt | extracted core | met |
-| Wake-up of both channels, codes 0 and 15 | <= 2 us | 0.60 us | tt, code 15, 1.62 V | extracted core | met |
-| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.011 uA | ff_hot | extracted core | met |
-| Each channel's loop phase margin in place, codes 0 and 15 | >= 50 deg | 63.2 deg, both channels | ss_cold, code 15, -40 C, 1.98 V | extracted core | met |
-| TGP driver phase margin into both channels (design's own) | >= 50 deg | 97.5 deg | ff_hot, 1.98 V | extracted core | met |
+| Gain of each channel at code 8, tt | 10 to 12 dB | 10.70 dB, both channels | tt | extracted core and loop | met |
+| Gain of each channel at code 8, every corner, -40 to 85 C | >= 8 dB | 8.95 dB (8.95 to 12.47) | ss_cold, 85 C | extracted core and loop | met |
+| Gain imbalance, 8 mismatch samples | <= 0.2 dB | 0.069 dB | tt, sample 3 | extracted core and loop | met |
+| Phase error from 90 degrees, 8 mismatch samples | <= 1 deg | 0.51 deg | tt, sample 3 | extracted core and loop | met |
+| Image rejection, 8 mismatch samples | >= 35 dB | 44.5 dB | tt, sample 3 | extracted core and loop | met |
+| Supply power at code 8, both LOs running | <= 10 mW | 9.13 mW | tt | extracted core and loop | met |
+| Wake-up of both channels, codes 0 and 15 | <= 2 us | 0.63 us | tt, code 15, 1.62 V | extracted core and loop | met |
+| Power-down current, 1.98 V, 85 C | <= 1 uA | 0.011 uA | ff_hot | extracted core and loop | met |
+| Each channel's loop phase margin in place, codes 0 and 15 | >= 50 deg | 60.1 deg, both channels | tt, code 15, -40 C, 1.98 V | extracted core and loop | met |
+| TGP driver phase margin into both channels (design's own) | >= 50 deg | 97.6 deg | ff_hot, 1.98 V | extracted core and loop | met |
 
 The mixer's sign-off reads SIGNOFF OPEN, with the upper span as its only
-failing row, and the quadrature pair's and the core's read SIGNOFF PASS.
-All five planted faults were caught by their rows, the Q channel's crossed
-LO pair by the phase error. The noise figures are estimates from .noise with
-the LO held at balance, because ngspice has no periodic noise analysis. The
-whole CI run, tests and the three sign-offs side by side, took 1393 s of wall
-time on this project's development machine, an 8-core AMD EPYC with 23 GB of
-memory, on which CI also runs. A recorded run on two cores (`make wake-lo`)
-ran beside it for its first 16 minutes. A second CI run, of commit 5e41b7d
-(the same circuits, with the Makefile and documents of this page), took
-1235 s with nothing beside it and gave the same figures.
+failing row, and the quadrature pair's and the four drawn blocks' read
+SIGNOFF PASS. All six planted faults were caught by their checks: the
+swapped amplifier inputs by the loop margin, the lost enable gating by the
+reset test, the doubled string segment (which the DAC's script draws from
+the schematic) by the trim step, the crossed Q LO pair by the phase error,
+and the two layout faults (a crossed quad drain in the core, crossed select
+labels in the DAC) by LVS. The IF common mode undershoots
+its final value after wake-up by at most 18 mV in the mixer and 20 mV in
+the pair (ss_cold, code 15, 1.98 V), against the plan's 50 mV. The noise
+figures are estimates from .noise with the LO held at balance, because
+ngspice has no periodic noise analysis. The whole CI run, tests and the six
+sign-offs side by side, took 911 s of wall time on this project's
+development machine, an 8-core AMD EPYC with 23 GB of memory, on which CI
+also runs.
 
-The compensation capacitor C_TG is 216 pF, the same as before, but it is now
-built as inverted lvt NMOS gates with a stacked pair of MIM plates over them
-and over the amplifier's other devices, in place of 120 MIM plates side by
-side. `scripts/device_area.py` sums the device areas of the netlists (gate
-W times L, MIM plate, resistor body), and the table below gives them for the
-error amplifier with its compensation and the shift, the part of the loop
-that the plan budgets at 0.03 mm2 at best and 0.045 mm2 at most.
+The drawn blocks' configurations print each block's area, its bounding box.
+The macro's area is given below as the sum of those boxes, for easmix and for
+easmix_iq, with an estimate for each block that is not drawn yet. An
+estimate is the block's device area (`scripts/device_area.py`) times the
+ratio of bounding box to device area of the drawn block most like it: 6.1
+for the bias block, as for the DAC's small devices and resistors, and 1.5
+for the input network's MIM plates. The logic's figure is the die of its own
+flow run. Neither sum holds the top level's routing or spacing.
 
-| Loop part | Before (commit 3d88ea2) | Now |
-|---|---|---|
-| easmix_erramp, gates and resistors | 0.0178 mm2 | 0.0319 mm2 |
-| easmix_erramp, MIM plates | 0.108 mm2 beside the devices | 0.0288 mm2 a layer, two layers over the devices |
-| easmix_shift | 0.0131 mm2 | 0.0131 mm2 |
-| Device area that takes silicon | 0.139 mm2 | 0.045 mm2 |
+| Block | Area, um2 | Source | In easmix | In easmix_iq |
+|---|---|---|---|---|
+| easmix_core | 7,980.5 | drawn, 89.9 x 88.8 um | 1 | 2 |
+| easmix_erramp | 79,625 | drawn, 338.5 x 235.2 um | 1 | 2 |
+| easmix_shift | 30,904 | drawn, 268.5 x 115.1 um | 1 | 2 |
+| easmix_dac | 31,470 | drawn, 874.2 x 36.0 um | 1 | 1 |
+| Drawn blocks | | | 149,980 (0.150 mm2) | 268,489 (0.268 mm2) |
+| easmix_bias | 16,400 | estimated, 2,690 um2 of devices | 1 | |
+| easmix_bias_iq | 19,300 | estimated, 3,168 um2 of devices | | 1 |
+| easmix_input | 6,000 | estimated, 4,007 um2 of devices | 1 | 2 |
+| easmix_trim | 1,368 | the flow's die, 36 x 38 um | 1 | 1 |
+| All blocks | | | 173,748 (0.174 mm2) | 301,157 (0.301 mm2) |
 
-The 0.03 mm2 aim is not met and is on the pending list. The input pair and
-the shift's sinks alone hold 0.027 mm2 of the gate area that the noise ratio
-needs, and halving C_TG leaves under 25 degrees of margin (failure note 23).
+The plan budgets the amplifier with its compensation and the shift at
+0.03 mm2, and at most 0.045 mm2. Drawn, they take 0.111 mm2 of bounding box
+for 0.046 mm2 of device area (`scripts/device_area.py`), because the input
+pair, the mirror, the gate capacitors and the sinks are rows of 5 um
+fingers whose straps, channel lines, dummies and taps take more room than
+their gates. C_TG stays at 216 pF, since half of it leaves under 25 degrees
+of margin (failure note 23), and the MIM plates lie over the devices. The
+item is on the pending list.
 
-The recorded runs below were made on the same design outside CI and are in
-`runs/`.
+The recorded runs below are in `runs/`. They were made outside CI on the
+design before the loop blocks were drawn (extracted core, schematic loop,
+commit 6f79bb6) and were not repeated with the drawn loop.
 
 | Run | Result |
 |---|---|
@@ -207,11 +242,10 @@ trim span is short at ff_hot after four recorded attempts. The core schematic
 steps 0.297 dB at the top code where the extracted core steps 0.291 dB, so
 three of the 20 mismatch samples at tt reach 0.3 dB there, and the core alone
 keeps 8.08 dB at ff_hot against the plan's 8.3 dB. These and the loop's
-area aim are listed there as items of the design's own, which no sign-off
-row fails. The
-design review and its coverage are in `doc/design_review.rst`, the failures
-met on the way in `doc/failures.rst`, the drawn core in `doc/layout.rst` and
-the trim logic in `doc/logic.rst`.
+area are listed there as items of the design's own, which no sign-off row
+fails. The design review and its coverage are in `doc/design_review.rst`,
+the failures met on the way in `doc/failures.rst`, the drawn blocks in
+`doc/layout.rst` and the trim logic in `doc/logic.rst`.
 
 ## 4. Set-up and use
 
@@ -237,8 +271,11 @@ make test
 corner and prints both gains and the supply power. `make signoff` runs the
 mixer's sign-off, and `.ci/run` runs every configuration in `signoff/`: the
 mixer (`signoff/easmix.toml`), the quadrature pair (`signoff/easmix_iq.toml`)
-and the drawn core alone (`signoff/easmix_core.toml`). These targets record
-runs in `runs/`, outside CI:
+and each drawn block alone (`signoff/easmix_core.toml`,
+`signoff/easmix_erramp.toml`, `signoff/easmix_shift.toml`,
+`signoff/easmix_dac.toml`). `make layout` draws the four blocks, and `make
+build` also writes their merged netlists. These targets record runs in
+`runs/`, outside CI:
 
 | Target | Run |
 |---|---|
