@@ -48,10 +48,10 @@ XRO    SO    VSS   VSS        sky130_fd_pr__res_high_po_0p69  l=2.5
 * ----------------------------------------------------------------------------
 * About 5 uA from PBIAS into each side. While the loop slews TG after
 * WAKE, XPS is off, and without a keeper MD falls to ground. The mirror
-* then turns on late, TG overshoots and the common mode undershoots by up
-* to 82 mV (ss, code 15, 1.98 V), against 44 mV with one. The two keepers
-* match, so the mirror stays balanced, and l=8 keeps their flicker noise
-* to about 0.05 dB of the noise ratio.
+* then turns on late, TG overshoots, and the common mode undershot by up
+* to 82 mV (ss, code 15, 1.98 V) before the keepers, 18 mV with them. The
+* two keepers match, so the mirror stays balanced, and l=8 keeps their
+* flicker noise to about 0.05 dB of the noise ratio.
 XKD    MD    PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=40   l=8    nf=2
 +      ad=11.6     as=11.6     pd=81.16     ps=81.16
 XKO    TG    PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=40   l=8    nf=2
