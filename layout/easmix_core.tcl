@@ -95,12 +95,6 @@ proc fet {kind x y finger_w length nf {drain_side 0} {drain_columns odd} {gate_s
     }
 }
 
-proc gate_line {x0 x1 y finger_w side} {
-    set half [expr {$finger_w / 2.0}]
-    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
-    return [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]
-}
-
 # Dummy with gate, source and drain under one metal 1 plate, tied to the
 # guard ring on the given side
 proc dummy {kind x y finger_w length nf ring_x} {
@@ -119,19 +113,6 @@ proc strap_to {x_from x_line line_w y0 y1} {
     set x1 [expr {$x_line + $line_w / 2.0}]
     rect metal2 $x_from $y0 [expr {$x_line < 0 ? $x0 : $x1}] $y1
     via2 $x0 $x1 $y0 $y1
-}
-
-# Strap rows 0.6 um wide inside a finger: top, middle and bottom
-proc straps {y finger_w} {
-    set half [expr {$finger_w / 2.0}]
-    set width 0.6
-    set top1 [expr {$y + $half - 0.2}]
-    set top0 [expr {$top1 - $width}]
-    set mid0 [expr {$y - $width / 2.0}]
-    set mid1 [expr {$y + $width / 2.0}]
-    set bot0 [expr {$y - $half + 0.2}]
-    set bot1 [expr {$bot0 + $width}]
-    return [list $top0 $top1 $mid0 $mid1 $bot0 $bot1]
 }
 
 # ----------------------------------------------------------------------------
@@ -243,7 +224,7 @@ foreach y [list $y_rf1 $y_rf2] row {0 1} {
     set line [gate_line [expr {$rf_span}] [expr {-$rf_span}] $y $rf_fw 1]
     strap_to [expr {-$rf_span}] [expr {-$x_rfg}] $w_rfg {*}$line
     set line [gate_line [expr {-$rf_span}] [expr {$rf_span}] $y $rf_fw -1]
-    strap_to [expr {$rf_span}] $x_rfg $w_rfg {*}[lsort -real $line]
+    strap_to [expr {$rf_span}] $x_rfg $w_rfg {*}$line
 }
 
 # ----------------------------------------------------------------------------
@@ -301,7 +282,7 @@ foreach y [list $y_q1 $y_q2] row {0 1} {
     set line [gate_line [expr {$sw_span}] [expr {-$sw_span}] $y $sw_fw 1]
     strap_to [expr {-$sw_span}] [expr {-$x_lo}] $w_lo {*}$line
     set line [gate_line [expr {-$sw_span}] [expr {$sw_span}] $y $sw_fw -1]
-    strap_to [expr {$sw_span}] $x_lo $w_lo {*}[lsort -real $line]
+    strap_to [expr {$sw_span}] $x_lo $w_lo {*}$line
 }
 
 # ----------------------------------------------------------------------------

@@ -111,12 +111,6 @@ proc fet {kind x y finger_w length nf {gate_side 0}} {
     }
 }
 
-proc gate_line {x0 x1 y finger_w side} {
-    set half [expr {$finger_w / 2.0}]
-    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
-    return [lsort -real [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]]
-}
-
 # Gate stubs on every fourth finger of a unit
 proc gate_stubs {x y finger_w length nf side} {
     for {set k 1} {$k < $nf} {incr k 4} {
@@ -130,17 +124,6 @@ proc strap_to {x_from x_line line_w y0 y1} {
     set x1 [expr {$x_line + $line_w / 2.0}]
     rect metal2 $x_from $y0 [expr {$x_line < $x_from ? $x0 : $x1}] $y1
     via2 $x0 $x1 $y0 $y1
-}
-
-# Strap rows 0.6 um wide inside a finger: top and bottom
-proc straps {y finger_w} {
-    set half [expr {$finger_w / 2.0}]
-    set width 0.6
-    set top1 [expr {$y + $half - 0.2}]
-    set top0 [expr {$top1 - $width}]
-    set bot0 [expr {$y - $half + 0.2}]
-    set bot1 [expr {$bot0 + $width}]
-    return [list $top0 $top1 $bot0 $bot1]
 }
 
 proc tap_strip {diffusion contact x0 y0 x1 y1} {
@@ -357,8 +340,8 @@ set y_invp [expr {$y_tgp - $tgp_fw / 2.0 + $invp_w / 2.0}]
 # diffusion sits 0.155 um above the placed centre
 set y_invn_diff [expr {$y_invn + 0.155}]
 
-lassign [straps $y_tgn $tgn_fw] ntap0 ntap1 nref0 nref1
-lassign [straps $y_tgp $tgp_fw] ptap0 ptap1 pref0 pref1
+lassign [straps $y_tgn $tgn_fw] ntap0 ntap1 nmid0 nmid1 nref0 nref1
+lassign [straps $y_tgp $tgp_fw] ptap0 ptap1 pmid0 pmid1 pref0 pref1
 
 set tap_nets {}
 for {set n 0} {$n < $net_count} {incr n} {

@@ -156,12 +156,6 @@ proc gate_stubs {x y finger_w length nf side} {
     }
 }
 
-proc gate_line {x0 x1 y finger_w side} {
-    set half [expr {$finger_w / 2.0}]
-    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
-    return [lsort -real [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]]
-}
-
 # Dummy with gate, source and drain under one metal 1 plate, tied by a
 # metal 1 bar at tie_y to the supply line at tie_x. A slot {y0 y1} leaves
 # the plate open under a strap that passes over.
@@ -207,19 +201,6 @@ proc track_columns {x nf length columns y} {
         set xk [column_x $x $nf $length $k]
         via1 [expr {$xk - 0.13}] [expr {$y - 0.13}] [expr {$xk + 0.13}] [expr {$y + 0.13}]
     }
-}
-
-# Strap rows 0.6 um wide inside a finger: top, middle and bottom
-proc straps {y finger_w} {
-    set half [expr {$finger_w / 2.0}]
-    set width 0.6
-    set top1 [expr {$y + $half - 0.2}]
-    set top0 [expr {$top1 - $width}]
-    set mid0 [expr {$y - $width / 2.0}]
-    set mid1 [expr {$y + $width / 2.0}]
-    set bot0 [expr {$y - $half + 0.2}]
-    set bot1 [expr {$bot0 + $width}]
-    return [list $top0 $top1 $mid0 $mid1 $bot0 $bot1]
 }
 
 # Tap strip: diffusion, contacts, local interconnect and metal 1

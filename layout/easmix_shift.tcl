@@ -68,12 +68,6 @@ proc fet {kind x y finger_w length nf {gate_side 0}} {
     }
 }
 
-proc gate_line {x0 x1 y finger_w side} {
-    set half [expr {$finger_w / 2.0}]
-    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
-    return [lsort -real [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]]
-}
-
 # Dummy with gate, source and drain under one metal 1 plate, tied to the
 # guard ring on the given side
 proc dummy {kind x y finger_w length nf ring_x} {
@@ -92,19 +86,6 @@ proc strap_to {x_from x_line line_w y0 y1} {
     set x1 [expr {$x_line + $line_w / 2.0}]
     rect metal2 $x_from $y0 [expr {$x_line < 0 ? $x0 : $x1}] $y1
     via2 $x0 $x1 $y0 $y1
-}
-
-# Strap rows 0.6 um wide inside a finger: top, middle and bottom
-proc straps {y finger_w} {
-    set half [expr {$finger_w / 2.0}]
-    set width 0.6
-    set top1 [expr {$y + $half - 0.2}]
-    set top0 [expr {$top1 - $width}]
-    set mid0 [expr {$y - $width / 2.0}]
-    set mid1 [expr {$y + $width / 2.0}]
-    set bot0 [expr {$y - $half + 0.2}]
-    set bot1 [expr {$bot0 + $width}]
-    return [list $top0 $top1 $mid0 $mid1 $bot0 $bot1]
 }
 
 # A strip that meets the ring stops its contacts short of it by end_inset,

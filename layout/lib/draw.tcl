@@ -102,3 +102,24 @@ proc place {kind parameters x y} {
     box values 0 0 0 0
     getcell [dict get $device_cells $key] child 0 0 parent [grid $x]um [grid $y]um
 }
+
+# Metal 2 gate line 0.6 to 1.1 um beyond the fingers on the given side, and
+# its two edges from the bottom up
+proc gate_line {x0 x1 y finger_w side} {
+    set half [expr {$finger_w / 2.0}]
+    rect metal2 $x0 [expr {$y + $side * ($half + 0.6)}] $x1 [expr {$y + $side * ($half + 1.1)}]
+    return [lsort -real [list [expr {$y + $side * ($half + 0.6)}] [expr {$y + $side * ($half + 1.1)}]]]
+}
+
+# Strap rows 0.6 um wide inside a finger: top, middle and bottom
+proc straps {y finger_w} {
+    set half [expr {$finger_w / 2.0}]
+    set width 0.6
+    set top1 [expr {$y + $half - 0.2}]
+    set top0 [expr {$top1 - $width}]
+    set mid0 [expr {$y - $width / 2.0}]
+    set mid1 [expr {$y + $width / 2.0}]
+    set bot0 [expr {$y - $half + 0.2}]
+    set bot1 [expr {$bot0 + $width}]
+    return [list $top0 $top1 $mid0 $mid1 $bot0 $bot1]
+}
