@@ -238,7 +238,8 @@ commit 6f79bb6) and were not repeated with the drawn loop.
 ![Gain against code](doc/gain_vs_code.png)
 
 Every open item is listed in `signoff/pending`, which CI prints. The upper
-trim span is short at ff_hot after four recorded attempts. The core schematic
+trim span is short at ff_hot after four recorded attempts, and the
+specification's row marks it out of reach with those records. The core schematic
 steps 0.297 dB at the top code where the extracted core steps 0.291 dB, so
 three of the 20 mismatch samples at tt reach 0.3 dB there, and the core alone
 keeps 8.08 dB at ff_hot against the plan's 8.3 dB. These and the loop's
