@@ -210,7 +210,9 @@ same time, so that the followers are biased before WAKE ends, and PBIAS gets
 a boost of its own, so that the error amplifier is biased too. Two matched
 keepers of about 5 uA hold the amplifier's mirror on while the loop slews TG
 after WAKE, so the common mode undershoots its final value by at most 18 mV
-(ss_cold, code 15, 1.98 V), against the plan's 50 mV. The wake time is
+at each corner's own temperature (worst at ss_cold, code 15, 1.98 V),
+against the plan's 50 mV. With tt or ff devices at -40 C and 1.98 V it
+undershoots by more, a case that the wake runs do not cover. The wake time is
 counted from EN to the IF common mode staying within 10 mV of its final
 value. The wake bench holds the LO at balance to keep its time step long. A
 recorded run with the LO running at tt (``make wake-lo``, ``runs/``), made

@@ -796,7 +796,8 @@ on late and TG overshot. Three changes, each run on the whole mixer:
   the mirror on while XPS is off. With 10/2 keepers the undershoot fell to
   32 mV but the noise ratio at ff_hot, code 0, fell from 20.26 to 20.11 dB
   through their flicker noise. At 40/8 (two 20 um fingers each) the worst
-  undershoot is 18 mV, the noise ratio 20.22 dB and the worst margin
+  undershoot at the corners' own temperatures is 18 mV (tt and ff at -40 C
+  were not run), the noise ratio 20.22 dB and the worst margin
   60.1 degrees.
 
 Before the redraw, nulling resistors of 300 to 580 ohm a column (220 ohm

@@ -181,9 +181,11 @@ swapped amplifier inputs by the loop margin, the lost enable gating by the
 reset test, the doubled string segment (which the DAC's script draws from
 the schematic) by the trim step, the crossed Q LO pair by the phase error,
 and the two layout faults (a crossed quad drain in the core, crossed select
-labels in the DAC) by LVS. The IF common mode undershoots
-its final value after wake-up by at most 18 mV in the mixer and 20 mV in
-the pair (ss_cold, code 15, 1.98 V), against the plan's 50 mV. The noise
+labels in the DAC) by LVS. After wake-up the IF common mode undershoots
+its final value by at most 18 mV in the mixer and 20 mV in the pair at each
+corner's own temperature (worst at ss_cold, code 15, 1.98 V), against the
+plan's 50 mV. With tt or ff devices at -40 C and 1.98 V it undershoots by
+more, a case that the project's wake runs do not cover. The noise
 figures are estimates from .noise with the LO held at balance, because
 ngspice has no periodic noise analysis. The whole CI run, tests and the six
 sign-offs side by side, took 911 s of wall time on this project's
