@@ -241,7 +241,10 @@ commit 6f79bb6) and were not repeated with the drawn loop.
 
 Every open item is listed in `signoff/pending`, which CI prints. The upper
 trim span is short at ff_hot after four recorded attempts, and the
-specification's row marks it out of reach with those records. The core schematic
+specification's row marks it out of reach with those records. `signoff`
+reads each record as a file name and fails the row on them as well, so a
+test of the project's (`tests/test_attempt_records.py`) finds each cited
+failure entry and CI run in the project instead. The core schematic
 steps 0.297 dB at the top code where the extracted core steps 0.291 dB, so
 three of the 20 mismatch samples at tt reach 0.3 dB there, and the core alone
 keeps 8.08 dB at ff_hot against the plan's 8.3 dB. These and the loop's
