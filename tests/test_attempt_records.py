@@ -10,11 +10,14 @@
 import os
 import re
 import subprocess
-import tomllib
+import sys
 
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import datasheet_table  # noqa: E402
+
 ENTRY = re.compile(r"^easmix failures, entry (\d+): \S")
 RUN = re.compile(r"^CI run of ([0-9a-f]{7,40})\b")
 
@@ -70,9 +73,10 @@ def test_a_garbled_record_fails(record):
 
 
 def test_the_locks_records_are_held():
-    limits = tomllib.load(open(os.path.join(ROOT, "signoff", "easmix.limits.toml"), "rb"))
-    failures = open(os.path.join(ROOT, "doc", "failures.rst")).read()
-    rows = [row for row in limits["spec"] if "out_of_reach" in row]
+    spec = datasheet_table.read_limits(os.path.join(ROOT, "signoff", "easmix.limits.toml"))
+    with open(os.path.join(ROOT, "doc", "failures.rst")) as handle:
+        failures = handle.read()
+    rows = [row for row in spec if "out_of_reach" in row]
     assert [row["name"] for row in rows] == ["trim_span_up"]
     for row in rows:
         assert len(row["out_of_reach"]) >= 3
